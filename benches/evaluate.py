@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Figures of the macro benches from the waveforms that each run writes."""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import readback, waveform  # noqa: E402
+
+WIDTH = 16
+
+
+def load(bench):
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    waves = readback.load_wrdata(folder / "readback.txt")
+    expect = readback.load_expectations(pathlib.Path(__file__).parent / f"{bench}.expect.json")
+    for index, name in enumerate(expect.get("probes", [])):
+        waves[name] = waves.pop(f"probe{index}")
+    return waves, expect, float(os.environ["SIGNOFF_VDD"])
+
+
+def read_errors(waves, expect, vdd):
+    return readback.read_errors(waves, expect["reads"], vdd)
+
+
+def function(waves, expect, vdd):
+    print(f"errors = {read_errors(waves, expect, vdd)}")
+
+
+def modes(waves, expect, vdd):
+    print(f"errors = {read_errors(waves, expect, vdd)}")
+
+
+def access(waves, expect, vdd):
+    """Clock 50% to each output bit's 50% crossing, over reads that change the bit."""
+    time, clock = waves["time"], waves["v(clk)"]
+    worst = 0.0
+    previous = None
+    for read in expect["reads"]:
+        edge = waveform.crossing(time, clock, vdd / 2, "rise", after=read["edge"] - 1e-9)
+        if previous is not None:
+            for bit in range(WIDTH):
+                before, after = (previous >> bit) & 1, (read["word"] >> bit) & 1
+                if before != after:
+                    done = waveform.crossing(time, waves[f"dout{bit}"], vdd / 2,
+                                             "rise" if after else "fall", after=edge)
+                    if done > read["t"]:
+                        raise ValueError(f"bit {bit} of the read at {edge:g} s is not valid at its sample")
+                    worst = max(worst, done - edge)
+        previous = read["word"]
+    print(f"access_ns = {worst * 1e9:.4f}")
+    print(f"access_errors = {read_errors(waves, expect, vdd)}")
+
+
+def wake(waves, expect, vdd):
+    """Drowsy bit falling to the tester's first read edge, where the word came back."""
+    time = waves["time"]
+    row, word = expect["row"], expect["word"]
+    retained = []
+    lowest_ready = 100.0
+    for code in (0, 15):
+        start = expect["marks"][f"wake_code{code}"]
+        fall = waveform.crossing(time, waves["v(dr5)"], vdd / 2, "fall", after=start)
+        ready = waveform.crossing(time, waves["v(wake_ready)"], vdd / 2, "rise", after=fall)
+        for r in range(16):
+            level = readback.sample(time, waves[f"v(xdut.xcore.vv{r})"], ready)[0]
+            lowest_ready = min(lowest_ready, 100.0 * level / vdd)
+        first = waveform.crossing(time, waves["v(clk)"], vdd / 2, "rise", after=ready)
+        second = waveform.crossing(time, waves["v(clk)"], vdd / 2, "rise", after=first + 20e-9)
+        good = []
+        for edge in (first, second):
+            levels = [readback.sample(time, waves[f"dout{bit}"], edge + 9.5e-9)[0] for bit in range(WIDTH)]
+            value, undecided = readback.word(levels, vdd)
+            good.append(readback.bit_errors(value, word, undecided) == 0)
+        wake_ns = (first - fall) * 1e9 if good[0] else (second - fall) * 1e9
+        print(f"wake_code{code}_ns = {wake_ns:.4f}")
+        print(f"retained_code{code} = {int(good[1] or good[0])}")
+        if good[0] or good[1]:
+            retained.append(wake_ns)
+    print(f"vvdd_at_ready_pct = {lowest_ready:.3f}")
+    if not retained:
+        raise SystemExit("no code retained the word, so wake_ns has no value")
+    print(f"wake_ns = {max(retained):.4f}")
+
+
+def leakage(waves, expect, vdd):
+    time = waves["time"]
+    array = -waves["i(vvdda)"]
+    rail = waves["i(vmeter)"]
+    active = waveform.mean(time, array, expect["active"]["start"], expect["active"]["stop"])
+    if active <= 0:
+        raise ValueError("the active array draws no current")
+    worst = 0.0
+    for entry in expect["windows"]:
+        from_vdd = waveform.mean(time, array, entry["start"], entry["stop"])
+        from_rail = waveform.mean(time, rail, entry["start"], entry["stop"])
+        ratio = 100.0 * (from_vdd + from_rail) / active
+        print(f"ratio_code{entry['code']}_pct = {ratio:.3f}")
+        worst = max(worst, ratio)
+    print(f"active_ua = {active * 1e6:.4f}")
+    print(f"ratio_pct = {worst:.3f}")
+
+
+def drowsy_current(waves, expect, vdd):
+    time = waves["time"]
+    total = -(waves["i(vvdd)"] + waves["i(vvdda)"])
+    worst = 0.0
+    for entry in expect["windows"]:
+        current = waveform.mean(time, total, entry["start"], entry["stop"])
+        print(f"idd_code{entry['code']}_ua = {current * 1e6:.4f}")
+        worst = max(worst, current)
+    print(f"idd_ua = {worst * 1e6:.4f}")
+
+
+def rail_entry(waves, expect, vdd):
+    time, rail = waves["time"], waves["v(xdut.vret)"]
+    settle = dip = peak = 0.0
+    for event in expect["events"]:
+        level = waveform.mean(time, rail, event["level_from"], event["entry"])
+        t, v = waveform.window(time, rail, event["entry"], event["stop"])
+        final = waveform.mean(time, rail, event["stop"] - 30e-9, event["stop"])
+        try:
+            this_settle = waveform.settle_time(time, rail, event["entry"], event["stop"], level, 0.005)
+        except ValueError:
+            # not back within 5 mV by the end of the window: the window is a lower bound
+            this_settle = event["stop"] - event["entry"]
+            print(f"{event['name']}_settled = 0")
+        this_peak = (v.max() - level) * 1e3
+        this_dip = max(0.0, (level - v.min()) * 1e3)
+        print(f"{event['name']}_settle_ns = {this_settle * 1e9:.3f}")
+        print(f"{event['name']}_peak_mv = {this_peak:.3f}")
+        print(f"{event['name']}_dip_mv = {this_dip:.3f}")
+        print(f"{event['name']}_shift_mv = {(final - level) * 1e3:.3f}")
+        settle, dip, peak = max(settle, this_settle), max(dip, this_dip), max(peak, this_peak)
+    print(f"settle_ns = {settle * 1e9:.3f}")
+    print(f"dip_mv = {dip:.3f}")
+    print(f"peak_mv = {peak:.3f}")
+
+
+if __name__ == "__main__":
+    bench = sys.argv[1]
+    handlers = {f.__name__: f for f in (function, modes, access, wake, leakage, drowsy_current, rail_entry)}
+    handlers[bench](*load(bench))

@@ -1,0 +1,10 @@
+.subckt rail_generator vref c0 c1 c2 c3 vret vdd vss
+xbias pbias nbias vdd vss rail_bias
+xota tap vref gate vret pbias nbias vdd vss rail_ota
+xpass gate vret nbias vdd vss rail_pass
+xladder vret tap c0 c1 c2 c3 vdd vss rail_ladder
+
+* decoupling
+xcd1 vret vss cap_cmim w=40u l=40u  $ 2.4 pF
+xcd2 vret vss cap_cmim w=40u l=40u  $ 2.4 pF
+.ends

@@ -1,0 +1,65 @@
+# Each case fills the behavioural macro's retention table: every bit retains
+# both values down to `lowest`, except the listed weak bits.
+
+[[case]]
+name = "nominal"
+lowest = 4
+guard = 2
+expect_fail = 0
+expect_lowest = 4
+expect_shipped = 6
+
+[[case]]
+name = "retains_to_code_0"
+lowest = 0
+guard = 3
+expect_fail = 0
+expect_lowest = 0
+expect_shipped = 3
+
+[[case]]
+name = "fails_at_code_15"
+lowest = 16
+guard = 1
+expect_fail = 1
+
+[[case]]
+name = "guard_overflow"
+lowest = 11
+guard = 5
+expect_fail = 1
+
+[[case]]
+name = "guard_to_15_exactly"
+lowest = 11
+guard = 4
+expect_fail = 0
+expect_lowest = 11
+expect_shipped = 15
+
+[[case]]
+name = "wake_timeout"
+lowest = 4
+guard = 1
+stuck_not_ready = true
+expect_fail = 1
+
+# row 0 bit 0 holds a 1 (stored by the checkerboard) down to code 0 but a 0 only down to code 6
+[[case]]
+name = "weak_zero_state"
+lowest = 2
+guard = 1
+weak = [{row = 0, bit = 0, value = 0, lowest = 6}]
+expect_fail = 0
+expect_lowest = 6
+expect_shipped = 7
+
+# row 1 bit 0 holds a 0 (stored by the checkerboard) down to code 1 but a 1 only down to code 9
+[[case]]
+name = "weak_one_state"
+lowest = 1
+guard = 2
+weak = [{row = 1, bit = 0, value = 1, lowest = 9}]
+expect_fail = 0
+expect_lowest = 9
+expect_shipped = 11
