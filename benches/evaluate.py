@@ -115,7 +115,7 @@ def drowsy_current(waves, expect, vdd):
 
 
 def rail_entry(waves, expect, vdd):
-    time, rail = waves["time"], waves["v(xdut.vret)"]
+    time, rail = waves["time"], waves["v(vret)"]
     settle = dip = peak = 0.0
     for event in expect["events"]:
         level = waveform.mean(time, rail, event["level_from"], event["entry"])

@@ -33,17 +33,25 @@ lbrka tapa inja 1e6
 cbrka inja acs 1
 
 xbiasb pbiasb nbiasb vdd 0 rail_bias
-xotab injb vref gateb varr pbiasb nbiasb vdd 0 rail_ota
-xpassb gateb varr nbiasb vdd 0 rail_pass
-xladderb varr tapb c0 c1 c2 c3 vdd 0 rail_ladder
-xcdb1 varr 0 cap_cmim w=40u l=40u
-xcdb2 varr 0 cap_cmim w=40u l=40u
+xotab injb vref gateb vretb pbiasb nbiasb vdd 0 rail_ota
+xpassb gateb vretb nbiasb vdd 0 rail_pass
+xladderb vretb tapb c0 c1 c2 c3 vdd 0 rail_ladder
+xcdb1 vretb 0 cap_cmim w=40u l=40u
+xcdb2 vretb 0 cap_cmim w=40u l=40u
 lbrkb tapb injb 1e6
 cbrkb injb acs 1
 
 vac acs 0 dc 0 ac 1
 
 * full drowsy array on the second regulator
+* the array hangs on vretb through 1 F for the loop, but takes its operating
+* point from a source at the nominal level behind 1 MH, and farr draws the same
+* current from vretb. This keeps the symmetric cells out of the regulator's
+* newton solve, where they would settle at their metastable point.
+carr vretb varr 1
+lfeed varr feed 1e6
+vfeed feed 0 {0.25+0.025*code}
+farr vretb 0 vfeed -1
 * every row sleeps with its word line low and its n-well at vdd. The bit lines
 * float in full drowsy, so each column's 16 cells share one bit-line pair with
 * 30 fF of wire and nothing else. Cells start from a checkerboard.
@@ -136,15 +144,10 @@ cbl15 bl15 0 30f
 cblb15 blb15 0 30f
 
 * starting point
-* the direct newton solve must succeed, because gmin stepping loses the
-* nodesets and leaves every symmetric cell at its metastable point. Cells get
-* the full rail level on their high side for the same reason.
-.nodeset v(vreta)={0.25+0.025*code} v(gatea)={vdd-0.35} v(pbiasa)={vdd-0.36} v(nbiasa)=0.2
-+ v(xotaa.x)=0.25 v(xotaa.tail)={vdd-0.7} v(xotaa.d1)=0.2 v(xotaa.vbc)=0.3
-+ v(xotaa.s1)=0.14 v(xotaa.s2)=0.14 v(xpassa.vcl)={vdd-0.5}
-.nodeset v(varr)={0.25+0.025*code} v(gateb)={vdd-0.35} v(pbiasb)={vdd-0.36} v(nbiasb)=0.2
-+ v(xotab.x)=0.25 v(xotab.tail)={vdd-0.7} v(xotab.d1)=0.2 v(xotab.vbc)=0.3
-+ v(xotab.s1)=0.14 v(xotab.s2)=0.14 v(xpassb.vcl)={vdd-0.5}
+* cells get the full rail level on their high side, so that newton does not
+* land on their metastable point
+.nodeset v(vreta)={0.25+0.025*code} v(gatea)={vdd-0.35} v(pbiasa)={vdd-0.36} v(nbiasa)=0.2 v(xotaa.x)=0.25 v(xotaa.tail)={vdd-0.7} v(xotaa.d1)=0.2 v(xotaa.vbc)=0.3 v(xotaa.s1)=0.14 v(xotaa.s2)=0.14 v(xpassa.vcl)={vdd-0.5}
+.nodeset v(vretb)={0.25+0.025*code} v(gateb)={vdd-0.35} v(pbiasb)={vdd-0.36} v(nbiasb)=0.2 v(xotab.x)=0.25 v(xotab.tail)={vdd-0.7} v(xotab.d1)=0.2 v(xotab.vbc)=0.3 v(xotab.s1)=0.14 v(xotab.s2)=0.14 v(xpassb.vcl)={vdd-0.5}
 .nodeset v(xrow0.vvdd)={0.25+0.025*code} v(xrow1.vvdd)={0.25+0.025*code} v(xrow2.vvdd)={0.25+0.025*code} v(xrow3.vvdd)={0.25+0.025*code} v(xrow4.vvdd)={0.25+0.025*code} v(xrow5.vvdd)={0.25+0.025*code} v(xrow6.vvdd)={0.25+0.025*code} v(xrow7.vvdd)={0.25+0.025*code} v(xrow8.vvdd)={0.25+0.025*code} v(xrow9.vvdd)={0.25+0.025*code} v(xrow10.vvdd)={0.25+0.025*code} v(xrow11.vvdd)={0.25+0.025*code} v(xrow12.vvdd)={0.25+0.025*code} v(xrow13.vvdd)={0.25+0.025*code} v(xrow14.vvdd)={0.25+0.025*code} v(xrow15.vvdd)={0.25+0.025*code}
 .nodeset v(xrow0.xb0.q)={0.25+0.025*code} v(xrow0.xb0.qb)=0 v(xrow0.xb1.q)=0 v(xrow0.xb1.qb)={0.25+0.025*code} v(xrow0.xb2.q)={0.25+0.025*code} v(xrow0.xb2.qb)=0 v(xrow0.xb3.q)=0 v(xrow0.xb3.qb)={0.25+0.025*code} v(xrow0.xb4.q)={0.25+0.025*code} v(xrow0.xb4.qb)=0 v(xrow0.xb5.q)=0 v(xrow0.xb5.qb)={0.25+0.025*code} v(xrow0.xb6.q)={0.25+0.025*code} v(xrow0.xb6.qb)=0 v(xrow0.xb7.q)=0 v(xrow0.xb7.qb)={0.25+0.025*code}
 .nodeset v(xrow0.xb8.q)={0.25+0.025*code} v(xrow0.xb8.qb)=0 v(xrow0.xb9.q)=0 v(xrow0.xb9.qb)={0.25+0.025*code} v(xrow0.xb10.q)={0.25+0.025*code} v(xrow0.xb10.qb)=0 v(xrow0.xb11.q)=0 v(xrow0.xb11.qb)={0.25+0.025*code} v(xrow0.xb12.q)={0.25+0.025*code} v(xrow0.xb12.qb)=0 v(xrow0.xb13.q)=0 v(xrow0.xb13.qb)={0.25+0.025*code} v(xrow0.xb14.q)={0.25+0.025*code} v(xrow0.xb14.qb)=0 v(xrow0.xb15.q)=0 v(xrow0.xb15.qb)={0.25+0.025*code}
@@ -187,6 +190,12 @@ set num_threads=1
 foreach cd 15 0
   alterparam code=$cd
   reset
+  op
+  let split = abs(v(xrow0.xb0.q)-v(xrow0.xb0.qb))
+  let split = vecmin(split) < abs(v(xrow15.xb15.q)-v(xrow15.xb15.qb)) ? split : abs(v(xrow15.xb15.q)-v(xrow15.xb15.qb))
+  set split_{$cd} = "$&split"
+  let iarr = -i(vfeed)
+  set iarr_{$cd} = "$&iarr"
   run
   foreach side a b
     let t = -v(tap$side)/v(inj$side)
@@ -228,6 +237,10 @@ echo "peak_above_ugf_noload_c0_db = $high_a0"
 echo "peak_above_ugf_noload_c15_db = $high_a15"
 echo "peak_above_ugf_array_c0_db = $high_b0"
 echo "peak_above_ugf_array_c15_db = $high_b15"
+echo "array_current_c0_a = $iarr_0"
+echo "array_current_c15_a = $iarr_15"
+echo "cell_split_c0_v = $split_0"
+echo "cell_split_c15_v = $split_15"
 compose pms values $pm_a0 $pm_a15 $pm_b0 $pm_b15
 let pm_deg = vecmin(pms)
 print pm_deg

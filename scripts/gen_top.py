@@ -29,24 +29,26 @@ def wrap(text, width=100):
 
 def core():
     out = [NOTE]
-    out.append(wrap(f".subckt niadrowsy_core {ports()} vdd vdda vret_gen vret_arr vss"))
+    # ngspice renames a net that shares its name with a parameter (vdd) where it stands at port
+    # 100 or later of a call, which the control call reaches, so the core's supply is vpwr
+    out.append(wrap(f".subckt niadrowsy_core {ports()} vpwr vdda vret_gen vret_arr vss"))
     out.append("\n* control, timer and decoder")
     out.append(wrap(f"xcontrol clk {names('a', 4)} {names('d', COLUMNS)} we {names('dr', ROWS)} "
                     f"{names('rdy', ROWS)} wlen saet ck {names('ra', 4)} {names('wd', COLUMNS)} wen sae preb "
-                    f"{names('en', ROWS)} {names('sleep', ROWS)} wake_ready vdd vss control"))
-    out.append("xtimer ck wlen saet vdd vss timer")
-    out.append(wrap(f"xdecoder {names('ra', 4)} wlen {names('en', ROWS)} {names('wl', ROWS)} vdd vss row_decoder"))
+                    f"{names('en', ROWS)} {names('sleep', ROWS)} wake_ready vpwr vss control"))
+    out.append("xtimer ck wlen saet vpwr vss timer")
+    out.append(wrap(f"xdecoder {names('ra', 4)} wlen {names('en', ROWS)} {names('wl', ROWS)} vpwr vss row_decoder"))
     out.append("\n* row supplies")
     for row in range(ROWS):
         out.append(f"xswitch{row} sleep{row} vret_arr vv{row} vdda vss drowsy_switch")
     for row in range(ROWS):
-        out.append(f"xdetect{row} vv{row} dr{row} rdy{row} vdd vss wake_detect")
+        out.append(f"xdetect{row} vv{row} dr{row} rdy{row} vpwr vss wake_detect")
     out.append("\n* array")
     for column in range(COLUMNS):
         out.append(wrap(f"xcol{column} {names('wl', ROWS)} {names('vv', ROWS)} preb wen wd{column} sae "
-                        f"q{column} vdda vdd vss column"))
+                        f"q{column} vdda vpwr vss column"))
     out.append("\n* retention rail")
-    out.append(f"xrail vref {names('c', 4)} vret_gen vdd vss rail_generator")
+    out.append(f"xrail vref {names('c', 4)} vret_gen vpwr vss rail_generator")
     out.append("\n* estimated wire")
     for row in range(ROWS):
         out.append(f"cwire_wl{row} wl{row} vss 32f")
