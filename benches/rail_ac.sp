@@ -144,10 +144,11 @@ cbl15 bl15 0 30f
 cblb15 blb15 0 30f
 
 * starting point
-* cells get the full rail level on their high side, so that newton does not
-* land on their metastable point
-.nodeset v(vreta)={0.25+0.025*code} v(gatea)={vdd-0.35} v(pbiasa)={vdd-0.36} v(nbiasa)=0.2 v(xotaa.x)=0.25 v(xotaa.tail)={vdd-0.7} v(xotaa.d1)=0.2 v(xotaa.vbc)=0.3 v(xotaa.s1)=0.14 v(xotaa.s2)=0.14 v(xpassa.vcl)={vdd-0.5}
-.nodeset v(vretb)={0.25+0.025*code} v(gateb)={vdd-0.35} v(pbiasb)={vdd-0.36} v(nbiasb)=0.2 v(xotab.x)=0.25 v(xotab.tail)={vdd-0.7} v(xotab.d1)=0.2 v(xotab.vbc)=0.3 v(xotab.s1)=0.14 v(xotab.s2)=0.14 v(xpassb.vcl)={vdd-0.5}
+* cells get the full rail level on their high side. Where newton still needs
+* gmin stepping (cold corners) the symmetric cells end at their metastable
+* point, which cell_split reports; the array current there stays in the nA range.
+.nodeset v(vreta)={0.25+0.025*code} v(gatea)={vdd-0.42} v(pbiasa)={vdd-0.41} v(nbiasa)=0.23 v(xotaa.x)=0.27 v(xotaa.tail)={vdd-0.65} v(xotaa.d1)=0.23 v(xotaa.vbc)=0.33 v(xotaa.s1)=0.12 v(xotaa.s2)=0.12 v(xpassa.vcl)={vdd-0.5}
+.nodeset v(vretb)={0.25+0.025*code} v(gateb)={vdd-0.42} v(pbiasb)={vdd-0.41} v(nbiasb)=0.23 v(xotab.x)=0.27 v(xotab.tail)={vdd-0.65} v(xotab.d1)=0.23 v(xotab.vbc)=0.33 v(xotab.s1)=0.12 v(xotab.s2)=0.12 v(xpassb.vcl)={vdd-0.5}
 .nodeset v(xrow0.vvdd)={0.25+0.025*code} v(xrow1.vvdd)={0.25+0.025*code} v(xrow2.vvdd)={0.25+0.025*code} v(xrow3.vvdd)={0.25+0.025*code} v(xrow4.vvdd)={0.25+0.025*code} v(xrow5.vvdd)={0.25+0.025*code} v(xrow6.vvdd)={0.25+0.025*code} v(xrow7.vvdd)={0.25+0.025*code} v(xrow8.vvdd)={0.25+0.025*code} v(xrow9.vvdd)={0.25+0.025*code} v(xrow10.vvdd)={0.25+0.025*code} v(xrow11.vvdd)={0.25+0.025*code} v(xrow12.vvdd)={0.25+0.025*code} v(xrow13.vvdd)={0.25+0.025*code} v(xrow14.vvdd)={0.25+0.025*code} v(xrow15.vvdd)={0.25+0.025*code}
 .nodeset v(xrow0.xb0.q)={0.25+0.025*code} v(xrow0.xb0.qb)=0 v(xrow0.xb1.q)=0 v(xrow0.xb1.qb)={0.25+0.025*code} v(xrow0.xb2.q)={0.25+0.025*code} v(xrow0.xb2.qb)=0 v(xrow0.xb3.q)=0 v(xrow0.xb3.qb)={0.25+0.025*code} v(xrow0.xb4.q)={0.25+0.025*code} v(xrow0.xb4.qb)=0 v(xrow0.xb5.q)=0 v(xrow0.xb5.qb)={0.25+0.025*code} v(xrow0.xb6.q)={0.25+0.025*code} v(xrow0.xb6.qb)=0 v(xrow0.xb7.q)=0 v(xrow0.xb7.qb)={0.25+0.025*code}
 .nodeset v(xrow0.xb8.q)={0.25+0.025*code} v(xrow0.xb8.qb)=0 v(xrow0.xb9.q)=0 v(xrow0.xb9.qb)={0.25+0.025*code} v(xrow0.xb10.q)={0.25+0.025*code} v(xrow0.xb10.qb)=0 v(xrow0.xb11.q)=0 v(xrow0.xb11.qb)={0.25+0.025*code} v(xrow0.xb12.q)={0.25+0.025*code} v(xrow0.xb12.qb)=0 v(xrow0.xb13.q)=0 v(xrow0.xb13.qb)={0.25+0.025*code} v(xrow0.xb14.q)={0.25+0.025*code} v(xrow0.xb14.qb)=0 v(xrow0.xb15.q)=0 v(xrow0.xb15.qb)={0.25+0.025*code}

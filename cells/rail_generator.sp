@@ -1,7 +1,7 @@
 .subckt rail_generator vref c0 c1 c2 c3 vret vdd vss
 xbias pbias nbias vdd vss rail_bias
-xota tap vref gate vret pbias nbias vdd vss rail_ota
-xpass gate vret nbias vdd vss rail_pass
+xota tap vref gate sdrv pbias vdd vss rail_ota
+xpass gate sdrv vret vdd vss rail_pass
 xladder vret tap c0 c1 c2 c3 vdd vss rail_ladder
 
 * decoupling

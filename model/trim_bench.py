@@ -21,20 +21,18 @@ def checkerboard(row, inverse):
     return (0xAAAA if row % 2 else 0x5555) ^ (0xFFFF if inverse else 0)
 
 
-def retention_deck(code):
+def retention_deck(code, inverse):
     s = Schedule(code=code)
     s.idle(20e-9)
-    dwell_ends = []
-    for inverse in (False, True):
-        for row in range(ROWS):
-            s.write(row, checkerboard(row, inverse))
-        s.set_drowsy((1 << ROWS) - 1)
-        s.idle(SETTLE + DWELL)
-        dwell_ends.append(s.time)
-        s.set_drowsy(0)
-        s.idle(30e-9)
-        for row in range(ROWS):
-            s.read(row, expect=checkerboard(row, inverse))
+    for row in range(ROWS):
+        s.write(row, checkerboard(row, inverse))
+    s.set_drowsy((1 << ROWS) - 1)
+    s.idle(SETTLE + DWELL)
+    dwell_end = s.time
+    s.set_drowsy(0)
+    s.idle(30e-9)
+    for row in range(ROWS):
+        s.read(row, expect=checkerboard(row, inverse))
     s.idle(10e-9)
     cells = [f"v(xdut.xcore.xcol{c}.xc{r}.{node})" for r in range(ROWS) for c in range(COLUMNS) for node in ("q", "qb")]
     rows = [f"v(xdut.xcore.vv{r})" for r in range(ROWS)]
@@ -59,37 +57,40 @@ def retention_deck(code):
         ".endc",
         ".end",
     ]) + "\n"
-    return deck, s, dwell_ends
+    return deck, s, dwell_end
 
 
-def held_errors(folder, code, vdd):
-    """Wrong or drifting bits for the checkerboard and its inverse at one code."""
+def held_errors(folder, code, inverse, vdd):
+    """Wrong or drifting bits of one pattern held at one code."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, schedule, dwell_ends = retention_deck(code)
+    deck, schedule, dwell_end = retention_deck(code, inverse)
     blocks.run(deck, "retention", folder)
     waves = readback.load_wrdata(folder / "retention.txt")
     time = waves["time"]
-    signal = lambda index: waves[f"w{index}"]  # noqa: E731
-    errors = []
-    for pattern, end in enumerate(dwell_ends):
-        reads = schedule.reads[pattern * ROWS:(pattern + 1) * ROWS]
-        wrong = 0
-        for read in reads:
-            row = read["row"]
-            levels = [readback.sample(time, signal(bit), read["t"])[0] for bit in range(COLUMNS)]
-            value, undecided = readback.word(levels, vdd)
-            bad = (value ^ read["word"]) | undecided
-            vv = readback.sample(time, signal(COLUMNS + row), end)[0]
-            for column in range(COLUMNS):
-                index = 2 * COLUMNS + 2 * (row * COLUMNS + column)
-                q = readback.sample(time, signal(index), end)[0]
-                qb = readback.sample(time, signal(index + 1), end)[0]
-                if readback.drift_errors([q], [qb], [vv]):
-                    bad |= 1 << column
-            wrong += bin(bad).count("1")
-        errors.append(wrong)
-    return errors
+    wrong = 0
+    for read in schedule.reads:
+        row = read["row"]
+        levels = [readback.sample(time, waves[f"w{bit}"], read["t"])[0] for bit in range(COLUMNS)]
+        value, undecided = readback.word(levels, vdd)
+        bad = (value ^ read["word"]) | undecided
+        vv = readback.sample(time, waves[f"w{COLUMNS + row}"], dwell_end)[0]
+        for column in range(COLUMNS):
+            index = 2 * COLUMNS + 2 * (row * COLUMNS + column)
+            q = readback.sample(time, waves[f"w{index}"], dwell_end)[0]
+            qb = readback.sample(time, waves[f"w{index + 1}"], dwell_end)[0]
+            if readback.drift_errors([q], [qb], [vv]):
+                bad |= 1 << column
+        wrong += bin(bad).count("1")
+    return wrong
+
+
+def held(folder, code, vdd):
+    """Checkerboard and inverse at one code, in two simulations side by side."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(held_errors, folder / f"code{code}_{name}", code, inverse, vdd)
+                for name, inverse in (("checkerboard", False), ("inverse", True))]
+        return [run.result() for run in runs]
 
 
 def main():
@@ -125,16 +126,11 @@ def main():
         return
 
     # both patterns held on the transistor macro
-    if shipped == lowest:
-        picked_errors = lowest_errors = held_errors(folder / "picked", shipped, vdd)
-    else:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            picked = pool.submit(held_errors, folder / "picked", shipped, vdd)
-            at_lowest = pool.submit(held_errors, folder / "lowest", lowest, vdd)
-            picked_errors, lowest_errors = picked.result(), at_lowest.result()
-    print(f"errors_checkerboard = {picked_errors[0]}")
-    print(f"errors_inverse = {picked_errors[1]}")
-    print(f"errors_at_lowest = {sum(lowest_errors)}")
+    picked = held(folder, shipped, vdd)
+    at_lowest = picked if lowest == shipped else held(folder, lowest, vdd)
+    print(f"errors_checkerboard = {picked[0]}")
+    print(f"errors_inverse = {picked[1]}")
+    print(f"errors_at_lowest = {sum(at_lowest)}")
 
 
 if __name__ == "__main__":

@@ -34,7 +34,7 @@ def deck(title, schedule, stop, probes, extra="", tester="", tmax="1n", core=Fal
         dut(core),
         schedule.sources(),
         tester,
-        power_up(),
+        power_up("xdut" if core else "xdut.xcore"),
         f".tran 20p {stop:.4e} 0 {tmax}",
         ".control",
         wrap(f"save {saves}"),
@@ -122,8 +122,11 @@ def wake_bench():
     # the pwl clock runs into the tester, which adds its own pulses
     tester = "\n".join([
         "* tester: a ramp that counts nanoseconds of wake_ready since the drowsy bit fell",
+        "* it rests near 100 before the first wake, so that no pulse comes early",
         "cramp ramp 0 1p",
-        "bramp 0 ramp i = (v(dr5) > {vdd}/2 ? -10m*v(ramp) : 0) + (v(wake_ready) > {vdd}/2 && v(ramp) < 100 ? 1m : 0)",
+        "rramp ramp 0 1g",
+        "bramp 0 ramp i = -10m*v(ramp)*0.5*(1 + tanh((v(dr5) - {vdd}/2)/0.05))"
+        " + 1m*0.5*(1 + tanh((v(wake_ready) - {vdd}/2)/0.05))*0.5*(1 - tanh(v(ramp) - 100))",
         "bclock s_clk_tester 0 v = {vdd}*(1 - max(1 - v(s_clk)/{vdd}, "
         "0.25*(1 + tanh((v(ramp) - 0.3)/0.03))*(1 - tanh((v(ramp) - 5.3)/0.03)) + "
         "0.25*(1 + tanh((v(ramp) - 50.3)/0.03))*(1 - tanh((v(ramp) - 55.3)/0.03))))",

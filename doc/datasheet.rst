@@ -1,0 +1,99 @@
+niadrowsy datasheet
+===================
+
+niadrowsy is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv
+devices on one supply (VDD, 1.08 to 1.32 V, -20 to 85 C). Each row can be held in a drowsy
+state from a retention rail VRET, which a 4-bit trim code sets to 0.250 + 0.025 x code volts.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - in
+     - the rising edge samples addr, din and we and starts one access
+   * - addr[3:0]
+     - in
+     - word (row) address
+   * - din[15:0]
+     - in
+     - write data
+   * - we
+     - in
+     - 1 writes din, 0 reads
+   * - drowsy[15:0]
+     - in
+     - one a row; 1 holds the row from VRET and blocks its word line
+   * - code[3:0]
+     - in
+     - retention trim code, static during a drowsy interval
+   * - vref
+     - in
+     - 0.25 V reference, a gate input
+   * - dout[15:0]
+     - out
+     - read data, held until the next read
+   * - wake_ready
+     - out
+     - 1 when every row whose drowsy bit is 0 is at full VDD and the bit lines have been
+       precharged
+   * - vdd, vss
+     - supply
+     - single supply; the substrate is vss
+
+In the SPICE view (``cells/niadrowsy.sp``) the buses are flat: ``a0..a3``, ``d0..d15``,
+``dr0..dr15``, ``c0..c3`` and ``q0..q15``.
+
+Operation
+---------
+
+A read or a write takes one clock cycle. While clk is low the bit lines are precharged. On the
+rising edge the inputs are registered, the addressed word line rises, and a timer fires the
+sense amplifiers and ends the word line. dout changes only on a read.
+
+Each row's drowsy bit is latched while clk is low, so a row never changes its supply during an
+access, and a drowsy bit that changes during an access takes effect once clk has fallen. The
+word-line enable of each row is latched from its ready signal in the same way. A row enters
+drowsy when its latched bit rises: its header from VDD turns off before its VRET switch turns
+on, and its charge flows into VRET, where the rail's sink removes it. When every row is drowsy
+the precharge turns off and the bit lines float. A row wakes when its bit falls: the VRET
+switch turns off, the header restores vvdd, and the row's detector raises ready after a delay.
+Precharge restarts as soon as the first row wakes with clk low, and wake_ready rises once every
+awake row is ready and the bit lines have had a full precharge delay. A read of a drowsy row
+returns no defined data and leaves the row unchanged.
+
+The code must not change while a row sits drowsy near its retention limit.
+
+Trim
+----
+
+The trim search (``rtl/trim_search.sv``) runs on the tester. It writes the checkerboard
+(0x5555 on even rows, 0xAAAA on odd rows), sets every drowsy bit, and steps the code down from
+15. At each code it holds the checkerboard and then its inverse in drowsy for a dwell of 1 us
+after a settling time, wakes the array, waits for wake_ready and reads all 16 words. The first
+code at which a word reads back wrong ends the search, and the lowest retaining code is the one
+above it. The shipped code is the lowest retaining code plus a guard band, which the tester
+takes from the aging model. The FSM raises ``fail`` when code 15 does not retain, when the
+lowest retaining code plus the guard band exceeds 15, or when wake_ready does not rise within
+64 tester cycles.
+
+Tester procedure:
+
+#. Power the part at the trim condition, drive vref at 0.25 V and start the tester clock
+   (5 ns, twice the macro clock).
+#. Apply the guard band on ``guard`` and pulse ``start``.
+#. Wait for ``done``. If ``fail`` is 1, reject the part.
+#. Otherwise program ``shipped_code`` into the part's code fuses.
+
+The aging model is not built yet, so the guard band is 0 in every run reported here.
+
+Figures
+-------
+
+See the results table in the README. Every figure there names the run that made it and comes
+from the schematic; no layout is drawn yet, so area is not reported.
