@@ -24,8 +24,8 @@ rsl sls sleep 1k
 * by a 1 MH choke that closes the loop for the operating point and a 1 F
 * coupling capacitor that carries the test signal
 xbiasa pbiasa nbiasa vdd 0 rail_bias
-xotaa inja vref gatea vreta pbiasa nbiasa vdd 0 rail_ota
-xpassa gatea vreta nbiasa vdd 0 rail_pass
+xotaa inja vref gatea sdrva pbiasa vdd 0 rail_ota
+xpassa gatea sdrva vreta vdd 0 rail_pass
 xladdera vreta tapa c0 c1 c2 c3 vdd 0 rail_ladder
 xcda1 vreta 0 cap_cmim w=40u l=40u
 xcda2 vreta 0 cap_cmim w=40u l=40u
@@ -33,8 +33,8 @@ lbrka tapa inja 1e6
 cbrka inja acs 1
 
 xbiasb pbiasb nbiasb vdd 0 rail_bias
-xotab injb vref gateb vretb pbiasb nbiasb vdd 0 rail_ota
-xpassb gateb vretb nbiasb vdd 0 rail_pass
+xotab injb vref gateb sdrvb pbiasb vdd 0 rail_ota
+xpassb gateb sdrvb vretb vdd 0 rail_pass
 xladderb vretb tapb c0 c1 c2 c3 vdd 0 rail_ladder
 xcdb1 vretb 0 cap_cmim w=40u l=40u
 xcdb2 vretb 0 cap_cmim w=40u l=40u
@@ -147,8 +147,8 @@ cblb15 blb15 0 30f
 * cells get the full rail level on their high side. Where newton still needs
 * gmin stepping (cold corners) the symmetric cells end at their metastable
 * point, which cell_split reports; the array current there stays in the nA range.
-.nodeset v(vreta)={0.25+0.025*code} v(gatea)={vdd-0.42} v(pbiasa)={vdd-0.41} v(nbiasa)=0.23 v(xotaa.x)=0.27 v(xotaa.tail)={vdd-0.65} v(xotaa.d1)=0.23 v(xotaa.vbc)=0.33 v(xotaa.s1)=0.12 v(xotaa.s2)=0.12 v(xpassa.vcl)={vdd-0.5}
-.nodeset v(vretb)={0.25+0.025*code} v(gateb)={vdd-0.42} v(pbiasb)={vdd-0.41} v(nbiasb)=0.23 v(xotab.x)=0.27 v(xotab.tail)={vdd-0.65} v(xotab.d1)=0.23 v(xotab.vbc)=0.33 v(xotab.s1)=0.12 v(xotab.s2)=0.12 v(xpassb.vcl)={vdd-0.5}
+.nodeset v(vreta)={0.25+0.025*code} v(gatea)={vdd-0.4} v(pbiasa)={vdd-0.41} v(nbiasa)=0.23 v(xotaa.x)=0.3 v(xotaa.tail)={vdd-0.65} v(xotaa.d1)=0.25 v(xotaa.vbc)=0.33 v(sdrva)=0
+.nodeset v(vretb)={0.25+0.025*code} v(gateb)={vdd-0.4} v(pbiasb)={vdd-0.41} v(nbiasb)=0.23 v(xotab.x)=0.3 v(xotab.tail)={vdd-0.65} v(xotab.d1)=0.25 v(xotab.vbc)=0.33 v(sdrvb)=0
 .nodeset v(xrow0.vvdd)={0.25+0.025*code} v(xrow1.vvdd)={0.25+0.025*code} v(xrow2.vvdd)={0.25+0.025*code} v(xrow3.vvdd)={0.25+0.025*code} v(xrow4.vvdd)={0.25+0.025*code} v(xrow5.vvdd)={0.25+0.025*code} v(xrow6.vvdd)={0.25+0.025*code} v(xrow7.vvdd)={0.25+0.025*code} v(xrow8.vvdd)={0.25+0.025*code} v(xrow9.vvdd)={0.25+0.025*code} v(xrow10.vvdd)={0.25+0.025*code} v(xrow11.vvdd)={0.25+0.025*code} v(xrow12.vvdd)={0.25+0.025*code} v(xrow13.vvdd)={0.25+0.025*code} v(xrow14.vvdd)={0.25+0.025*code} v(xrow15.vvdd)={0.25+0.025*code}
 .nodeset v(xrow0.xb0.q)={0.25+0.025*code} v(xrow0.xb0.qb)=0 v(xrow0.xb1.q)=0 v(xrow0.xb1.qb)={0.25+0.025*code} v(xrow0.xb2.q)={0.25+0.025*code} v(xrow0.xb2.qb)=0 v(xrow0.xb3.q)=0 v(xrow0.xb3.qb)={0.25+0.025*code} v(xrow0.xb4.q)={0.25+0.025*code} v(xrow0.xb4.qb)=0 v(xrow0.xb5.q)=0 v(xrow0.xb5.qb)={0.25+0.025*code} v(xrow0.xb6.q)={0.25+0.025*code} v(xrow0.xb6.qb)=0 v(xrow0.xb7.q)=0 v(xrow0.xb7.qb)={0.25+0.025*code}
 .nodeset v(xrow0.xb8.q)={0.25+0.025*code} v(xrow0.xb8.qb)=0 v(xrow0.xb9.q)=0 v(xrow0.xb9.qb)={0.25+0.025*code} v(xrow0.xb10.q)={0.25+0.025*code} v(xrow0.xb10.qb)=0 v(xrow0.xb11.q)=0 v(xrow0.xb11.qb)={0.25+0.025*code} v(xrow0.xb12.q)={0.25+0.025*code} v(xrow0.xb12.qb)=0 v(xrow0.xb13.q)=0 v(xrow0.xb13.qb)={0.25+0.025*code} v(xrow0.xb14.q)={0.25+0.025*code} v(xrow0.xb14.qb)=0 v(xrow0.xb15.q)=0 v(xrow0.xb15.qb)={0.25+0.025*code}

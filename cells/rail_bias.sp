@@ -3,7 +3,7 @@
 * beta multiplier, 8:1 density in weak inversion
 xn1 nbias nbias vss vss sg13_lv_nmos w=2u l=2u  $ unit nmos, long for mirror matching
 xn2 pbias nbias src vss sg13_lv_nmos w=16u l=2u  $ eight units
-xr src vss vss rhigh w=0.5u l=110u b=0  $ about 360 kohm, 0.2 uA a unit at tt
+xr src vss vss rhigh w=0.5u l=110u b=0  $ about 360 kohm, 0.3 uA a unit at tt
 xp1 nbias pbias vdd vdd sg13_lv_pmos w=2u l=2u  $ unit pmos
 xp2 pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u  $ unit pmos
 

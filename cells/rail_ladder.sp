@@ -1,3 +1,4 @@
+* typed out once by a short script, then commented and edited by hand
 .subckt rail_ladder vret tap c0 c1 c2 c3 vdd vss
 
 * ladder

@@ -8,5 +8,5 @@ xpp vret gate vdd vdd sg13_lv_pmos w=8u l=0.5u  $ weak inversion up to a few uA,
 
 * sink
 xnd sdrv sdrv vss vss sg13_lv_nmos w=0.3u l=0.13u  $ mirror input
-xns vret sdrv vss vss sg13_lv_nmos w=12u l=0.13u  $ forty times, 8 uA at full drive
+xns vret sdrv vss vss sg13_lv_nmos w=6u l=0.13u  $ twenty times, about 10 uA at full drive
 .ends
