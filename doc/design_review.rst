@@ -25,15 +25,18 @@ First round
        of the dwell.
      - blocker
      - NMOS sink from VRET (``rail_pass``) that the OTA turns on only when VRET is high, with no
-       static current; the pass gate is clamped so the OTA does not saturate; MIM decoupling on
-       VRET. The trim dwell starts after a settling time.
+       static current; the pass gate is clamped by a diode-connected PMOS so the OTA does not
+       saturate; 4.8 pF of MIM decoupling on VRET. The trim dwell starts after a settling time.
+       Open: the sink is still too slow (see :doc:`failures`).
      - ``rail_entry`` (rows ``rail_entry_settle``, ``rail_entry_dip``)
    * - DR2
      - A Miller capacitor across the OTA's second stage alone needs about 18 pF, with its
        right-half-plane zero below the crossover.
      - blocker
-     - Indirect compensation: the capacitor returns from VRET into the first stage through a
-       cascode (``rail_ota``).
+     - Indirect compensation was tried and oscillated near 5 MHz (see :doc:`failures`). The loop
+       is compensated instead by a series RC at the first stage's output, with the pass gate
+       driven from a diode-connected PMOS that sets a low-impedance pole (``rail_ota``,
+       ``rail_pass``).
      - ``rail_ac`` (row ``rail_phase_margin``)
    * - DR3
      - A whole trim search on transistors costs about 2,200 macro cycles a corner, past the CI

@@ -54,3 +54,67 @@ Current meter in a loop of capacitors
    (the MIM's 55 mOhm series resistance against the wire capacitance), and the first transient
    stopped with 'timestep too small' at vret_gen. The product decks now use the macro without the
    meter, and the two current benches put 10 Ohm in series with it.
+
+A parameter name as a net at port 100 or later
+   ngspice-45 renames a net that shares its name with a parameter (``vdd``) where it stands at
+   port 100 or later of a subcircuit call, and leaves it floating. The control call reaches port
+   114, so the control's supply floated near 1.02 V: registers were a cycle late, latches were
+   transparent in the wrong phase, and the operating point and transient of the whole macro
+   crawled. The core's supply net is now ``vpwr``.
+
+Row path
+--------
+
+VRET switch too slow at ss -20 C
+   A 4/0.13 um VRET switch left vvdd 33 mV above VRET after 1.1 us at ss -20 C, because the
+   stored-one nodes drain into vvdd through the reverse-biased pull-ups. At L = 0.3 um the
+   switch's weak-inversion current is about three times higher, and 16/0.3 um reaches 5 mV in
+   0.70 us.
+
+VRET switch leaking when off
+   A 40/0.13 um switch leaked 113 nA a row into VRET at ff while the row was awake. L = 0.3 um
+   cuts that about seven times, to 6.6 nA at 16 um.
+
+Switch gate logic drawing array current
+   The header and switch gate logic at L = 0.13 um drew 29 nA a row from the array supply in
+   drowsy at ff. With the header at 3/0.2 um and the gate logic at L = 0.2 um it is 9.6 nA.
+
+Wake detector delay too long
+   With 24 fF the detector raised ready 3.4 ns after the wake at ss (9.5 header time
+   constants). With 15 fF it is 2.6 ns, 7.2 time constants.
+
+Decoder slow into the word line
+   With symmetric gates the decoder took 422 ps from wlen to the word line at ss. Gates skewed
+   for the rising word line take 360 ps.
+
+Precharged flag too early
+   The flag left only 1.3 ns of precharge before it rose at ss. Its capacitor went from 19 to
+   29 fF, which gives 2.0 ns.
+
+Retention rail
+--------------
+
+Indirect compensation oscillated
+   A capacitor from VRET into the first stage's diode-side cascode oscillated near 5 MHz in
+   transient, although the opened loop showed 100 degrees or more. At 0.1 uA the cascode's 1/gm
+   (about 330 kOhm) puts a second integrator into the capacitor's own loop. The loop is now
+   compensated by a series 200 kOhm rhigh and 4 pF MIM at the first stage's output, and the pass
+   gate is driven from a diode-connected PMOS that mirrors four times into the pass device, which
+   also clamps the gate.
+
+Sink running statically
+   A gate clamp referenced to a replica, with its current mirrored into the sink, ran the sink
+   statically at ff. A comparator on the first stage's output gave a static sink at code 0 and a
+   dead zone that moved with the corner. The sink is now driven from a cascoded copy of the first
+   stage's diode side compared with 0.8 of the tail current.
+
+Narrow-width mirror ratio
+   A single 4 um copy of a 1 um mirror device gave six times the current, not four. The copy is
+   built from four unit devices.
+
+Sink too slow (open)
+   After a step of 0.6 pF at VDD onto VRET, VRET takes 0.8 to more than 1 us to settle within
+   5 mV, and dips 12 to 18 mV at ff. The first stage's output can only slew at its tail current
+   through the compensation resistor, and the sink threshold is taken at the OTA input, so at
+   code 15 it is scaled down by the feedback fraction. Not fixed; the rail entry rows stand in
+   the pending list.

@@ -29,9 +29,9 @@ cycles) was made with both tolerances, as ``ngspice -b run.sp`` on the deck that
      - 4,421
      - 258
 
-The project runs with ngspice's default ``reltol`` (1e-3), with gear integration, and it skips
-the direct and gmin-stepping attempts at the operating point (``noopiter gminsteps=0``), because
-the macro's operating point converges only by source stepping. At 47 ms an iteration and about
+The project runs with ngspice's default ``reltol`` (1e-3) and gear integration. Going straight
+to source stepping for the operating point (``noopiter gminsteps=0``) saved about a minute at
+tt but failed at ss -20 C, so the default sequence is kept. At 47 ms an iteration and about
 45 iterations a nanosecond of clocked operation, one 10 ns macro cycle costs about 20 CPU
 seconds at tt.
 
