@@ -118,3 +118,15 @@ Sink too slow (open)
    through the compensation resistor, and the sink threshold is taken at the OTA input, so at
    code 15 it is scaled down by the feedback fraction. Not fixed; the rail entry rows stand in
    the pending list.
+
+Open at other corners
+---------------------
+
+Wake testbench operating point at sf
+   At sf (1.08 V, -20 C) the wake testbench's operating point fails in gmin and source stepping,
+   with the transient's first point stopping at the vref node. Not fixed; the wake rows stand in
+   the pending list.
+
+Function testbench too slow at ss
+   At ss (1.08 V, -20 C) the function testbench did not finish within its 45 minutes in CI.
+   Not fixed; the function row stands in the pending list for that corner.

@@ -38,7 +38,67 @@ seconds at tt.
 Testbenches at tt
 -----------------
 
-RUN_COST_TABLE
+Single runs were made with ``signoff sim signoff/niadrowsy.toml BENCH --corner tt -j 1`` while
+three to five other simulations shared the machine. The CI column is the wall time of the same
+run inside the CI run of commit e2e3bf6, where eight or more simulations share the eight cores.
 
-Each testbench's ``minutes`` in ``signoff/niadrowsy.toml`` is about three times its tt run
-time, because the slow corners take longer.
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - what it simulates
+     - single run at tt (min)
+     - in CI at tt (min)
+   * - function
+     - whole macro, 16 writes, 1.2 us drowsy, 16 reads
+     - 12.6
+     - 16
+   * - wake
+     - whole macro, two writes, drowsy at codes 0 and 15, tester reads
+     - 14.4
+     - 33
+   * - modes
+     - whole macro, 13 accesses and 1.2 us of mode changes
+     - 7.1
+     -
+   * - access
+     - whole macro, 4 writes and 7 reads (ss, 85 C)
+     - 12.6
+     - 10 (ss, 85 C), 21 (ss, -20 C)
+   * - trim
+     - block runs, the search in Icarus, and two macro runs side by side
+     - 12.2
+     - 20
+   * - leakage
+     - whole macro, clock stopped, 16 codes (ff)
+     - 2.8
+     -
+   * - drowsy_current
+     - whole macro, clock stopped, codes 15 and 0
+     - 2.3
+     -
+   * - rail_entry
+     - rail, switches and array
+     - 2.4
+     -
+   * - rail_ac
+     - two rail generators, four loop-gain cases
+     - 0.4
+     -
+   * - startup
+     - rail generator and array, 10 us supply ramp, two codes
+     - over 10 (stopped)
+     -
+   * - hold_snm
+     - one sample: row levels and butterflies
+     - about 1
+     -
+
+The function testbench did not finish at ss (1.08 V, -20 C) within its 45 minutes in CI, and the
+wake testbench's operating point failed at sf. The whole CI run, with every testbench at every
+corner, takes well over an hour on eight cores, against an aim of 30 minutes. The whole-macro
+testbenches are the cause: each costs 15 to 45 minutes of CPU a corner, and five of them run at
+five corners.
+
+Each testbench's ``minutes`` in ``signoff/niadrowsy.toml`` is two to four times its single run
+time at tt, because the slow corners and a loaded machine take longer.

@@ -25,7 +25,36 @@ data but the lowest that keeps hold margin after ten years of BTI.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from the CI run of `signoff run signoff/niadrowsy.toml` (`bash .ci/run` on a
+clean clone of commit e2e3bf6) unless the run column says otherwise. Every figure is from the
+schematic: no block is drawn yet, so nothing is extracted.
+
+| row | limit | value | corner | netlist | run |
+|---|---|---|---|---|---|
+| function_tt (bits in error) | 0 | 0 | tt | schematic | CI |
+| function (bits in error) | 0 | 0 at tt, ff, fs, sf; ss not finished in 45 min | all | schematic | CI |
+| access_time (ns) | 5.0 | 2.98 (-20 C), 2.95 (85 C) | ss | schematic, not the extracted column | CI |
+| wake_time (ns) | 8.0 | 2.57 at tt; sf operating point failed | all | schematic | CI |
+| wake_vvdd_at_ready (%) | 90 | 100.0 at tt | all | schematic | CI |
+| retention_checkerboard (bits) | 0 | 0 at tt, code 0 | all | schematic | CI |
+| retention_inverse (bits) | 0 | 0 at tt, code 0 | all | schematic | CI |
+| trim_errors_at_lowest (bits) | 0 | 0 at tt | all | schematic | CI |
+| hold_snm (mV, 40 samples) | 60 | HOLD_SNM | ss, ff | schematic | CI |
+| drowsy_leakage_ratio (%) | 45 | 53.5 (code 14; code 15 is 32.9) | ff | schematic | `signoff sim ... leakage --corner ff` |
+| drowsy_supply_current (uA) | 12 | 3.51 | tt | schematic | `signoff sim ... drowsy_current --corner tt` |
+| rail_phase_margin (deg) | 50 | 70.4 at tt | all | schematic | `signoff sim ... rail_ac --corner tt` |
+| rail_startup (us) | 20 | not finished in 10 min at tt | all | schematic | `signoff sim ... startup --corner tt` |
+| modes (bits) | 0 | 0 at tt | all | schematic | `signoff sim ... modes --corner tt` |
+| rail_entry_settle (ns) | 100 | 400 (not settled in the window) at tt | all | schematic | `signoff sim ... rail_entry --corner tt` |
+| rail_entry_dip (mV) | 10 | 235 at tt | all | schematic | `signoff sim ... rail_entry --corner tt` |
+| switch_drop (mV) | 10 | 0.12 | fs | schematic | `signoff sim ... switch_drop --corner fs` |
+| logic_bench, logic_reset | 0 | 0, 0 | (none) | RTL in Icarus | CI |
+| qcrit_ratio (stretch) | 1.5 | not simulated | tt | | |
+| model_leakage_agreement, flow rows | | not built | | | |
+
+Rows that are not met at every corner, and the parts not built yet, are listed with their
+reasons in `signoff/pending`. Figures marked `signoff sim ...` were made with
+`signoff sim signoff/niadrowsy.toml BENCH --corner C` on the same netlists before the CI run.
 
 Only the last line of `signoff run` says what is signed off, and only `SIGNOFF PASS` is a
 sign-off. Every row that is not met, and every part that is not built yet, stands in
