@@ -36,12 +36,12 @@ schematic: no block is drawn yet, so nothing is extracted.
 | access_time (ns) | 5.0 | 2.98 (-20 C), 2.95 (85 C) | ss | schematic, not the extracted column | CI |
 | wake_time (ns) | 8.0 | 2.57 at tt; sf operating point failed | all | schematic | CI |
 | wake_vvdd_at_ready (%) | 90 | 100.0 at tt | all | schematic | CI |
-| retention_checkerboard (bits) | 0 | 0 at tt, code 0 | all | schematic | CI |
-| retention_inverse (bits) | 0 | 0 at tt, code 0 | all | schematic | CI |
+| retention_checkerboard (bits) | 0 | 0 at tt, ff and sf, code 0 | all | schematic | CI |
+| retention_inverse (bits) | 0 | 0 at tt, ff and sf, code 0 | all | schematic | CI |
 | trim_errors_at_lowest (bits) | 0 | 0 at tt | all | schematic | CI |
-| hold_snm (mV, 40 samples) | 60 | HOLD_SNM | ss, ff | schematic | CI |
-| drowsy_leakage_ratio (%) | 45 | 53.5 (code 14; code 15 is 32.9) | ff | schematic | `signoff sim ... leakage --corner ff` |
-| drowsy_supply_current (uA) | 12 | 3.51 | tt | schematic | `signoff sim ... drowsy_current --corner tt` |
+| hold_snm (mV, 40 samples) | 60 | 46.5 at ss, 0.05 at ff (every sample at code 0, guard band 0) | ss, ff | schematic | CI |
+| drowsy_leakage_ratio (%) | 45 | 30.5 (code 15, the worst) | ff | schematic | CI |
+| drowsy_supply_current (uA) | 12 | 3.83 (code 15) | tt | schematic | CI |
 | rail_phase_margin (deg) | 50 | 70.4 at tt | all | schematic | `signoff sim ... rail_ac --corner tt` |
 | rail_startup (us) | 20 | not finished in 10 min at tt | all | schematic | `signoff sim ... startup --corner tt` |
 | modes (bits) | 0 | 0 at tt | all | schematic | `signoff sim ... modes --corner tt` |
