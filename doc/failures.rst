@@ -130,3 +130,7 @@ Wake testbench operating point at sf
 Function testbench too slow at ss
    At ss (1.08 V, -20 C) the function testbench did not finish within its 45 minutes in CI.
    Not fixed; the function row stands in the pending list for that corner.
+
+Trim hold too slow at ss
+   At ss (1.08 V, -20 C) each of the trim testbench's two macro runs passed its own 50-minute
+   limit in CI, so the retention rows have no figure there. Not fixed.

@@ -36,8 +36,8 @@ schematic: no block is drawn yet, so nothing is extracted.
 | access_time (ns) | 5.0 | 2.98 (-20 C), 2.95 (85 C) | ss | schematic, not the extracted column | CI |
 | wake_time (ns) | 8.0 | 2.57 at tt; sf operating point failed | all | schematic | CI |
 | wake_vvdd_at_ready (%) | 90 | 100.0 at tt | all | schematic | CI |
-| retention_checkerboard (bits) | 0 | 0 at tt, ff and sf, code 0 | all | schematic | CI |
-| retention_inverse (bits) | 0 | 0 at tt, ff and sf, code 0 | all | schematic | CI |
+| retention_checkerboard (bits) | 0 | 0 at tt, ff, fs and sf, code 0; ss did not finish in 50 min | all | schematic | CI |
+| retention_inverse (bits) | 0 | 0 at tt, ff, fs and sf, code 0; ss did not finish in 50 min | all | schematic | CI |
 | trim_errors_at_lowest (bits) | 0 | 0 at tt | all | schematic | CI |
 | hold_snm (mV, 40 samples) | 60 | 46.5 at ss, 0.05 at ff (every sample at code 0, guard band 0) | ss, ff | schematic | CI |
 | drowsy_leakage_ratio (%) | 45 | 30.5 (code 15, the worst) | ff | schematic | CI |
