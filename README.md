@@ -53,8 +53,7 @@ schematic: no block is drawn yet, so nothing is extracted.
 | model_leakage_agreement, flow rows | | not built | | | |
 
 Rows that are not met at every corner, and the parts not built yet, are listed with their
-reasons in `signoff/pending`. Figures marked `signoff sim ...` were made with
-`signoff sim signoff/niadrowsy.toml BENCH --corner C` on the same netlists before the CI run.
+reasons in `signoff/pending`.
 
 Only the last line of `signoff run` says what is signed off, and only `SIGNOFF PASS` is a
 sign-off. Every row that is not met, and every part that is not built yet, stands in
