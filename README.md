@@ -43,7 +43,7 @@ schematic: no block is drawn yet, so nothing is extracted.
 | drowsy_leakage_ratio (%) | 45 | 30.5 (code 15, the worst) | ff | schematic | CI |
 | drowsy_supply_current (uA) | 12 | 3.83 (code 15) | tt | schematic | CI |
 | rail_phase_margin (deg) | 50 | 67.9 worst of tt, fs, sf, ss; no crossover found at ff | all | schematic | CI |
-| rail_startup (us) | 20 | 9.8 at tt, 24.8 at ss | all | schematic | CI |
+| rail_startup (us) | 20 | no value at three corners (operating point failed), 24.8 at ss | all | schematic | CI |
 | modes (bits) | 0 | 0 at tt and ff, 17 at sf | all | schematic | CI |
 | rail_entry_settle (ns) | 100 | 400 (not settled in the window) at ff, fs, sf, ss | all | schematic | CI |
 | rail_entry_dip (mV) | 10 | 8.5 (ff) to 10.4 (fs) | all | schematic | CI |
