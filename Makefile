@@ -11,7 +11,7 @@ setup: .venv/.done
 	touch $@
 
 netlists:
-	cd scripts && ../$(PYTHON) gen_top.py && ../$(PYTHON) gen_control.py && ../$(PYTHON) gen_decoder.py && ../$(PYTHON) gen_benches.py
+	cd scripts && ../$(PYTHON) gen_top.py && ../$(PYTHON) gen_control.py && ../$(PYTHON) gen_decoder.py && ../$(PYTHON) gen_benches.py && ../$(PYTHON) gen_char.py
 
 function: setup
 	signoff sim $(CONFIG) function --corner tt

@@ -10,6 +10,11 @@ from model import butterfly, readback
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = range(16)
 
+# A code retains a state when its hold lobe is at least this wide. About four times the kT/C
+# noise of a 1 fF storage node at 85 C (2.2 mV rms), so that a lobe which only a noiseless
+# simulation holds does not count.
+RETENTION_FLOOR = 0.010
+
 
 def level(code):
     """Retention rail set point in volts."""
@@ -145,8 +150,13 @@ def snm_by_code(curves, vvdd):
     return result
 
 
-def lowest_retaining(lobes, state, floor=0.0):
-    """Lowest code at and above which the state has a lobe; 16 when code 15 fails."""
+def thermal_noise(capacitance, temperature):
+    """kT/C noise in volts rms."""
+    return (1.380649e-23 * (temperature + 273.15) / capacitance) ** 0.5
+
+
+def lowest_retaining(lobes, state, floor=RETENTION_FLOOR):
+    """Lowest code at and above which the state's lobe exceeds the floor; 16 when code 15 fails."""
     lowest = 16
     for code in sorted(lobes, reverse=True):
         if lobes[code][0 if state else 1] > floor:
