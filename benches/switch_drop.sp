@@ -64,5 +64,7 @@ cblb15 blb15 0 30f
 .tran 1n 2u 0 5n
 .meas tran vret_mv avg par('1000*v(vret)') from=1.9u to=2u
 .meas tran vvdd_mv avg par('1000*v(vv)') from=1.9u to=2u
-.meas tran drop_mv avg par('1000*(v(vret)-v(vv))') from=1.9u to=2u
+.meas tran drop_signed_mv avg par('1000*(v(vret)-v(vv))') from=1.9u to=2u
+* vvdd above vret is no better than below it
+.meas tran drop_mv param='abs(drop_signed_mv)'
 .end
