@@ -125,7 +125,6 @@ def nominal_code(per_cell):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/hold_snm"))
-    corner = os.environ["SIGNOFF_CORNER"]
     seed = int(os.environ.get("SIGNOFF_SEED", "1"))
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -138,7 +137,7 @@ def main():
             per_cell[name][code] = cell_lobes(waves, name)
     nominal = nominal_code(per_cell)
     worst_target = max(lowest_code(by_code, state, TARGET) for by_code in per_cell.values() for state in (0, 1))
-    guard_codes = guard.codes(corner)
+    guard_codes = guard.codes()
     code = nominal + guard_codes
     print(f"nominal_code = {nominal}")
     print(f"mismatch_codes = {worst_target - nominal}")

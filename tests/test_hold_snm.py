@@ -73,7 +73,14 @@ def test_cell_lobes_from_a_sweep():
         hold_snm.cell_lobes(waves, 4)
 
 
-def test_guard_band_adds_its_parts():
-    assert guard.codes("ss") == guard.MISMATCH["ss"] + guard.AGING["ss"] + guard.TESTER["ss"]
+def test_guard_band_adds_its_parts_and_takes_the_worst_corner(monkeypatch):
+    monkeypatch.setattr(guard, "MISMATCH", {"ss": 2, "ff": 4})
+    monkeypatch.setattr(guard, "AGING", {"ss": 3, "ff": 1})
+    monkeypatch.setattr(guard, "TESTER", {"ss": 1, "ff": 0})
+    assert guard.at("ss") == 6
+    assert guard.at("ff") == 5
+    assert guard.codes() == 6
+    monkeypatch.setattr(guard, "AGING", {"ss": 0, "ff": 1})
+    assert guard.codes() == 5
     with pytest.raises(KeyError):
-        guard.codes("nokit_corner")
+        guard.at("nokit_corner")
