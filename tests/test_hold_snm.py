@@ -84,3 +84,17 @@ def test_guard_band_adds_its_parts_and_takes_the_worst_corner(monkeypatch):
     assert guard.codes() == 5
     with pytest.raises(KeyError):
         guard.at("nokit_corner")
+
+
+def test_snm_by_code_reads_each_code_at_its_own_supply():
+    def curve(supply, trip):
+        vin = np.linspace(0.0, supply, 301)
+        return vin, supply * 0.5 * (1.0 - np.tanh(60.0 * (vin - trip) / supply))
+    wide = curve(0.5, 0.25)
+    narrow = curve(0.3, 0.15)
+    curves = {0.5: (wide[0], wide[1], wide[1]), 0.3: (narrow[0], narrow[1], narrow[1])}
+    lobes = blocks.snm_by_code(curves, {3: 0.3, 11: 0.5})
+    assert lobes[11][0] > lobes[3][0] > 0
+    assert lobes[11][0] == pytest.approx(0.5 / 0.3 * lobes[3][0], rel=0.02)
+    with pytest.raises(KeyError):
+        blocks.snm_by_code(curves, {5: 0.4})
