@@ -56,9 +56,16 @@ A read or a write takes one clock cycle. While clk is low the bit lines are prec
 rising edge the inputs are registered, the addressed word line rises, and a timer fires the
 sense amplifiers and ends the word line. dout changes only on a read.
 
-Each row's drowsy bit is latched while clk is low, so a row never changes its supply during an
-access, and a drowsy bit that changes during an access takes effect once clk has fallen. The
-word-line enable of each row is latched from its ready signal in the same way. A row enters
+Each row's drowsy bit passes a latch that is transparent while clk is low and holds while clk
+is high, so a row never changes its supply during an access. A drowsy bit that rises at or
+before the rising clock edge blocks that cycle's access to its row. A bit that changes at least
+0.6 ns after the rising edge acts once clk has fallen and leaves the access whole. Between the
+two it may do either, so the drowsy bits must not rise there. The latch closes 0.31 to 0.36 ns
+after the edge at ss, -20 C (the slowest corner; 0.11 to 0.16 ns at ff), from
+``signoff sim char/characterize.toml row_latch`` on the schematic, so the stated hold time
+carries 0.24 ns of margin. A falling bit may act at once, because the row's latched ready
+signal keeps its word line low until vvdd is restored. The word-line enable of each row is
+latched from its ready signal in the same way. A row enters
 drowsy when its latched bit rises: its header from VDD turns off before its VRET switch turns
 on, and its charge flows into VRET, where the rail's sink removes it. When every row is drowsy
 the precharge turns off and the bit lines float. A row wakes when its bit falls: the VRET
