@@ -4,7 +4,7 @@
 # SNM at 60 mV or more, from the hold_snm bench run on another draw than the judged one:
 #   signoff sim signoff/niadrowsy.toml hold_snm --corner ss,ff --seed 2 --samples 120
 # (the largest mismatch_codes over its samples).
-MISMATCH = {"ss": 0, "ff": 0}
+MISMATCH = {"ss": 3, "ff": 5}
 
 # ten years of BTI, from the aging model (not built yet)
 AGING = {"ss": 0, "ff": 0}
