@@ -1,7 +1,8 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/niadrowsy.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup netlists function test logic signoff trim-cosim clean
+.PHONY: setup netlists function test logic signoff trim-cosim layout clean
 
 setup: .venv/.done
 
@@ -24,6 +25,11 @@ logic: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+layout: build/gds/column.gds
+
+build/gds/column.gds: layout/column.py
+	$(PYTHON_EXE) layout/column.py $@
 
 clean:
 	rm -rf build

@@ -19,10 +19,6 @@ xc13 bl blb wl13 vv13 vdda vss bitcell
 xc14 bl blb wl14 vv14 vdda vss bitcell
 xc15 bl blb wl15 vv15 vdda vss bitcell
 
-* estimated wire, 1 fF a cell
-cwbl bl vss 16f
-cwblb blb vss 16f
-
 * periphery
 xpre bl blb preb vdda precharge
 xwd bl blb wen din vdda vss write_driver
