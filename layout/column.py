@@ -39,10 +39,7 @@ STRIP_RIGHT = 4110
 
 # periphery rows in nm
 DEVICE_PITCH = 1350
-FIRST_DEVICE_X = 1000
-TIE_X = 300
 TRACK_PITCH = 410
-SPINE_X = -500
 
 
 class Drawing:
@@ -140,34 +137,40 @@ def contact_rows(height):
 
 
 class Row:
-    """A row of single-gate devices with its routing channel of Metal3 tracks below."""
+    """Devices mirrored about the column centre, with a channel of Metal3 tracks below.
 
-    def __init__(self, kind, well, devices):
+    left and right list (slot, device) pairs, slot 1 being next to the centre lanes; a device is
+    (drain, gate, source, width, length) in nm, drain towards the centre. tracks lists the nets
+    from the row downwards; nets joined by | share a track, and a net named a second time is a
+    shield tied to its spine.
+    """
+
+    def __init__(self, kind, well, tie, left, right, tracks):
         self.kind = kind
         self.well = well
-        self.devices = devices
+        self.tie = tie
+        self.left = left
+        self.right = right
+        self.tracks = tracks
         self.center = 0
-        self.tracks = {}
+
+    def devices(self):
+        return [device for _, device in self.left + self.right]
 
     def half_height(self):
-        return max(max(w, 300) // 2 for _, _, _, _, w, _ in self.devices)
-
-    def nets(self):
-        found = [self.well]
-        for _, drain, gate, source, _, _ in self.devices:
-            for net in (source, gate, drain):
-                if net not in found:
-                    found.append(net)
-        return found
+        return max(max(device[3], 300) // 2 for device in self.devices())
 
     def gate_contact_y(self):
         return self.center - self.half_height() - 220
+
+    def track_y(self, index):
+        return self.gate_contact_y() - 600 - TRACK_PITCH * index
 
     def top(self):
         return self.center + max(self.half_height(), 400) + 310
 
     def bottom(self):
-        return self.gate_contact_y() - 600 - TRACK_PITCH * (len(self.tracks) - 1) - 100
+        return self.track_y(len(self.tracks) - 1) - 100
 
 
 def draw_device(draw, x0, yc, gate_y, width, length, kind):
@@ -213,79 +216,106 @@ def draw_tie(draw, x, yc, gate_y, kind):
 
 
 def periphery_rows():
-    # (name, drain, gate, source, width, length) in nm; split devices are drawn as parallel fingers
-    precharge = Row("p", "vdda", [
-        ("xpre.xpbl", "bl", "preb", "vdda", 500, 180),
-        ("xpre.xeq", "bl", "preb", "blb", 300, 180),
-        ("xpre.xpblb", "blb", "preb", "vdda", 500, 180),
-        ("xwd.xpinv", "db", "din", "vdda", 300, 130),
-    ])
-    write = Row("n", "vss", [
-        ("xwd.xninv", "db", "din", "vss", 150, 130),
-        ("xwd.xnte", "bl", "wen", "nt", 1000, 130),
-        ("xwd.xntd", "nt", "db", "vss", 1000, 130),
-        ("xwd.xnbd", "nb", "din", "vss", 1000, 130),
-        ("xwd.xnbe", "blb", "wen", "nb", 1000, 130),
-    ])
+    # precharge and write driver; the equaliser is split so that each bit line sees one finger per side
+    precharge = Row("p", "vdda", ("left", 3), [
+        (1, ("blb", "preb", "bl", 150, 180)),
+        (2, ("bl", "preb", "vdda", 500, 180)),
+    ], [
+        (1, ("bl", "preb", "blb", 150, 180)),
+        (2, ("blb", "preb", "vdda", 500, 180)),
+        (3, ("db", "din", "vdda", 300, 130)),
+    ], ["vdda", "bl", "preb", "blb", "din", "db"])
+    write = Row("n", "vss", ("left", 3), [
+        (1, ("nt", "wen", "bl", 1000, 130)),
+        (2, ("nt", "db", "vss", 1000, 130)),
+    ], [
+        (1, ("nb", "wen", "blb", 1000, 130)),
+        (2, ("nb", "din", "vss", 1000, 130)),
+        (3, ("db", "din", "vss", 150, 130)),
+    ], ["vss", "nt|nb", "bl", "wen", "blb", "din", "db"])
 
-    # latch pairs interleaved a b b a between shorted dummies
-    sense_p = Row("p", "vdd", [
-        ("dummy", "vdd", "vdd", "vdd", 300, 400),
-        ("xsa.xpl", "sl", "slb", "head", 300, 400),
-        ("xsa.xpr", "slb", "sl", "head", 300, 400),
-        ("xsa.xpr", "slb", "sl", "head", 300, 400),
-        ("xsa.xpl", "sl", "slb", "head", 300, 400),
-        ("dummy", "vdd", "vdd", "vdd", 300, 400),
-        ("xsa.xil", "bl", "sae", "sl", 500, 130),
-        ("xsa.xir", "blb", "sae", "slb", 500, 130),
-        ("xsa.xhead", "head", "saeb", "vdd", 600, 250),
-        ("xsa.xsp", "saeb", "sae", "vdd", 300, 130),
-    ])
-    sense_n = Row("n", "vss", [
-        ("dummy", "vss", "vss", "vss", 750, 400),
-        ("xsa.xnl", "sl", "slb", "foot", 750, 400),
-        ("xsa.xnr", "slb", "sl", "foot", 750, 400),
-        ("xsa.xnr", "slb", "sl", "foot", 750, 400),
-        ("xsa.xnl", "sl", "slb", "foot", 750, 400),
-        ("dummy", "vss", "vss", "vss", 750, 400),
-        ("xsa.xfoot", "foot", "sae", "vss", 1000, 130),
-        ("xsa.xsn", "saeb", "sae", "vss", 150, 130),
-    ])
-    output_p = Row("p", "vdd", [
-        ("xsa.xop1", "om", "saeb", "vdd", 600, 130),
-        ("xsa.xop2", "sout", "slb", "om", 600, 130),
-        ("xsa.xobp1", "obm", "saeb", "vdd", 600, 130),
-        ("xsa.xobp2", "soutb", "sl", "obm", 600, 130),
-        ("xol.xp1", "n1", "sout", "vdd", 800, 130),
-        ("xol.xp2", "qb", "q", "n1", 800, 130),
-        ("xol.xp3", "n2", "soutb", "vdd", 800, 130),
-        ("xol.xp4", "q", "qb", "n2", 800, 130),
-    ])
-    output_n = Row("n", "vss", [
-        ("xsa.xon1", "sout", "saeb", "vss", 600, 130),
-        ("xsa.xon2", "sout", "slb", "vss", 600, 130),
-        ("xsa.xobn1", "soutb", "saeb", "vss", 600, 130),
-        ("xsa.xobn2", "soutb", "sl", "vss", 600, 130),
-        ("xol.xn1", "qb", "sout", "vss", 400, 130),
-        ("xol.xn2", "qb", "q", "vss", 400, 130),
-        ("xol.xn3", "q", "soutb", "vss", 400, 130),
-        ("xol.xn4", "q", "qb", "vss", 500, 130),
-    ])
-    driver_p = Row("p", "vdd", [
-        ("xol.xpb", "qd", "q", "vdd", 600, 130),
-        ("xol.xpo", "dout", "qd", "vdd", 1000, 130),
-        ("xol.xpo", "dout", "qd", "vdd", 1000, 130),
-    ])
-    driver_n = Row("n", "vss", [
-        ("xol.xnb", "qd", "q", "vss", 300, 130),
-        ("xol.xno", "dout", "qd", "vss", 1000, 130),
-    ])
+    # sense latch: the header and the enable inverter sit at the centre, next to the saeb lane,
+    # then the pairs a b b a about the centre with shorted dummies outside them
+    sense_p = Row("p", "vdd", ("left", 7), [
+        (1, ("head", "saeb", "vdd", 600, 250)),
+        (2, ("slb", "sl", "head", 300, 400)),
+        (3, ("sl", "slb", "head", 300, 400)),
+        (4, ("vdd", "vdd", "vdd", 300, 400)),
+        (5, ("sl", "sae", "bl", 500, 130)),
+    ], [
+        (1, ("saeb", "sae", "vdd", 300, 130)),
+        (2, ("slb", "sl", "head", 300, 400)),
+        (3, ("sl", "slb", "head", 300, 400)),
+        (4, ("vdd", "vdd", "vdd", 300, 400)),
+        (5, ("slb", "sae", "blb", 500, 130)),
+    ], ["saeb", "sae", "vdd", "sl", "head", "slb", "vdd", "bl|blb"])
+    sense_n = Row("n", "vss", ("left", 5), [
+        (1, ("foot", "sae", "vss", 1000, 130)),
+        (2, ("slb", "sl", "foot", 750, 400)),
+        (3, ("sl", "slb", "foot", 750, 400)),
+        (4, ("vss", "vss", "vss", 750, 400)),
+    ], [
+        (1, ("saeb", "sae", "vss", 150, 130)),
+        (2, ("slb", "sl", "foot", 750, 400)),
+        (3, ("sl", "slb", "foot", 750, 400)),
+        (4, ("vss", "vss", "vss", 750, 400)),
+    ], ["saeb", "sae", "vss", "sl", "foot", "slb", "vss"])
+
+    # output stage and nor latch
+    output_p = Row("p", "vdd", ("left", 5), [
+        (1, ("om", "saeb", "vdd", 600, 130)),
+        (2, ("sout", "slb", "om", 600, 130)),
+        (3, ("n1", "sout", "vdd", 800, 130)),
+        (4, ("qb", "q", "n1", 800, 130)),
+    ], [
+        (1, ("obm", "saeb", "vdd", 600, 130)),
+        (2, ("soutb", "sl", "obm", 600, 130)),
+        (3, ("n2", "soutb", "vdd", 800, 130)),
+        (4, ("q", "qb", "n2", 800, 130)),
+    ], ["saeb", "vdd", "sl", "om|obm", "slb", "vdd", "sout", "soutb", "n1|n2", "q", "qb"])
+    output_n = Row("n", "vss", ("left", 5), [
+        (1, ("sout", "saeb", "vss", 600, 130)),
+        (2, ("sout", "slb", "vss", 600, 130)),
+        (3, ("qb", "sout", "vss", 400, 130)),
+        (4, ("qb", "q", "vss", 400, 130)),
+    ], [
+        (1, ("soutb", "saeb", "vss", 600, 130)),
+        (2, ("soutb", "sl", "vss", 600, 130)),
+        (3, ("q", "soutb", "vss", 400, 130)),
+        (4, ("q", "qb", "vss", 500, 130)),
+    ], ["saeb", "vss", "sl", "sout", "soutb", "slb", "vss", "qb", "q"])
+
+    # output driver for the 10 fF load
+    driver_p = Row("p", "vdd", ("left", 2), [
+        (1, ("qd", "q", "vdd", 600, 130)),
+    ], [
+        (1, ("dout", "qd", "vdd", 1000, 130)),
+        (2, ("dout", "qd", "vdd", 1000, 130)),
+    ], ["vdd", "q", "qd", "dout"])
+    driver_n = Row("n", "vss", ("left", 2), [
+        (1, ("qd", "q", "vss", 300, 130)),
+    ], [
+        (1, ("dout", "qd", "vss", 1000, 130)),
+    ], ["vss", "q", "qd", "dout"])
     return [precharge, write, sense_p, sense_n, output_p, output_n, driver_p, driver_n]
 
 
-# nets that leave the array, in the order they turn down to their spines
-ARRAY_EXITS = [("bl", METAL3, BIT_X), ("blb", METAL3, BITB_X), ("vss", METAL2, PTAP_VIA_X),
-               ("vdda", METAL2, NTAP_VIA_X)]
+# spines: centre lanes between the two halves, outer lanes beyond the widest row
+CENTER_LANES = ["bl", "sout", "sl", "saeb", "slb", "soutb", "blb"]
+LEFT_LANES = ["vss", "sae", "q", "qd"]
+RIGHT_LANES = ["vdd", "vdda", "din", "db", "qb", "dout"]
+PORTS = ["din", "sae", "dout", "vdd", "vss", "vdda"]
+CENTER_X = CELL_WIDTH // 2
+INNER_STUB = TRACK_PITCH * (len(CENTER_LANES) + 1) // 2
+
+
+def slot_x(side, slot):
+    """Stub positions (outer, gate, inner) of a device slot."""
+    if side == "left":
+        inner = CENTER_X - INNER_STUB - DEVICE_PITCH * (slot - 1)
+        return inner - 840, inner - 420, inner
+    inner = CENTER_X + INNER_STUB + DEVICE_PITCH * (slot - 1)
+    return inner + 840, inner + 420, inner
 
 
 def build(layout):
@@ -330,89 +360,111 @@ def build(layout):
             draw.square(CONT, x, y, 80)
         draw.square(VIA1, NTAP_VIA_X, y, 95)
 
-    # periphery rows, top down
+    # spine positions
     rows = periphery_rows()
-    exit_y = [-700 - TRACK_PITCH * index for index in range(len(ARRAY_EXITS))]
-    top_y = exit_y[-1] - 500
+    stub_xs = []
     for row in rows:
-        nets = row.nets()
-        row.tracks = {net: index for index, net in enumerate(nets)}
-        row.center = top_y - (row.top() - row.center)
-        top_y = row.bottom() - 500
-
-    # nets in more than one row, or leaving the column, get a Metal2 spine on the left
-    uses = {}
-    for index, row in enumerate(rows):
-        for net in row.tracks:
-            uses.setdefault(net, set()).add(index)
-    ports = {"din", "sae", "dout", "vdd", "vss", "vdda"}
-    spine_nets = [net for net in uses if len(uses[net]) > 1 or net in ports or net in ("bl", "blb")]
-    spine_x = {net: SPINE_X - TRACK_PITCH * index for index, net in enumerate(spine_nets)}
+        for side, slots in (("left", row.left), ("right", row.right)):
+            for slot, _ in slots:
+                stub_xs += slot_x(side, slot)
+        stub_xs.append(slot_x(*row.tie)[1])
+    spine_x = {net: CENTER_X + TRACK_PITCH * (index - len(CENTER_LANES) // 2)
+               for index, net in enumerate(CENTER_LANES)}
+    for index, net in enumerate(LEFT_LANES):
+        spine_x[net] = min(stub_xs) - TRACK_PITCH * (index + 1)
+    for index, net in enumerate(RIGHT_LANES):
+        spine_x[net] = max(stub_xs) + TRACK_PITCH * (index + 1)
     spine_span = {}
 
     def reach(net, y):
         low, high = spine_span.get(net, (y, y))
         spine_span[net] = (min(low, y), max(high, y))
 
-    # array exits: each turns on Metal3 below the one before, so no turn crosses a line still going down
+    # bit lines step onto their lanes below the array, supplies turn out on Metal3 below them
     array_top = ROWS * CELL_HEIGHT
-    for (net, metal, x), y in zip(ARRAY_EXITS, exit_y):
-        if metal == METAL3:
-            box(METAL3, x - 100, y - 100, x + 100, array_top - NMOS_Y + 145)
-            box(METAL3, spine_x[net] - 145, y - 100, x + 100, y + 100)
-        else:
-            box(METAL2, x - 140, y - 145, x + 140, array_top + 145)
-            draw.square(VIA2, x, y, 95)
-            box(METAL3, spine_x[net] - 145, y - 100, x + 145, y + 100)
+    entry_y = -700
+    for net, x in (("bl", BIT_X), ("blb", BITB_X)):
+        box(METAL3, x - 100, entry_y - 145, x + 100, array_top - NMOS_Y + 145)
+        box(METAL3, min(x, spine_x[net]) - 100, entry_y - 145, max(x, spine_x[net]) + 100, entry_y + 145)
+        draw.square(VIA2, spine_x[net], entry_y, 95)
+        reach(net, entry_y)
+    for index, (net, x) in enumerate((("vss", PTAP_VIA_X), ("vdda", NTAP_VIA_X))):
+        y = entry_y - TRACK_PITCH * (index + 2)
+        box(METAL2, x - 140, y - 145, x + 140, array_top + 145)
+        draw.square(VIA2, x, y, 95)
+        box(METAL3, min(x, spine_x[net]) - 145, y - 100, max(x, spine_x[net]) + 145, y + 100)
         draw.square(VIA2, spine_x[net], y, 95)
         reach(net, y)
 
+    # periphery rows, top down
+    top_y = entry_y - TRACK_PITCH * 4 - 500
+    for row in rows:
+        row.center = top_y - (row.top() - row.center)
+        top_y = row.bottom() - 500
+
     for row in rows:
         gate_y = row.gate_contact_y()
-        track_y = {net: gate_y - 600 - TRACK_PITCH * index for net, index in row.tracks.items()}
-        stubs = {net: [] for net in row.tracks}
+        first_track = {}
+        shields = []
+        for index, entry in enumerate(row.tracks):
+            for net in entry.split("|"):
+                if net in first_track:
+                    shields.append((net, row.track_y(index)))
+                else:
+                    first_track[net] = row.track_y(index)
+        stubs = {net: [] for net in first_track}
 
-        draw_tie(draw, TIE_X, row.center, gate_y, "n" if row.kind == "p" else "p")
-        stubs[row.well].append(TIE_X)
-        left = TIE_X - 150
-        right = TIE_X + 150
-        for index, (_, drain, gate, source, width, length) in enumerate(row.devices):
-            x0 = FIRST_DEVICE_X + DEVICE_PITCH * index
-            draw_device(draw, x0, row.center, gate_y, width, length, row.kind)
-            stubs[source].append(x0)
-            stubs[gate].append(x0 + 420)
-            stubs[drain].append(x0 + 840)
-            right = x0 + 990
+        tie_x = slot_x(*row.tie)[1]
+        draw_tie(draw, tie_x, row.center, gate_y, "n" if row.kind == "p" else "p")
+        stubs[row.well].append(tie_x)
+        activ_left = activ_right = None
+        for side, slots in (("left", row.left), ("right", row.right)):
+            for slot, (drain, gate, source, width, length) in slots:
+                outer, middle, inner = slot_x(side, slot)
+                x0 = min(outer, inner)
+                draw_device(draw, x0, row.center, gate_y, width, length, row.kind)
+                stubs[source].append(outer)
+                stubs[gate].append(middle)
+                stubs[drain].append(inner)
+                activ_left = x0 - 150 if activ_left is None else min(activ_left, x0 - 150)
+                activ_right = x0 + 990 if activ_right is None else max(activ_right, x0 + 990)
 
-        # wells and implants
-        half = max(row.half_height(), 400)
+        # well and implant
+        half = row.half_height()
         if row.kind == "p":
-            box(PSD, FIRST_DEVICE_X - 450, row.center - row.half_height() - 300, right + 300,
-                row.center + row.half_height() + 300)
-            box(NWELL, left - 310, row.center - half - 310, right + 310, row.center + half + 310)
+            box(PSD, activ_left - 300, row.center - half - 300, activ_right + 300, row.center + half + 300)
+            well_left = min(activ_left, tie_x - 150) - 310
+            well_right = max(activ_right, tie_x + 150) + 310
+            reach_y = max(half, 400) + 310
+            box(NWELL, well_left, row.center - reach_y, well_right, row.center + reach_y)
 
-        # stubs down to the tracks, tracks out to the spines
+        # stubs down to their tracks, tracks out to the spines
         for net, xs in stubs.items():
-            y = track_y[net]
+            y = first_track[net]
             for x in xs:
                 box(METAL2, x - 100, y - 145, x + 100, gate_y + 145)
                 draw.square(VIA2, x, y, 95)
-            x_low = min(xs)
-            x_high = max(xs)
             if net in spine_x:
-                x_low = spine_x[net]
-                draw.square(VIA2, x_low, y, 95)
+                xs = xs + [spine_x[net]]
+                draw.square(VIA2, spine_x[net], y, 95)
                 reach(net, y)
+            x_low, x_high = min(xs), max(xs)
             if x_high - x_low < 430:
                 x_high = x_low + 430
             box(METAL3, x_low - 145, y - 100, x_high + 145, y + 100)
             if net in ("preb", "wen"):
-                draw.label(METAL3, net, x_high, y)
+                draw.label(METAL3, net, x_low, y)
+        for net, y in shields:
+            reach(net, y)
+            draw.square(VIA2, spine_x[net], y, 95)
+            x_low = min(min(stub_xs), spine_x[net])
+            x_high = max(max(stub_xs), spine_x[net])
+            box(METAL3, x_low - 145, y - 100, x_high + 145, y + 100)
 
     for net, (low, high) in spine_span.items():
         x = spine_x[net]
         box(METAL2, x - 100, low - 145, x + 100, high + 145)
-        if net in ports:
+        if net in PORTS:
             draw.label(METAL2, net, x, high)
 
     return top
