@@ -46,6 +46,45 @@ sae glitch from a late read qualifier
    Changing we while saet was still high glitched sae in the column bench. The read qualifier must
    change only while saet is low.
 
+Column layout
+-------------
+
+Figures in this section are from the drawn column: DRC and LVS through signoff, capacitance from
+its extraction, and split and output from the column testbench on the extracted netlist.
+
+Close vias merged into one by the extractor
+   Magic reads an array of vias by growing each via by 105 nm and shrinking it back, so vias
+   220 nm apart (the V1.b minimum) became one via. The source, gate and drain stubs of every
+   periphery device were 410 nm apart, which shorted them, and LVS found every port on the
+   substrate net. The stubs are now 420 nm apart, which leaves 230 nm between vias of different
+   nets.
+
+Gate poly notch in the bitcell
+   The pull-down gate widened to the 0.20 um pull-up length 55 nm above the cross-coupling
+   contact pad, which left a notch that failed Gat.b. The gate now widens at the pad's lower edge.
+
+Metal3 step where the bit line turns
+   The bit line ended 45 nm below the Metal3 line that takes it to its lane, which left a notch
+   that failed M3.b. Both now end flush.
+
+Sense latch offset from routing
+   The first periphery put all inter-row lanes on one side and the latch pair in one order. The
+   latch nodes carried 33 to 36 fF each, sae coupled 7.4 fF into sl and 0.6 fF into slb, and the
+   extracted column read a 0 as a 1 at ss. The periphery is now mirrored about centre lanes, the
+   latch pairs are interleaved a b b a about the centre, and sl and slb have the same neighbours.
+   sae now couples 1.4 and 1.3 fF into them, and both reads are correct at every corner.
+
+Slow sense enable complement
+   With saeb on an outer lane its wire reached 27 to 31 fF, and the 0.15 um pull-down of the
+   local inverter brought it only to 0.5 V within the sense window at ss. The header and the
+   inverter now sit at the centre next to the saeb lane, saeb carries 16 fF, and it crosses half
+   of VDD about 0.3 ns after sae at ss.
+
+Sense window too short in the column testbench
+   The first column testbench held sae high for 0.8 ns. The extracted output stage needs about
+   0.7 ns at ss, so dout never rose, while the schematic (with no wire) resolved in time. The
+   macro keeps sae high until the clock falls, and the testbench now does the same.
+
 Integration
 -----------
 

@@ -1,0 +1,253 @@
+Column layout
+=============
+
+The drawn core is one column: 16 bitcells, the precharge and equaliser, the write driver, the
+latch-type sense amplifier and the output latch. ``layout/column.py`` draws it with klayout.db
+into ``build/gds/column.gds`` (``make layout``). Devices are drawn directly (Activ, GatPoly,
+Cont, pSD and NWell) under the ordinary logic rules, and the SRAM marker is never drawn. The
+GDS is built, not committed.
+
+.. image:: column.png
+   :width: 200px
+
+``doc/column.png`` is rendered by ``layout/plot.py`` from the built GDS.
+
+Floorplan
+---------
+
+The array sits on top and the periphery below it.
+
+Every bitcell is one instance of ``column_bitcell``. Even rows are upright and odd rows are
+mirrored about their top edge, so a pair of rows shares one n-well band (vdda) and every vss rail
+is shared by the two rows that meet on it. The pull-ups sit in the band and the n-type devices
+in one diffusion strip below it (bit-line contact, access gate, storage node, pull-down, vss,
+and the mirror image). The two access gates are joined by a poly word line under the cell.
+
+A tie strip on the right of the array holds a substrate tie under every vss rail and an n-well
+tie in every band, with a vss and a vdda strap on Metal2.
+
+The periphery is eight device rows, each with a channel of Metal3 tracks below it. Every device
+is a single gate with its own diffusion. Source, gate and drain each drop on a Metal2 stub to the
+track of their net. Nets that join rows run on Metal2 lanes: seven centre lanes (bl, sout, sl,
+saeb, slb, soutb, blb) between the two halves, and outer lanes beyond the widest row. Each row is
+mirrored about the centre lanes, so every net on the bl side has its twin on the blb side at the
+same distance. The sense latch pairs are interleaved a b b a about the centre with shorted
+dummies outside them, and the latch nodes sl and slb have a head or foot track between them and
+a supply track on their other side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - devices
+   * - precharge (p, vdda well)
+     - bit-line precharge, equaliser in two fingers, write-data inverter pull-up
+   * - write (n)
+     - write stacks on bl and blb, write-data inverter pull-down
+   * - sense p (vdd well)
+     - latch header, enable inverter pull-up, latch pull-ups, dummies, isolation devices
+   * - sense n
+     - latch foot, enable inverter pull-down, latch pull-downs, dummies
+   * - output p (vdd well)
+     - output stage pull-ups, output latch pull-ups
+   * - output n
+     - output stage pull-downs, output latch pull-downs
+   * - driver p and n (vdd well)
+     - output buffer and driver
+
+Dimensions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - column bounding box
+     - 22.43 x 89.17 um
+   * - column area (signoff's column.area_um2)
+     - 2000 um2
+   * - bitcell pitch
+     - 2.800 um (x) by 2.885 um (y)
+   * - array with its tie strip
+     - 4.11 x 46.16 um
+   * - periphery
+     - 22.43 x 42.6 um
+
+Long nets
+---------
+
+Lengths are wire lengths summed over each net's shapes, printed by ``layout/nets.py`` from the
+built GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - Metal1 (um)
+     - Metal2 (um)
+     - Metal3 (um)
+     - note
+   * - bl
+     - 9.2
+     - 33.8
+     - 59.8
+     - Metal3 over the array (46.2 um), Metal2 lane through three periphery rows
+   * - blb
+     - 9.2
+     - 37.1
+     - 59.8
+     - as bl
+   * - wl0 to wl15
+     - 0.3
+     - 2.7
+     -
+     - across one column, with 1.85 um of poly joining the access gates
+   * - vv0 to vv15
+     - 3.2
+     -
+     -
+     - Metal1 rail over the pull-ups of the row
+   * - preb
+     - 1.7
+     - 6.8
+     - 7.1
+     -
+   * - wen
+     - 0.9
+     - 4.2
+     - 4.4
+     -
+   * - sae
+     - 2.1
+     - 12.4
+     - 32.1
+     -
+   * - din
+     - 1.3
+     - 13.9
+     - 10.6
+     -
+   * - dout
+     - 4.0
+     - 10.6
+     - 18.0
+     -
+
+Ports
+-----
+
+Every port is labelled in the top cell with text of datatype 25 on its metal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - metal
+     - where
+   * - wl0 to wl15
+     - Metal2
+     - word-line strap across the array, left end
+   * - vv0 to vv15
+     - Metal1
+     - row supply rail, left end
+   * - preb, wen
+     - Metal3
+     - their tracks in the precharge and write rows
+   * - din, sae, dout, vdd, vss, vdda
+     - Metal2
+     - top of their lanes
+
+Verification
+------------
+
+``make layout`` followed by ``signoff run signoff/column.toml`` (configuration of kind analog,
+the locked column limits and one row of the project's own) ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC, the kit's KLayout decks
+     - 0 errors (density rules are not run on this cell, antenna rules are not run)
+   * - LVS against cells/column.sp
+     - 135 devices and 40 ports match
+   * - extraction (capacitance only)
+     - column.wiring_fF = 232.9 fF
+   * - LU.b and wide-line spacing, ``layout/rules.py``
+     - violations = 0 (no line on the column is wide enough for the wide-line rules)
+   * - planted fault ``tests/faults/layout_well_tie.patch``
+     - caught by LVS (a floating well band)
+
+Bit-line capacitance in ``build/extracted/column.spice``, wiring only (junctions are in the
+device models):
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total (fF)
+     - to vss (fF)
+     - to the other bit line (fF)
+   * - bl
+     - 17.1
+     - 3.6
+     - 2.2
+   * - blb
+     - 18.3
+     - 5.2
+     - 2.2
+
+The project's row is the bit-line split at the 50% point of sae, on the extracted column, from
+``benches/column_split.sp``. The testbench writes row 0 to 0 and reads it, then writes it to 1
+and reads it, in 10 ns cycles. Every control comes through an inverter from a source with
+100 ps edges, the bit lines are precharged by the column's own precharge, the word line carries
+15 fF for the other columns, and sae rises 0.60 ns after the word line and stays high until the
+clock would fall. The smaller split of the two reads is reported, and dout is checked by reading
+the waveform.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - split (mV, limit 100)
+     - dout after the reads of 0 and 1
+   * - tt
+     - 612
+     - 0, 1.20 V
+   * - ss (-20 C)
+     - 331
+     - 0, 1.08 V
+   * - ss at 85 C
+     - 324
+     - 0, 1.08 V
+   * - ff
+     - 828
+     - 0, 1.32 V
+   * - sf
+     - 361
+     - 0, 1.08 V
+   * - fs
+     - 490
+     - 0, 1.08 V
+
+The ss 85 C line is from ``signoff sim signoff/column.toml column_split --corner ss --at
+temp=85``; the others are from the sign-off run.
+
+Schematic changes for the layout
+--------------------------------
+
+The estimated bit-line wire capacitors (16 fF on each bit line) left ``cells/column.sp``,
+because LVS refuses ideal elements. A macro netlist that keeps the schematic column must put
+them back around it. The bitcell's junction areas and perimeters in ``cells/bitcell_half.sp``
+are now those that the drawn cell extracts.
+
+Open items
+----------
+
+The periphery is 22.4 um wide while the array with its tie strip is 4.11 um wide, so the column
+does not yet pitch-match its neighbours in a 16-column macro. The sense output rises about
+0.7 ns after sae at ss in the extracted column, against about 0.3 ns in the schematic, because
+sl, slb and saeb carry 16 to 32 fF of wire. The access time of the macro has not been simulated
+with the extracted column.
