@@ -64,15 +64,15 @@ Dimensions
    * - item
      - value
    * - column bounding box
-     - 22.43 x 89.17 um
+     - 21.08 x 89.17 um
    * - column area (signoff's column.area_um2)
-     - 2000 um2
+     - 1880 um2
    * - bitcell pitch
      - 2.800 um (x) by 2.885 um (y)
    * - array with its tie strip
      - 4.11 x 46.16 um
    * - periphery
-     - 22.43 x 42.6 um
+     - 21.08 x 42.6 um
 
 Long nets
 ---------
@@ -121,7 +121,7 @@ built GDS.
    * - sae
      - 2.1
      - 12.4
-     - 32.1
+     - 29.4
      -
    * - din
      - 1.3
@@ -174,7 +174,7 @@ the locked column limits and one row of the project's own) ended SIGNOFF PASS.
    * - LVS against cells/column.sp
      - 135 devices and 40 ports match
    * - extraction (capacitance only)
-     - column.wiring_fF = 232.9 fF
+     - column.wiring_fF = 231.0 fF
    * - LU.b and wide-line spacing, ``layout/rules.py``
      - violations = 0 (no line on the column is wide enough for the wide-line rules)
    * - planted fault ``tests/faults/layout_well_tie.patch``
@@ -214,26 +214,27 @@ the waveform.
      - split (mV, limit 100)
      - dout after the reads of 0 and 1
    * - tt
-     - 612
+     - 611
      - 0, 1.20 V
    * - ss (-20 C)
-     - 331
+     - 330
      - 0, 1.08 V
    * - ss at 85 C
-     - 324
+     - 323
      - 0, 1.08 V
    * - ff
-     - 828
+     - 827
      - 0, 1.32 V
    * - sf
-     - 361
+     - 360
      - 0, 1.08 V
    * - fs
-     - 490
+     - 488
      - 0, 1.08 V
 
 The ss 85 C line is from ``signoff sim signoff/column.toml column_split --corner ss --at
-temp=85``; the others are from the sign-off run.
+temp=85``, the others from ``signoff sim`` at each corner, on the netlist that the sign-off run
+extracts. The sign-off run gave the same 330 mV at ss.
 
 Schematic changes for the layout
 --------------------------------
@@ -246,7 +247,7 @@ are now those that the drawn cell extracts.
 Open items
 ----------
 
-The periphery is 22.4 um wide while the array with its tie strip is 4.11 um wide, so the column
+The periphery is 21.1 um wide while the array with its tie strip is 4.11 um wide, so the column
 does not yet pitch-match its neighbours in a 16-column macro. The sense output rises about
 0.7 ns after sae at ss in the extracted column, against about 0.3 ns in the schematic, because
 sl, slb and saeb carry 16 to 32 fF of wire. The access time of the macro has not been simulated

@@ -1,5 +1,3 @@
-"""Draw the column cell (16 bitcells, precharge, write driver, sense amplifier and output latch)."""
-
 import sys
 from pathlib import Path
 
@@ -111,7 +109,9 @@ def draw_bitcell(draw):
     box(METAL1, 1085, 1795, 1895, 1955)
     box(METAL1, 905, 1315, 1715, 1475)
 
-    # supply and ground stubs; their inner ends stop flush with the contact to keep clear of the coupling wires
+    # supply and ground stubs
+    # their inner ends stop flush with the contact, without an end cap, to keep 0.18 um from the
+    # coupling wires; the cap on both sides of the contact satisfies M1.c1 instead
     box(METAL1, 1270, 0, 1530, 1105)
     box(METAL1, 1270, 2165, 1530, 2600)
 
@@ -173,7 +173,7 @@ class Row:
         return self.track_y(len(self.tracks) - 1) - 100
 
 
-def draw_device(draw, x0, yc, gate_y, width, length, kind):
+def draw_device(draw, x0, yc, gate_y, width, length):
     box = draw.box
     pad = max(width, 300)
 
@@ -186,6 +186,8 @@ def draw_device(draw, x0, yc, gate_y, width, length, kind):
         box(ACTIV, x0 + 150, yc - width // 2, x0 + 690, yc + width - width // 2)
 
     # gate with its contact below the diffusion
+    # the three stubs stand 420 nm apart: Magic merges vias up to 220 nm apart into one when it
+    # reads the GDS, which would short source, gate and drain in the extracted netlist
     gate_x = x0 + 420
     box(GATPOLY, gate_x - length // 2, gate_y - 150, gate_x + length - length // 2,
         yc + width - width // 2 + 180)
@@ -202,7 +204,6 @@ def draw_device(draw, x0, yc, gate_y, width, length, kind):
             draw.square(CONT, x, first + 340 * index, 80)
         box(METAL1, x - 105, gate_y - 145, x + 105, first + 340 * (count - 1) + 130)
         draw.square(VIA1, x, gate_y, 95)
-
 
 
 def draw_tie(draw, x, yc, gate_y, kind):
@@ -236,7 +237,7 @@ def periphery_rows():
 
     # sense latch: the header and the enable inverter sit at the centre, next to the saeb lane,
     # then the pairs a b b a about the centre with shorted dummies outside them
-    sense_p = Row("p", "vdd", ("left", 7), [
+    sense_p = Row("p", "vdd", ("left", 6), [
         (1, ("head", "saeb", "vdd", 600, 250)),
         (2, ("slb", "sl", "head", 300, 400)),
         (3, ("sl", "slb", "head", 300, 400)),
@@ -422,7 +423,7 @@ def build(layout):
             for slot, (drain, gate, source, width, length) in slots:
                 outer, middle, inner = slot_x(side, slot)
                 x0 = min(outer, inner)
-                draw_device(draw, x0, row.center, gate_y, width, length, row.kind)
+                draw_device(draw, x0, row.center, gate_y, width, length)
                 stubs[source].append(outer)
                 stubs[gate].append(middle)
                 stubs[drain].append(inner)
