@@ -28,12 +28,12 @@ tie in every band, with a vss and a vdda strap on Metal2.
 
 The periphery is eight device rows, each with a channel of Metal3 tracks below it. Every device
 is a single gate with its own diffusion. Source, gate and drain each drop on a Metal2 stub to the
-track of their net. Nets that join rows run on Metal2 lanes: seven centre lanes (bl, sout, sl,
-saeb, slb, soutb, blb) between the two halves, and outer lanes beyond the widest row. Each row is
-mirrored about the centre lanes, so every net on the bl side has its twin on the blb side at the
-same distance. The sense latch pairs are interleaved a b b a about the centre with shorted
-dummies outside them, and the latch nodes sl and slb have a head or foot track between them and
-a supply track on their other side.
+track of their net. Nets that join rows, or leave the column, run on vertical Metal4 spines over
+the rows. Each row is mirrored about the column centre, so every net on the bl side has its twin
+on the blb side at the same distance: the spines of bl and blb continue the bit lines straight
+down, and sl, saeb and slb sit at the centre between sout and soutb. The sense latch pairs are
+interleaved a b b a about the centre with shorted dummies outside them, and the latch nodes sl
+and slb have a head or foot track between them and a supply track on their other side.
 
 .. list-table::
    :header-rows: 1
@@ -64,15 +64,15 @@ Dimensions
    * - item
      - value
    * - column bounding box
-     - 21.08 x 89.17 um
+     - 14.93 x 88.03 um
    * - column area (signoff's column.area_um2)
-     - 1880 um2
+     - 1314 um2
    * - bitcell pitch
      - 2.800 um (x) by 2.885 um (y)
    * - array with its tie strip
      - 4.11 x 46.16 um
    * - periphery
-     - 21.08 x 42.6 um
+     - 14.93 x 41.5 um
 
 Long nets
 ---------
@@ -87,51 +87,61 @@ built GDS.
      - Metal1 (um)
      - Metal2 (um)
      - Metal3 (um)
+     - Metal4 (um)
      - note
    * - bl
      - 9.2
-     - 33.8
-     - 59.8
-     - Metal3 over the array (46.2 um), Metal2 lane through three periphery rows
+     - 17.1
+     - 54.8
+     - 15.6
+     - Metal3 over the array (46.2 um), Metal4 spine through three periphery rows
    * - blb
      - 9.2
-     - 37.1
-     - 59.8
+     - 20.3
+     - 54.8
+     - 15.6
      - as bl
    * - wl0 to wl15
      - 0.3
      - 2.7
+     -
      -
      - across one column, with 1.85 um of poly joining the access gates
    * - vv0 to vv15
      - 3.2
      -
      -
+     -
      - Metal1 rail over the pull-ups of the row
    * - preb
      - 1.7
      - 6.8
-     - 7.1
+     - 4.4
+     -
      -
    * - wen
      - 0.9
      - 4.2
-     - 4.4
+     - 1.7
+     -
      -
    * - sae
      - 2.1
-     - 12.4
-     - 29.4
+     - 6.5
+     - 15.5
+     - 5.9
      -
    * - din
      - 1.3
-     - 13.9
-     - 10.6
+     - 8.4
+     - 2.4
+     - 5.5
      -
    * - dout
      - 4.0
-     - 10.6
-     - 18.0
+     - 6.4
+     - 8.8
+     - 4.2
      -
 
 Ports
@@ -155,8 +165,8 @@ Every port is labelled in the top cell with text of datatype 25 on its metal.
      - Metal3
      - their tracks in the precharge and write rows
    * - din, sae, dout, vdd, vss, vdda
-     - Metal2
-     - top of their lanes
+     - Metal4
+     - top of their spines
 
 Verification
 ------------
@@ -174,7 +184,7 @@ the locked column limits and one row of the project's own) ended SIGNOFF PASS.
    * - LVS against cells/column.sp
      - 135 devices and 40 ports match
    * - extraction (capacitance only)
-     - column.wiring_fF = 231.0 fF
+     - column.wiring_fF = 203.3 fF
    * - LU.b and wide-line spacing, ``layout/rules.py``
      - violations = 0 (no line on the column is wide enough for the wide-line rules)
    * - planted fault ``tests/faults/layout_well_tie.patch``
@@ -191,19 +201,19 @@ device models):
      - to vss (fF)
      - to the other bit line (fF)
    * - bl
-     - 17.1
-     - 3.6
-     - 2.2
+     - 14.0
+     - 3.4
+     - 1.6
    * - blb
-     - 18.3
-     - 5.2
-     - 2.2
+     - 16.0
+     - 5.9
+     - 1.6
 
 The project's row is the bit-line split at the 50% point of sae, on the extracted column, from
 ``benches/column_split.sp``. The testbench writes row 0 to 0 and reads it, then writes it to 1
 and reads it, in 10 ns cycles. Every control comes through an inverter from a source with
 100 ps edges, the bit lines are precharged by the column's own precharge, the word line carries
-15 fF for the other columns, and sae rises 0.60 ns after the word line and stays high until the
+15 fF for the other columns, and sae rises 0.59 ns after the word line and stays high until the
 clock would fall. The smaller split of the two reads is reported, and dout is checked by reading
 the waveform.
 
@@ -214,27 +224,27 @@ the waveform.
      - split (mV, limit 100)
      - dout after the reads of 0 and 1
    * - tt
-     - 611
+     - 674
      - 0, 1.20 V
    * - ss (-20 C)
-     - 330
+     - 359
      - 0, 1.08 V
    * - ss at 85 C
-     - 323
+     - 350
      - 0, 1.08 V
    * - ff
-     - 827
+     - 894
      - 0, 1.32 V
    * - sf
-     - 360
+     - 396
      - 0, 1.08 V
    * - fs
-     - 488
+     - 532
      - 0, 1.08 V
 
 The ss 85 C line is from ``signoff sim signoff/column.toml column_split --corner ss --at
 temp=85``, the others from ``signoff sim`` at each corner, on the netlist that the sign-off run
-extracts. The sign-off run gave the same 330 mV at ss.
+extracts. The sign-off run gave the same 359 mV at ss.
 
 Schematic changes for the layout
 --------------------------------
@@ -247,8 +257,8 @@ are now those that the drawn cell extracts.
 Open items
 ----------
 
-The periphery is 21.1 um wide while the array with its tie strip is 4.11 um wide, so the column
+The periphery is 14.9 um wide while the array with its tie strip is 4.11 um wide, so the column
 does not yet pitch-match its neighbours in a 16-column macro. The sense output rises about
-0.7 ns after sae at ss in the extracted column, against about 0.3 ns in the schematic, because
-sl, slb and saeb carry 16 to 32 fF of wire. The access time of the macro has not been simulated
+0.6 ns after sae at ss in the extracted column, against about 0.3 ns in the schematic, because
+sl, slb and saeb carry 14 to 28 fF of wire. The access time of the macro has not been simulated
 with the extracted column.

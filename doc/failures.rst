@@ -80,6 +80,20 @@ Slow sense enable complement
    inverter now sit at the centre next to the saeb lane, saeb carries 16 fF, and it crosses half
    of VDD about 0.3 ns after sae at ss.
 
+Periphery wider than needed
+   Metal2 lanes for the nets that join rows needed a gap of seven lanes at the centre and ten
+   lanes outside the rows, which made the periphery 21.1 um wide. The joining nets now run on
+   Metal4 spines over the rows, and the periphery is 14.9 um wide.
+
+Two spines drawn on top of each other
+   The soutb spine was placed 185 nm from the vss spine, so the two Metal4 lines overlapped and
+   merged. DRC saw one wide line and passed, while LVS found soutb on vss. The script now asserts
+   that no two spines are closer than the track pitch.
+
+Metal3 landing too small
+   The Metal3 piece that takes the vss strap from Metal2 to its spine was 0.515 um long, which
+   failed M3.d (0.144 um2). It is now at least 0.72 um long.
+
 Sense window too short in the column testbench
    The first column testbench held sae high for 0.8 ns. The extracted output stage needs about
    0.7 ns at ss, so dout never rose, while the schematic (with no wire) resolved in time. The

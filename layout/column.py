@@ -14,7 +14,9 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 ROWS = 16
 
@@ -301,13 +303,17 @@ def periphery_rows():
     return [precharge, write, sense_p, sense_n, output_p, output_n, driver_p, driver_n]
 
 
-# spines: centre lanes between the two halves, outer lanes beyond the widest row
-CENTER_LANES = ["bl", "sout", "sl", "saeb", "slb", "soutb", "blb"]
-LEFT_LANES = ["vss", "sae", "q", "qd"]
-RIGHT_LANES = ["vdd", "vdda", "din", "db", "qb", "dout"]
+# Metal4 spines over the rows, x in nm; the latch and output nets pair up about the centre
+SPINE_X = {
+    "sl": 990, "saeb": 1400, "slb": 1810,
+    "bl": BIT_X, "blb": BITB_X,
+    "sout": BIT_X - TRACK_PITCH, "soutb": BITB_X + TRACK_PITCH,
+    "vss": 3365, "vdda": 3775, "vdd": 4185, "din": 4595, "db": 5005, "qb": 5415, "dout": 5825,
+    "sae": -565, "q": -975, "qd": -1385,
+}
 PORTS = ["din", "sae", "dout", "vdd", "vss", "vdda"]
 CENTER_X = CELL_WIDTH // 2
-INNER_STUB = TRACK_PITCH * (len(CENTER_LANES) + 1) // 2
+INNER_STUB = 300
 
 
 def slot_x(side, slot):
@@ -369,36 +375,32 @@ def build(layout):
             for slot, _ in slots:
                 stub_xs += slot_x(side, slot)
         stub_xs.append(slot_x(*row.tie)[1])
-    spine_x = {net: CENTER_X + TRACK_PITCH * (index - len(CENTER_LANES) // 2)
-               for index, net in enumerate(CENTER_LANES)}
-    for index, net in enumerate(LEFT_LANES):
-        spine_x[net] = min(stub_xs) - TRACK_PITCH * (index + 1)
-    for index, net in enumerate(RIGHT_LANES):
-        spine_x[net] = max(stub_xs) + TRACK_PITCH * (index + 1)
+    spine_x = SPINE_X
+    lanes = sorted(spine_x.values())
+    assert all(right - left >= TRACK_PITCH for left, right in zip(lanes, lanes[1:])), lanes
     spine_span = {}
 
     def reach(net, y):
         low, high = spine_span.get(net, (y, y))
         spine_span[net] = (min(low, y), max(high, y))
 
-    # bit lines step onto their lanes below the array, supplies turn out on Metal3 below them
+    # bit lines and array supplies step up to their spines below the array
     array_top = ROWS * CELL_HEIGHT
     entry_y = -700
     for net, x in (("bl", BIT_X), ("blb", BITB_X)):
         box(METAL3, x - 100, entry_y - 145, x + 100, array_top - NMOS_Y + 145)
-        box(METAL3, min(x, spine_x[net]) - 100, entry_y - 145, max(x, spine_x[net]) + 100, entry_y + 145)
-        draw.square(VIA2, spine_x[net], entry_y, 95)
+        draw.square(VIA3, x, entry_y, 95)
         reach(net, entry_y)
     for index, (net, x) in enumerate((("vss", PTAP_VIA_X), ("vdda", NTAP_VIA_X))):
-        y = entry_y - TRACK_PITCH * (index + 2)
+        y = entry_y - TRACK_PITCH * index
         box(METAL2, x - 140, y - 145, x + 140, array_top + 145)
         draw.square(VIA2, x, y, 95)
-        box(METAL3, min(x, spine_x[net]) - 145, y - 100, max(x, spine_x[net]) + 145, y + 100)
-        draw.square(VIA2, spine_x[net], y, 95)
+        box(METAL3, x - 145, y - 100, max(spine_x[net] + 145, x + 575), y + 100)
+        draw.square(VIA3, spine_x[net], y, 95)
         reach(net, y)
 
     # periphery rows, top down
-    top_y = entry_y - TRACK_PITCH * 4 - 500
+    top_y = entry_y - 1000
     for row in rows:
         row.center = top_y - (row.top() - row.center)
         top_y = row.bottom() - 500
@@ -447,7 +449,7 @@ def build(layout):
                 draw.square(VIA2, x, y, 95)
             if net in spine_x:
                 xs = xs + [spine_x[net]]
-                draw.square(VIA2, spine_x[net], y, 95)
+                draw.square(VIA3, spine_x[net], y, 95)
                 reach(net, y)
             x_low, x_high = min(xs), max(xs)
             if x_high - x_low < 430:
@@ -457,16 +459,16 @@ def build(layout):
                 draw.label(METAL3, net, x_low, y)
         for net, y in shields:
             reach(net, y)
-            draw.square(VIA2, spine_x[net], y, 95)
+            draw.square(VIA3, spine_x[net], y, 95)
             x_low = min(min(stub_xs), spine_x[net])
             x_high = max(max(stub_xs), spine_x[net])
             box(METAL3, x_low - 145, y - 100, x_high + 145, y + 100)
 
     for net, (low, high) in spine_span.items():
         x = spine_x[net]
-        box(METAL2, x - 100, low - 145, x + 100, high + 145)
+        box(METAL4, x - 100, low - 145, x + 100, high + 145)
         if net in PORTS:
-            draw.label(METAL2, net, x, high)
+            draw.label(METAL4, net, x, high)
 
     return top
 

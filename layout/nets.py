@@ -5,8 +5,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-METALS = [("Metal1", (8, 0), (8, 25)), ("Metal2", (10, 0), (10, 25)), ("Metal3", (30, 0), (30, 25))]
-VIAS = [(19, 0), (29, 0)]
+METALS = [("Metal1", (8, 0), (8, 25)), ("Metal2", (10, 0), (10, 25)), ("Metal3", (30, 0), (30, 25)),
+          ("Metal4", (50, 0), (50, 25))]
+VIAS = [(19, 0), (29, 0), (49, 0)]
 
 
 def main():
