@@ -8,7 +8,7 @@ import klayout.db as kdb
 import klayout.lay as lay
 
 LAYERS = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0), (50, 0)}
 
 
 def main():
