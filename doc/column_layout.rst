@@ -10,7 +10,7 @@ GDS is built, not committed.
 .. image:: column.png
    :width: 200px
 
-``doc/column.png`` is rendered by ``layout/plot.py`` from the built GDS.
+The picture is rendered by ``layout/plot.py`` from the built GDS.
 
 Floorplan
 ---------
@@ -30,10 +30,12 @@ The periphery is eight device rows, each with a channel of Metal3 tracks below i
 is a single gate with its own diffusion. Source, gate and drain each drop on a Metal2 stub to the
 track of their net. Nets that join rows, or leave the column, run on vertical Metal4 spines over
 the rows. Each row is mirrored about the column centre, so every net on the bl side has its twin
-on the blb side at the same distance: the spines of bl and blb continue the bit lines straight
-down, and sl, saeb and slb sit at the centre between sout and soutb. The sense latch pairs are
-interleaved a b b a about the centre with shorted dummies outside them, and the latch nodes sl
-and slb have a head or foot track between them and a supply track on their other side.
+on the blb side at the same distance. The spines of bl and blb continue the bit lines straight
+down, sl, saeb and slb sit between them, and sout and soutb lie outside them. The sense latch
+pairs are interleaved a b b a about the centre, with the header and the enable inverter between
+the two halves and shorted dummies outside. In the sense rows the tracks of sl and slb have the
+head or foot track between them and a supply track on their other side, so sae and saeb couple
+into both alike.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +79,8 @@ Dimensions
 Long nets
 ---------
 
-Lengths are wire lengths summed over each net's shapes, printed by ``layout/nets.py`` from the
-built GDS.
+``layout/nets.py`` prints these from the built GDS. Each merged shape of a net counts with the
+longer side of its bounding box, so contact pads and stubs add a little to the long lines.
 
 .. list-table::
    :header-rows: 1
@@ -214,8 +216,8 @@ The project's row is the bit-line split at the 50% point of sae, on the extracte
 and reads it, in 10 ns cycles. Every control comes through an inverter from a source with
 100 ps edges, the bit lines are precharged by the column's own precharge, the word line carries
 15 fF for the other columns, and sae rises 0.59 ns after the word line and stays high until the
-clock would fall. The smaller split of the two reads is reported, and dout is checked by reading
-the waveform.
+clock would fall. The smaller split of the two reads is reported, and dout is printed after each
+read (dout0, dout1).
 
 .. list-table::
    :header-rows: 1

@@ -34,7 +34,6 @@ def main():
         extractor.connect(via, metals[index + 1][1])
     extractor.extract_netlist()
 
-    # a wire's length is taken as its area over its width, summed over the net's rectangles
     circuit = extractor.netlist().circuit_by_name(top.name)
     named = {net.name: net for net in circuit.each_net() if net.name}
 
@@ -46,6 +45,7 @@ def main():
     print(f"{'net':8s} " + " ".join(f"{name:>10s}" for name, _ in metals) + "   (um)")
     for name in sorted(named):
         net = named[name]
+        # each merged shape counts with the longer side of its bounding box
         lengths = []
         for _, metal in metals:
             total = 0.0
