@@ -26,7 +26,7 @@ and the mirror image). The two access gates are joined by a poly word line under
 A tie strip on the right of the array holds a substrate tie under every vss rail and an n-well
 tie in every band, with a vss and a vdda strap on Metal2.
 
-The periphery is eight device rows, each with a channel of Metal3 tracks below it. Every device
+The periphery is nine device rows, each with a channel of Metal3 tracks below it. Every device
 is a single gate with its own diffusion. Source, gate and drain each drop on a Metal2 stub to the
 track of their net. Nets that join rows, or leave the column, run on vertical Metal4 spines over
 the rows. Each row is mirrored about the column centre, so every net on the bl side has its twin
@@ -46,8 +46,10 @@ into both alike.
      - bit-line precharge, equaliser in two fingers, write-data inverter pull-up
    * - write (n)
      - write stacks on bl and blb, write-data inverter pull-down
+   * - isolation (vdd well)
+     - isolation devices between the bit lines and the latch
    * - sense p (vdd well)
-     - latch header, enable inverter pull-up, latch pull-ups, dummies, isolation devices
+     - latch header, enable inverter pull-up, latch pull-ups, dummies
    * - sense n
      - latch foot, enable inverter pull-down, latch pull-downs, dummies
    * - output p (vdd well)
@@ -66,15 +68,15 @@ Dimensions
    * - item
      - value
    * - column bounding box
-     - 14.93 x 88.03 um
+     - 12.23 x 91.23 um
    * - column area (signoff's column.area_um2)
-     - 1314 um2
+     - 1116 um2
    * - bitcell pitch
      - 2.800 um (x) by 2.885 um (y)
    * - array with its tie strip
      - 4.11 x 46.16 um
    * - periphery
-     - 14.93 x 41.5 um
+     - 12.23 x 44.7 um
 
 Long nets
 ---------
@@ -92,16 +94,16 @@ longer side of its bounding box, so contact pads and stubs add a little to the l
      - Metal4 (um)
      - note
    * - bl
-     - 9.2
-     - 17.1
-     - 54.8
-     - 15.6
+     - 9.1
+     - 14.2
+     - 49.8
+     - 12.7
      - Metal3 over the array (46.2 um), Metal4 spine through three periphery rows
    * - blb
-     - 9.2
-     - 20.3
-     - 54.8
-     - 15.6
+     - 9.1
+     - 17.5
+     - 49.8
+     - 12.7
      - as bl
    * - wl0 to wl15
      - 0.3
@@ -129,9 +131,9 @@ longer side of its bounding box, so contact pads and stubs add a little to the l
      -
    * - sae
      - 2.1
-     - 6.5
-     - 15.5
-     - 5.9
+     - 8.1
+     - 8.9
+     - 8.3
      -
    * - din
      - 1.3
@@ -186,7 +188,7 @@ the locked column limits and one row of the project's own) ended SIGNOFF PASS.
    * - LVS against cells/column.sp
      - 135 devices and 40 ports match
    * - extraction (capacitance only)
-     - column.wiring_fF = 203.3 fF
+     - column.wiring_fF = 197.8 fF
    * - LU.b and wide-line spacing, ``layout/rules.py``
      - violations = 0 (no line on the column is wide enough for the wide-line rules)
    * - planted fault ``tests/faults/layout_well_tie.patch``
@@ -203,19 +205,19 @@ device models):
      - to vss (fF)
      - to the other bit line (fF)
    * - bl
-     - 14.0
-     - 3.4
+     - 11.5
+     - 3.2
      - 1.6
    * - blb
-     - 16.0
-     - 5.9
+     - 13.7
+     - 5.3
      - 1.6
 
 The project's row is the bit-line split at the 50% point of sae, on the extracted column, from
 ``benches/column_split.sp``. The testbench writes row 0 to 0 and reads it, then writes it to 1
 and reads it, in 10 ns cycles. Every control comes through an inverter from a source with
 100 ps edges, the bit lines are precharged by the column's own precharge, the word line carries
-15 fF for the other columns, and sae rises 0.59 ns after the word line and stays high until the
+15 fF for the other columns, and sae rises 0.58 to 0.59 ns after the word line and stays high until the
 clock would fall. The smaller split of the two reads is reported, and dout is printed after each
 read (dout0, dout1).
 
@@ -226,27 +228,27 @@ read (dout0, dout1).
      - split (mV, limit 100)
      - dout after the reads of 0 and 1
    * - tt
-     - 674
+     - 705
      - 0, 1.20 V
    * - ss (-20 C)
-     - 359
+     - 368
      - 0, 1.08 V
    * - ss at 85 C
-     - 350
+     - 359
      - 0, 1.08 V
    * - ff
-     - 894
+     - 923
      - 0, 1.32 V
    * - sf
-     - 396
+     - 408
      - 0, 1.08 V
    * - fs
-     - 532
+     - 555
      - 0, 1.08 V
 
 The ss 85 C line is from ``signoff sim signoff/column.toml column_split --corner ss --at
 temp=85``, the others from ``signoff sim`` at each corner, on the netlist that the sign-off run
-extracts. The sign-off run gave the same 359 mV at ss.
+extracts. The sign-off run gave the same 368 mV at ss.
 
 Schematic changes for the layout
 --------------------------------
@@ -259,7 +261,7 @@ are now those that the drawn cell extracts.
 Open items
 ----------
 
-The periphery is 14.9 um wide while the array with its tie strip is 4.11 um wide, so the column
+The periphery is 12.2 um wide while the array with its tie strip is 4.11 um wide, so the column
 does not yet pitch-match its neighbours in a 16-column macro. The sense output rises about
 0.6 ns after sae at ss in the extracted column, against about 0.3 ns in the schematic, because
 sl, slb and saeb carry 14 to 28 fF of wire. The access time of the macro has not been simulated

@@ -83,7 +83,14 @@ Slow sense enable complement
 Periphery wider than needed
    Metal2 lanes for the nets that join rows needed a gap of seven lanes at the centre and ten
    lanes outside the rows, which made the periphery 21.1 um wide. The joining nets now run on
-   Metal4 spines over the rows, and the periphery is 14.9 um wide.
+   Metal4 spines over the rows, and the isolation devices moved to a row of their own, so that
+   no row holds more than four devices a side. The periphery is now 12.2 um wide.
+
+Halves of a shared track drawn into each other
+   sl and slb share one track in the isolation row, each piece only 0.11 um between its stub and
+   its spine. Growing both pieces to the Metal3 minimum area towards the right made them overlap,
+   and LVS found sl on slb while DRC saw one line. Short pieces now grow away from the centre,
+   and the script asserts 0.21 um between the pieces of a track.
 
 Two spines drawn on top of each other
    The soutb spine was placed 185 nm from the vss spine, so the two Metal4 lines overlapped and

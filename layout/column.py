@@ -237,21 +237,26 @@ def periphery_rows():
         (3, ("db", "din", "vss", 150, 130)),
     ], ["vss", "nt|nb", "bl", "wen", "blb", "din", "db"])
 
-    # sense latch: the header and the enable inverter sit at the centre, next to the saeb lane,
+    # isolation devices on their own row, so that no row holds more than four slots a side
+    isolation = Row("p", "vdd", ("left", 2), [
+        (1, ("sl", "sae", "bl", 500, 130)),
+    ], [
+        (1, ("slb", "sae", "blb", 500, 130)),
+    ], ["bl|blb", "sl|slb", "vdd", "sae"])
+
+    # sense latch: the header and the enable inverter sit at the centre, next to the saeb spine,
     # then the pairs a b b a about the centre with shorted dummies outside them
-    sense_p = Row("p", "vdd", ("left", 6), [
+    sense_p = Row("p", "vdd", ("left", 5), [
         (1, ("head", "saeb", "vdd", 600, 250)),
         (2, ("slb", "sl", "head", 300, 400)),
         (3, ("sl", "slb", "head", 300, 400)),
         (4, ("vdd", "vdd", "vdd", 300, 400)),
-        (5, ("sl", "sae", "bl", 500, 130)),
     ], [
         (1, ("saeb", "sae", "vdd", 300, 130)),
         (2, ("slb", "sl", "head", 300, 400)),
         (3, ("sl", "slb", "head", 300, 400)),
         (4, ("vdd", "vdd", "vdd", 300, 400)),
-        (5, ("slb", "sae", "blb", 500, 130)),
-    ], ["saeb", "sae", "vdd", "sl", "head", "slb", "vdd", "bl|blb"])
+    ], ["saeb", "sae", "vdd", "sl", "head", "slb", "vdd"])
     sense_n = Row("n", "vss", ("left", 5), [
         (1, ("foot", "sae", "vss", 1000, 130)),
         (2, ("slb", "sl", "foot", 750, 400)),
@@ -300,7 +305,7 @@ def periphery_rows():
     ], [
         (1, ("dout", "qd", "vss", 1000, 130)),
     ], ["vss", "q", "qd", "dout"])
-    return [precharge, write, sense_p, sense_n, output_p, output_n, driver_p, driver_n]
+    return [precharge, write, isolation, sense_p, sense_n, output_p, output_n, driver_p, driver_n]
 
 
 # Metal4 spines over the rows, x in nm; the latch and output nets pair up about the centre
@@ -416,6 +421,7 @@ def build(layout):
                 else:
                     first_track[net] = row.track_y(index)
         stubs = {net: [] for net in first_track}
+        pieces = {}
 
         tie_x = slot_x(*row.tie)[1]
         draw_tie(draw, tie_x, row.center, gate_y, "n" if row.kind == "p" else "p")
@@ -451,12 +457,22 @@ def build(layout):
                 xs = xs + [spine_x[net]]
                 draw.square(VIA3, spine_x[net], y, 95)
                 reach(net, y)
+            # short pieces grow away from the centre to reach the Metal3 minimum area, so that the
+            # two halves of a shared track keep apart
             x_low, x_high = min(xs), max(xs)
             if x_high - x_low < 430:
-                x_high = x_low + 430
+                if x_low + x_high < 2 * CENTER_X:
+                    x_low = x_high - 430
+                else:
+                    x_high = x_low + 430
+            pieces.setdefault(y, []).append((x_low - 145, x_high + 145))
             box(METAL3, x_low - 145, y - 100, x_high + 145, y + 100)
             if net in ("preb", "wen"):
                 draw.label(METAL3, net, x_low, y)
+        for y, spans in pieces.items():
+            spans.sort()
+            assert all(second[0] - first[1] >= 210 for first, second in zip(spans, spans[1:])), (y, spans)
+
         for net, y in shields:
             reach(net, y)
             draw.square(VIA3, spine_x[net], y, 95)
