@@ -372,7 +372,7 @@ def build(layout):
             draw.square(CONT, x, y, 80)
         draw.square(VIA1, NTAP_VIA_X, y, 95)
 
-    # spine positions
+    # every stub position, which the shield tracks span
     rows = periphery_rows()
     stub_xs = []
     for row in rows:
@@ -380,6 +380,8 @@ def build(layout):
             for slot, _ in slots:
                 stub_xs += slot_x(side, slot)
         stub_xs.append(slot_x(*row.tie)[1])
+
+    # spines closer than the track pitch would merge into one line that DRC passes
     spine_x = SPINE_X
     lanes = sorted(spine_x.values())
     assert all(right - left >= TRACK_PITCH for left, right in zip(lanes, lanes[1:])), lanes
