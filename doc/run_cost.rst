@@ -102,3 +102,10 @@ five corners.
 
 Each testbench's ``minutes`` in ``signoff/niadrowsy.toml`` is two to four times its single run
 time at tt, because the slow corners and a loaded machine take longer.
+
+Drawn column
+------------
+
+``signoff run -j 1 signoff/column.toml`` (DRC, LVS, extraction, the column split testbench at
+five corners on the extracted column, and the planted layout fault) took 62 s of wall time and
+60 s of CPU, with a load average of 16 on the machine. ``make layout`` takes under a second.
