@@ -269,29 +269,37 @@ def periphery_rows():
         (4, ("vss", "vss", "vss", 750, 400)),
     ], ["saeb", "sae", "vss", "sl", "foot", "slb", "vss"])
 
-    # output stage and nor latch
-    output_p = Row("p", "vdd", ("left", 5), [
+    # output stage
+    output_p = Row("p", "vdd", ("left", 3), [
         (1, ("om", "saeb", "vdd", 600, 130)),
         (2, ("sout", "slb", "om", 600, 130)),
-        (3, ("n1", "sout", "vdd", 800, 130)),
-        (4, ("qb", "q", "n1", 800, 130)),
     ], [
         (1, ("obm", "saeb", "vdd", 600, 130)),
         (2, ("soutb", "sl", "obm", 600, 130)),
-        (3, ("n2", "soutb", "vdd", 800, 130)),
-        (4, ("q", "qb", "n2", 800, 130)),
-    ], ["saeb", "vdd", "sl", "om|obm", "slb", "vdd", "sout", "soutb", "n1|n2", "q", "qb"])
-    output_n = Row("n", "vss", ("left", 5), [
+    ], ["saeb", "vdd", "sl", "om|obm", "slb", "vdd", "sout|soutb"])
+    output_n = Row("n", "vss", ("left", 3), [
         (1, ("sout", "saeb", "vss", 600, 130)),
         (2, ("sout", "slb", "vss", 600, 130)),
-        (3, ("qb", "sout", "vss", 400, 130)),
-        (4, ("qb", "q", "vss", 400, 130)),
     ], [
         (1, ("soutb", "saeb", "vss", 600, 130)),
         (2, ("soutb", "sl", "vss", 600, 130)),
-        (3, ("q", "soutb", "vss", 400, 130)),
-        (4, ("q", "qb", "vss", 500, 130)),
-    ], ["saeb", "vss", "sl", "sout", "soutb", "slb", "vss", "qb", "q"])
+    ], ["saeb", "vss", "sl", "sout|soutb", "slb", "vss"])
+
+    # nor latch at the centre, so that q and qb stay short
+    latch_p = Row("p", "vdd", ("left", 3), [
+        (1, ("qb", "q", "n1", 800, 130)),
+        (2, ("n1", "sout", "vdd", 800, 130)),
+    ], [
+        (1, ("q", "qb", "n2", 800, 130)),
+        (2, ("n2", "soutb", "vdd", 800, 130)),
+    ], ["vdd", "n1|n2", "sout|soutb", "q", "qb"])
+    latch_n = Row("n", "vss", ("left", 3), [
+        (1, ("qb", "q", "vss", 400, 130)),
+        (2, ("qb", "sout", "vss", 400, 130)),
+    ], [
+        (1, ("q", "qb", "vss", 500, 130)),
+        (2, ("q", "soutb", "vss", 400, 130)),
+    ], ["vss", "sout|soutb", "q", "qb"])
 
     # output driver for the 10 fF load
     driver_p = Row("p", "vdd", ("left", 2), [
@@ -305,16 +313,19 @@ def periphery_rows():
     ], [
         (1, ("dout", "qd", "vss", 1000, 130)),
     ], ["vss", "q", "qd", "dout"])
-    return [precharge, write, isolation, sense_p, sense_n, output_p, output_n, driver_p, driver_n]
+    return [precharge, write, isolation, sense_p, sense_n, output_p, output_n, latch_p, latch_n,
+            driver_p, driver_n]
 
 
-# Metal4 spines over the rows, x in nm; the latch and output nets pair up about the centre
+# Metal4 spines over the rows, x in nm; the latch and output nets pair up about the centre, and
+# spines in different rows may share an x
 SPINE_X = {
-    "sl": 990, "saeb": 1400, "slb": 1810,
     "bl": BIT_X, "blb": BITB_X,
+    "sl": 990, "saeb": 1400, "slb": 1810,
     "sout": BIT_X - TRACK_PITCH, "soutb": BITB_X + TRACK_PITCH,
-    "vss": 3365, "vdda": 3775, "vdd": 4185, "din": 4595, "db": 5005, "qb": 5415, "dout": 5825,
-    "sae": -565, "q": -975, "qd": -1385,
+    "qb": 990, "qd": 1400, "q": 1810, "dout": BITB_X,
+    "vss": 3365, "vdda": 3775, "vdd": 4185, "din": 4595, "db": 5005,
+    "sae": -565,
 }
 PORTS = ["din", "sae", "dout", "vdd", "vss", "vdda"]
 CENTER_X = CELL_WIDTH // 2
@@ -380,11 +391,7 @@ def build(layout):
             for slot, _ in slots:
                 stub_xs += slot_x(side, slot)
         stub_xs.append(slot_x(*row.tie)[1])
-
-    # spines closer than the track pitch would merge into one line that DRC passes
     spine_x = SPINE_X
-    lanes = sorted(spine_x.values())
-    assert all(right - left >= TRACK_PITCH for left, right in zip(lanes, lanes[1:])), lanes
     spine_span = {}
 
     def reach(net, y):
@@ -481,6 +488,12 @@ def build(layout):
             x_low = min(min(stub_xs), spine_x[net])
             x_high = max(max(stub_xs), spine_x[net])
             box(METAL3, x_low - 145, y - 100, x_high + 145, y + 100)
+
+    # spines closer than the track pitch would merge into one line that DRC passes
+    for net, (low, high) in spine_span.items():
+        for other, (other_low, other_high) in spine_span.items():
+            if other != net and abs(spine_x[other] - spine_x[net]) < TRACK_PITCH:
+                assert low - other_high >= 500 or other_low - high >= 500, (net, other)
 
     for net, (low, high) in spine_span.items():
         x = spine_x[net]
