@@ -26,7 +26,7 @@ and the mirror image). The two access gates are joined by a poly word line under
 A tie strip on the right of the array holds a substrate tie under every vss rail and an n-well
 tie in every band, with a vss and a vdda strap on Metal2.
 
-The periphery is nine device rows, each with a channel of Metal3 tracks below it. Every device
+The periphery is eleven device rows, each with a channel of Metal3 tracks below it. Every device
 is a single gate with its own diffusion. Source, gate and drain each drop on a Metal2 stub to the
 track of their net. Nets that join rows, or leave the column, run on vertical Metal4 spines over
 the rows. Each row is mirrored about the column centre, so every net on the bl side has its twin
@@ -53,9 +53,11 @@ into both alike.
    * - sense n
      - latch foot, enable inverter pull-down, latch pull-downs, dummies
    * - output p (vdd well)
-     - output stage pull-ups, output latch pull-ups
+     - output stage pull-ups
    * - output n
-     - output stage pull-downs, output latch pull-downs
+     - output stage pull-downs
+   * - latch p and n (vdd well)
+     - output latch (two nor gates, one on each side of the centre)
    * - driver p and n (vdd well)
      - output buffer and driver
 
@@ -68,15 +70,15 @@ Dimensions
    * - item
      - value
    * - column bounding box
-     - 12.23 x 91.23 um
+     - 12.23 x 96.04 um
    * - column area (signoff's column.area_um2)
-     - 1116 um2
+     - 1175 um2
    * - bitcell pitch
      - 2.800 um (x) by 2.885 um (y)
    * - array with its tie strip
      - 4.11 x 46.16 um
    * - periphery
-     - 12.23 x 44.7 um
+     - 12.23 x 49.5 um
 
 Long nets
 ---------
@@ -144,7 +146,7 @@ longer side of its bounding box, so contact pads and stubs add a little to the l
    * - dout
      - 4.0
      - 6.4
-     - 8.8
+     - 2.8
      - 4.2
      -
 
@@ -188,7 +190,7 @@ the locked column limits and one row of the project's own) ended SIGNOFF PASS.
    * - LVS against cells/column.sp
      - 135 devices and 40 ports match
    * - extraction (capacitance only)
-     - column.wiring_fF = 197.8 fF
+     - column.wiring_fF = 184.0 fF
    * - LU.b and wide-line spacing, ``layout/rules.py``
      - violations = 0 (no line on the column is wide enough for the wide-line rules)
    * - planted fault ``tests/faults/layout_well_tie.patch``
@@ -228,27 +230,27 @@ read (dout0, dout1).
      - split (mV, limit 100)
      - dout after the reads of 0 and 1
    * - tt
-     - 705
+     - 708
      - 0, 1.20 V
    * - ss (-20 C)
-     - 368
+     - 369
      - 0, 1.08 V
    * - ss at 85 C
-     - 359
+     - 360
      - 0, 1.08 V
    * - ff
-     - 923
+     - 925
      - 0, 1.32 V
    * - sf
-     - 408
+     - 410
      - 0, 1.08 V
    * - fs
-     - 555
+     - 556
      - 0, 1.08 V
 
 The ss 85 C line is from ``signoff sim signoff/column.toml column_split --corner ss --at
 temp=85``, the others from ``signoff sim`` at each corner, on the netlist that the sign-off run
-extracts. The sign-off run gave the same 368 mV at ss.
+extracts. The sign-off run gave the same 369 mV at ss.
 
 Schematic changes for the layout
 --------------------------------
@@ -262,7 +264,9 @@ Open items
 ----------
 
 The periphery is 12.2 um wide while the array with its tie strip is 4.11 um wide, so the column
-does not yet pitch-match its neighbours in a 16-column macro. The sense output rises about
-0.6 ns after sae at ss in the extracted column, against about 0.3 ns in the schematic, because
-sl, slb and saeb carry 14 to 28 fF of wire. The access time of the macro has not been simulated
-with the extracted column.
+does not yet pitch-match its neighbours in a 16-column macro.
+
+At ss (-20 C) the extracted column takes about 1.7 ns from sae to dout, against 0.65 ns for the
+schematic. The sense nodes sl and slb carry 26 and 28 fF of wire (5 fF of it between them) and
+saeb 14 fF, so the sense output rises about 0.6 ns after sae instead of 0.25 ns, and the output
+latch and buffer add about 1.1 ns instead of 0.4 ns.

@@ -101,6 +101,13 @@ Metal3 landing too small
    The Metal3 piece that takes the vss strap from Metal2 to its spine was 0.515 um long, which
    failed M3.d (0.144 um2). It is now at least 0.72 um long.
 
+Output latch slowed by its wiring
+   With the nor latch in the outer slots of the output rows, q and qb crossed the periphery and
+   carried 27 and 20 fF, and the extracted column took 2.1 ns from sae to dout at ss, against
+   0.65 ns for the schematic. The latch now has rows of its own at the centre, with its spines
+   on lanes that the sense nets leave free below the output stage. q carries 11 fF and qb 6 fF,
+   and sae to dout is about 1.7 ns.
+
 Sense window too short in the column testbench
    The first column testbench held sae high for 0.8 ns. The extracted output stage needs about
    0.7 ns at ss, so dout never rose, while the schematic (with no wire) resolved in time. The
