@@ -270,3 +270,9 @@ At ss (-20 C) the extracted column takes about 1.7 ns from sae to dout, against 
 schematic. The sense nodes sl and slb carry 26 and 28 fF of wire (5 fF of it between them) and
 saeb 14 fF, so the sense output rises about 0.6 ns after sae instead of 0.25 ns, and the output
 latch and buffer add about 1.1 ns instead of 0.4 ns.
+
+The macro testbenches set initial conditions on the column's inner nodes by their schematic
+names (``xcol0.xc0.q``, ``xcol0.xol.q``). In the extracted netlist those nodes are ``xc0_q`` and
+``xol_q``, so with the extracted column signoff voids the run (an initial condition on a node
+that does not exist), and at ss -20 C the operating point failed. The access row on the
+extracted column has no signed-off figure yet.
