@@ -275,4 +275,7 @@ The macro testbenches set initial conditions on the column's inner nodes by thei
 names (``xcol0.xc0.q``, ``xcol0.xol.q``). In the extracted netlist those nodes are ``xc0_q`` and
 ``xol_q``, so with the extracted column signoff voids the run (an initial condition on a node
 that does not exist), and at ss -20 C the operating point failed. The access row on the
-extracted column has no signed-off figure yet.
+extracted column has no signed-off figure yet. The access testbench's deck from ``signoff sim``
+(with the column given its layout), run by hand with ngspice after renaming those initial
+conditions, gave an access time of 4.40 ns at ss -20 C with no read error, against 2.98 ns for
+the schematic column and a limit of 5.0 ns.
