@@ -1,6 +1,4 @@
 column bit-line split testbench
-* Row 0 is written to 0, read, written to 1 and read again. The split is taken at the
-* 50% point of sae in each read, and the smaller of the two is reported.
 
 .subckt bench_driver in out vdd vss
 xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -9,7 +7,7 @@ xn out in vss vss sg13_lv_nmos w=1u l=0.13u
 
 vvdd vdd 0 {vdd}
 
-* column under test; the other rows' word lines are held low by a driver
+* column under test with every row awake; the other rows' word lines are held low by a driver
 xcol wl0 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + preb wen din sae dout vdd vdd 0 column
