@@ -277,5 +277,5 @@ names (``xcol0.xc0.q``, ``xcol0.xol.q``). In the extracted netlist those nodes a
 that does not exist), and at ss -20 C the operating point failed. The access row on the
 extracted column has no signed-off figure yet. The access testbench's deck from ``signoff sim``
 (with the column given its layout), run by hand with ngspice after renaming those initial
-conditions, gave an access time of 4.40 ns at ss -20 C with no read error, against 2.98 ns for
-the schematic column and a limit of 5.0 ns.
+conditions, gave an access time of 4.40 ns at ss -20 C and 4.35 ns at ss 85 C with no read
+error, against 2.98 and 2.95 ns for the schematic column and a limit of 5.0 ns.
