@@ -46,6 +46,73 @@ sae glitch from a late read qualifier
    Changing we while saet was still high glitched sae in the column bench. The read qualifier must
    change only while saet is low.
 
+Column layout
+-------------
+
+Figures in this section are from the drawn column: DRC and LVS through signoff, capacitance from
+its extraction, and split and output from the column testbench on the extracted netlist.
+
+Close vias merged into one by the extractor
+   Magic reads an array of vias by growing each via by 105 nm and shrinking it back, so vias
+   220 nm apart (the V1.b minimum) became one via. The source, gate and drain stubs of every
+   periphery device were 410 nm apart, which shorted them, and LVS found every port on the
+   substrate net. The stubs are now 420 nm apart, which leaves 230 nm between vias of different
+   nets.
+
+Gate poly notch in the bitcell
+   The pull-down gate widened to the 0.20 um pull-up length 55 nm above the cross-coupling
+   contact pad, which left a notch that failed Gat.b. The gate now widens at the pad's lower edge.
+
+Metal3 step where the bit line turns
+   The bit line ended 45 nm below the Metal3 line that takes it to its lane, which left a notch
+   that failed M3.b. Both now end flush.
+
+Sense latch offset from routing
+   The first periphery put all inter-row lanes on one side and the latch pair in one order. The
+   latch nodes carried 33 to 36 fF each, sae coupled 7.4 fF into sl and 0.6 fF into slb, and the
+   extracted column read a 0 as a 1 at ss. The periphery is now mirrored about centre lanes, the
+   latch pairs are interleaved a b b a about the centre, and sl and slb have the same neighbours.
+   sae now couples 1.4 and 1.3 fF into them, and both reads are correct at every corner.
+
+Slow sense enable complement
+   With saeb on an outer lane its wire reached 27 to 31 fF, and the 0.15 um pull-down of the
+   local inverter brought it only to 0.5 V within the sense window at ss. The header and the
+   inverter now sit at the centre next to the saeb lane, saeb carries 16 fF, and it crosses half
+   of VDD about 0.3 ns after sae at ss.
+
+Periphery wider than needed
+   Metal2 lanes for the nets that join rows needed a gap of seven lanes at the centre and ten
+   lanes outside the rows, which made the periphery 21.1 um wide. The joining nets now run on
+   Metal4 spines over the rows, and the isolation devices moved to a row of their own, so that
+   no row holds more than four devices a side. The periphery is now 12.2 um wide.
+
+Halves of a shared track drawn into each other
+   sl and slb share one track in the isolation row, each piece only 0.11 um between its stub and
+   its spine. Growing both pieces to the Metal3 minimum area towards the right made them overlap,
+   and LVS found sl on slb while DRC saw one line. Short pieces now grow away from the centre,
+   and the script asserts 0.21 um between the pieces of a track.
+
+Two spines drawn on top of each other
+   The soutb spine was placed 185 nm from the vss spine, so the two Metal4 lines overlapped and
+   merged. DRC saw one wide line and passed, while LVS found soutb on vss. The script now asserts
+   that no two spines are closer than the track pitch.
+
+Metal3 landing too small
+   The Metal3 piece that takes the vss strap from Metal2 to its spine was 0.515 um long, which
+   failed M3.d (0.144 um2). It is now at least 0.72 um long.
+
+Output latch slowed by its wiring
+   With the nor latch in the outer slots of the output rows, q and qb crossed the periphery and
+   carried 27 and 20 fF, and the extracted column took 2.1 ns from sae to dout at ss, against
+   0.65 ns for the schematic. The latch now has rows of its own at the centre, with its spines
+   on lanes that the sense nets leave free below the output stage. q carries 11 fF and qb 6 fF,
+   and sae to dout is about 1.7 ns.
+
+Sense window too short in the column testbench
+   The first column testbench held sae high for 0.8 ns. The extracted output stage needs about
+   0.7 ns at ss, so dout never rose, while the schematic (with no wire) resolved in time. The
+   macro keeps sae high until the clock falls, and the testbench now does the same.
+
 Integration
 -----------
 
