@@ -117,6 +117,7 @@ def drowsy_current(waves, expect, vdd):
 def rail_entry(waves, expect, vdd):
     time, rail = waves["time"], waves["v(vret)"]
     settle = dip = peak = 0.0
+    entry_peaks = []
     for event in expect["events"]:
         level = waveform.mean(time, rail, event["level_from"], event["entry"])
         t, v = waveform.window(time, rail, event["entry"], event["stop"])
@@ -134,6 +135,13 @@ def rail_entry(waves, expect, vdd):
         print(f"{event['name']}_dip_mv = {this_dip:.3f}")
         print(f"{event['name']}_shift_mv = {(final - level) * 1e3:.3f}")
         settle, dip, peak = max(settle, this_settle), max(dip, this_dip), max(peak, this_peak)
+        if "row" in event:
+            # the entering row floats between header and switch, so its supply can overshoot vdd
+            _, row_supply = waveform.window(time, waves[f"v(vv{event['row']})"], event["entry"], event["stop"])
+            entry_peaks.append(row_supply.max() * 1e3)
+            print(f"{event['name']}_vvdd_peak_mv = {entry_peaks[-1]:.3f}")
+    if entry_peaks:
+        print(f"entry_vvdd_peak_mv = {max(entry_peaks):.3f}")
     print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"dip_mv = {dip:.3f}")
     print(f"peak_mv = {peak:.3f}")

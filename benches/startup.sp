@@ -1,13 +1,12 @@
 rail_generator start-up from a supply ramp, codes 0 and 15, full drowsy array
 
-.param code=0 ramp=1
+.param code=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 
 * supply ramp
-* ramp=0 holds the supply at vdd from t=0, which gives the plain operating point
-vdd vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
-vdda vdda 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+vdd vdd 0 pwl(0 0 10u {vdd})
+vdda vdda 0 pwl(0 0 10u {vdd})
 vr vrefs 0 {vref}
 rr vrefs vref 10k
 cr vref 0 1p
@@ -117,75 +116,64 @@ cblb14 blb14 0 30f
 cbl15 bl15 0 30f
 cblb15 blb15 0 30f
 
-* starting point for the operating-point check
-* cells get the full rail level on their high side, so that newton does not
-* land on their metastable point
-.nodeset v(xrow0.vvdd)={0.25+0.025*code} v(xrow1.vvdd)={0.25+0.025*code} v(xrow2.vvdd)={0.25+0.025*code} v(xrow3.vvdd)={0.25+0.025*code} v(xrow4.vvdd)={0.25+0.025*code} v(xrow5.vvdd)={0.25+0.025*code} v(xrow6.vvdd)={0.25+0.025*code} v(xrow7.vvdd)={0.25+0.025*code} v(xrow8.vvdd)={0.25+0.025*code} v(xrow9.vvdd)={0.25+0.025*code} v(xrow10.vvdd)={0.25+0.025*code} v(xrow11.vvdd)={0.25+0.025*code} v(xrow12.vvdd)={0.25+0.025*code} v(xrow13.vvdd)={0.25+0.025*code} v(xrow14.vvdd)={0.25+0.025*code} v(xrow15.vvdd)={0.25+0.025*code}
-.nodeset v(xrow0.xb0.q)={0.25+0.025*code} v(xrow0.xb0.qb)=0 v(xrow0.xb1.q)=0 v(xrow0.xb1.qb)={0.25+0.025*code} v(xrow0.xb2.q)={0.25+0.025*code} v(xrow0.xb2.qb)=0 v(xrow0.xb3.q)=0 v(xrow0.xb3.qb)={0.25+0.025*code} v(xrow0.xb4.q)={0.25+0.025*code} v(xrow0.xb4.qb)=0 v(xrow0.xb5.q)=0 v(xrow0.xb5.qb)={0.25+0.025*code} v(xrow0.xb6.q)={0.25+0.025*code} v(xrow0.xb6.qb)=0 v(xrow0.xb7.q)=0 v(xrow0.xb7.qb)={0.25+0.025*code}
-.nodeset v(xrow0.xb8.q)={0.25+0.025*code} v(xrow0.xb8.qb)=0 v(xrow0.xb9.q)=0 v(xrow0.xb9.qb)={0.25+0.025*code} v(xrow0.xb10.q)={0.25+0.025*code} v(xrow0.xb10.qb)=0 v(xrow0.xb11.q)=0 v(xrow0.xb11.qb)={0.25+0.025*code} v(xrow0.xb12.q)={0.25+0.025*code} v(xrow0.xb12.qb)=0 v(xrow0.xb13.q)=0 v(xrow0.xb13.qb)={0.25+0.025*code} v(xrow0.xb14.q)={0.25+0.025*code} v(xrow0.xb14.qb)=0 v(xrow0.xb15.q)=0 v(xrow0.xb15.qb)={0.25+0.025*code}
-.nodeset v(xrow1.xb0.q)=0 v(xrow1.xb0.qb)={0.25+0.025*code} v(xrow1.xb1.q)={0.25+0.025*code} v(xrow1.xb1.qb)=0 v(xrow1.xb2.q)=0 v(xrow1.xb2.qb)={0.25+0.025*code} v(xrow1.xb3.q)={0.25+0.025*code} v(xrow1.xb3.qb)=0 v(xrow1.xb4.q)=0 v(xrow1.xb4.qb)={0.25+0.025*code} v(xrow1.xb5.q)={0.25+0.025*code} v(xrow1.xb5.qb)=0 v(xrow1.xb6.q)=0 v(xrow1.xb6.qb)={0.25+0.025*code} v(xrow1.xb7.q)={0.25+0.025*code} v(xrow1.xb7.qb)=0
-.nodeset v(xrow1.xb8.q)=0 v(xrow1.xb8.qb)={0.25+0.025*code} v(xrow1.xb9.q)={0.25+0.025*code} v(xrow1.xb9.qb)=0 v(xrow1.xb10.q)=0 v(xrow1.xb10.qb)={0.25+0.025*code} v(xrow1.xb11.q)={0.25+0.025*code} v(xrow1.xb11.qb)=0 v(xrow1.xb12.q)=0 v(xrow1.xb12.qb)={0.25+0.025*code} v(xrow1.xb13.q)={0.25+0.025*code} v(xrow1.xb13.qb)=0 v(xrow1.xb14.q)=0 v(xrow1.xb14.qb)={0.25+0.025*code} v(xrow1.xb15.q)={0.25+0.025*code} v(xrow1.xb15.qb)=0
-.nodeset v(xrow2.xb0.q)={0.25+0.025*code} v(xrow2.xb0.qb)=0 v(xrow2.xb1.q)=0 v(xrow2.xb1.qb)={0.25+0.025*code} v(xrow2.xb2.q)={0.25+0.025*code} v(xrow2.xb2.qb)=0 v(xrow2.xb3.q)=0 v(xrow2.xb3.qb)={0.25+0.025*code} v(xrow2.xb4.q)={0.25+0.025*code} v(xrow2.xb4.qb)=0 v(xrow2.xb5.q)=0 v(xrow2.xb5.qb)={0.25+0.025*code} v(xrow2.xb6.q)={0.25+0.025*code} v(xrow2.xb6.qb)=0 v(xrow2.xb7.q)=0 v(xrow2.xb7.qb)={0.25+0.025*code}
-.nodeset v(xrow2.xb8.q)={0.25+0.025*code} v(xrow2.xb8.qb)=0 v(xrow2.xb9.q)=0 v(xrow2.xb9.qb)={0.25+0.025*code} v(xrow2.xb10.q)={0.25+0.025*code} v(xrow2.xb10.qb)=0 v(xrow2.xb11.q)=0 v(xrow2.xb11.qb)={0.25+0.025*code} v(xrow2.xb12.q)={0.25+0.025*code} v(xrow2.xb12.qb)=0 v(xrow2.xb13.q)=0 v(xrow2.xb13.qb)={0.25+0.025*code} v(xrow2.xb14.q)={0.25+0.025*code} v(xrow2.xb14.qb)=0 v(xrow2.xb15.q)=0 v(xrow2.xb15.qb)={0.25+0.025*code}
-.nodeset v(xrow3.xb0.q)=0 v(xrow3.xb0.qb)={0.25+0.025*code} v(xrow3.xb1.q)={0.25+0.025*code} v(xrow3.xb1.qb)=0 v(xrow3.xb2.q)=0 v(xrow3.xb2.qb)={0.25+0.025*code} v(xrow3.xb3.q)={0.25+0.025*code} v(xrow3.xb3.qb)=0 v(xrow3.xb4.q)=0 v(xrow3.xb4.qb)={0.25+0.025*code} v(xrow3.xb5.q)={0.25+0.025*code} v(xrow3.xb5.qb)=0 v(xrow3.xb6.q)=0 v(xrow3.xb6.qb)={0.25+0.025*code} v(xrow3.xb7.q)={0.25+0.025*code} v(xrow3.xb7.qb)=0
-.nodeset v(xrow3.xb8.q)=0 v(xrow3.xb8.qb)={0.25+0.025*code} v(xrow3.xb9.q)={0.25+0.025*code} v(xrow3.xb9.qb)=0 v(xrow3.xb10.q)=0 v(xrow3.xb10.qb)={0.25+0.025*code} v(xrow3.xb11.q)={0.25+0.025*code} v(xrow3.xb11.qb)=0 v(xrow3.xb12.q)=0 v(xrow3.xb12.qb)={0.25+0.025*code} v(xrow3.xb13.q)={0.25+0.025*code} v(xrow3.xb13.qb)=0 v(xrow3.xb14.q)=0 v(xrow3.xb14.qb)={0.25+0.025*code} v(xrow3.xb15.q)={0.25+0.025*code} v(xrow3.xb15.qb)=0
-.nodeset v(xrow4.xb0.q)={0.25+0.025*code} v(xrow4.xb0.qb)=0 v(xrow4.xb1.q)=0 v(xrow4.xb1.qb)={0.25+0.025*code} v(xrow4.xb2.q)={0.25+0.025*code} v(xrow4.xb2.qb)=0 v(xrow4.xb3.q)=0 v(xrow4.xb3.qb)={0.25+0.025*code} v(xrow4.xb4.q)={0.25+0.025*code} v(xrow4.xb4.qb)=0 v(xrow4.xb5.q)=0 v(xrow4.xb5.qb)={0.25+0.025*code} v(xrow4.xb6.q)={0.25+0.025*code} v(xrow4.xb6.qb)=0 v(xrow4.xb7.q)=0 v(xrow4.xb7.qb)={0.25+0.025*code}
-.nodeset v(xrow4.xb8.q)={0.25+0.025*code} v(xrow4.xb8.qb)=0 v(xrow4.xb9.q)=0 v(xrow4.xb9.qb)={0.25+0.025*code} v(xrow4.xb10.q)={0.25+0.025*code} v(xrow4.xb10.qb)=0 v(xrow4.xb11.q)=0 v(xrow4.xb11.qb)={0.25+0.025*code} v(xrow4.xb12.q)={0.25+0.025*code} v(xrow4.xb12.qb)=0 v(xrow4.xb13.q)=0 v(xrow4.xb13.qb)={0.25+0.025*code} v(xrow4.xb14.q)={0.25+0.025*code} v(xrow4.xb14.qb)=0 v(xrow4.xb15.q)=0 v(xrow4.xb15.qb)={0.25+0.025*code}
-.nodeset v(xrow5.xb0.q)=0 v(xrow5.xb0.qb)={0.25+0.025*code} v(xrow5.xb1.q)={0.25+0.025*code} v(xrow5.xb1.qb)=0 v(xrow5.xb2.q)=0 v(xrow5.xb2.qb)={0.25+0.025*code} v(xrow5.xb3.q)={0.25+0.025*code} v(xrow5.xb3.qb)=0 v(xrow5.xb4.q)=0 v(xrow5.xb4.qb)={0.25+0.025*code} v(xrow5.xb5.q)={0.25+0.025*code} v(xrow5.xb5.qb)=0 v(xrow5.xb6.q)=0 v(xrow5.xb6.qb)={0.25+0.025*code} v(xrow5.xb7.q)={0.25+0.025*code} v(xrow5.xb7.qb)=0
-.nodeset v(xrow5.xb8.q)=0 v(xrow5.xb8.qb)={0.25+0.025*code} v(xrow5.xb9.q)={0.25+0.025*code} v(xrow5.xb9.qb)=0 v(xrow5.xb10.q)=0 v(xrow5.xb10.qb)={0.25+0.025*code} v(xrow5.xb11.q)={0.25+0.025*code} v(xrow5.xb11.qb)=0 v(xrow5.xb12.q)=0 v(xrow5.xb12.qb)={0.25+0.025*code} v(xrow5.xb13.q)={0.25+0.025*code} v(xrow5.xb13.qb)=0 v(xrow5.xb14.q)=0 v(xrow5.xb14.qb)={0.25+0.025*code} v(xrow5.xb15.q)={0.25+0.025*code} v(xrow5.xb15.qb)=0
-.nodeset v(xrow6.xb0.q)={0.25+0.025*code} v(xrow6.xb0.qb)=0 v(xrow6.xb1.q)=0 v(xrow6.xb1.qb)={0.25+0.025*code} v(xrow6.xb2.q)={0.25+0.025*code} v(xrow6.xb2.qb)=0 v(xrow6.xb3.q)=0 v(xrow6.xb3.qb)={0.25+0.025*code} v(xrow6.xb4.q)={0.25+0.025*code} v(xrow6.xb4.qb)=0 v(xrow6.xb5.q)=0 v(xrow6.xb5.qb)={0.25+0.025*code} v(xrow6.xb6.q)={0.25+0.025*code} v(xrow6.xb6.qb)=0 v(xrow6.xb7.q)=0 v(xrow6.xb7.qb)={0.25+0.025*code}
-.nodeset v(xrow6.xb8.q)={0.25+0.025*code} v(xrow6.xb8.qb)=0 v(xrow6.xb9.q)=0 v(xrow6.xb9.qb)={0.25+0.025*code} v(xrow6.xb10.q)={0.25+0.025*code} v(xrow6.xb10.qb)=0 v(xrow6.xb11.q)=0 v(xrow6.xb11.qb)={0.25+0.025*code} v(xrow6.xb12.q)={0.25+0.025*code} v(xrow6.xb12.qb)=0 v(xrow6.xb13.q)=0 v(xrow6.xb13.qb)={0.25+0.025*code} v(xrow6.xb14.q)={0.25+0.025*code} v(xrow6.xb14.qb)=0 v(xrow6.xb15.q)=0 v(xrow6.xb15.qb)={0.25+0.025*code}
-.nodeset v(xrow7.xb0.q)=0 v(xrow7.xb0.qb)={0.25+0.025*code} v(xrow7.xb1.q)={0.25+0.025*code} v(xrow7.xb1.qb)=0 v(xrow7.xb2.q)=0 v(xrow7.xb2.qb)={0.25+0.025*code} v(xrow7.xb3.q)={0.25+0.025*code} v(xrow7.xb3.qb)=0 v(xrow7.xb4.q)=0 v(xrow7.xb4.qb)={0.25+0.025*code} v(xrow7.xb5.q)={0.25+0.025*code} v(xrow7.xb5.qb)=0 v(xrow7.xb6.q)=0 v(xrow7.xb6.qb)={0.25+0.025*code} v(xrow7.xb7.q)={0.25+0.025*code} v(xrow7.xb7.qb)=0
-.nodeset v(xrow7.xb8.q)=0 v(xrow7.xb8.qb)={0.25+0.025*code} v(xrow7.xb9.q)={0.25+0.025*code} v(xrow7.xb9.qb)=0 v(xrow7.xb10.q)=0 v(xrow7.xb10.qb)={0.25+0.025*code} v(xrow7.xb11.q)={0.25+0.025*code} v(xrow7.xb11.qb)=0 v(xrow7.xb12.q)=0 v(xrow7.xb12.qb)={0.25+0.025*code} v(xrow7.xb13.q)={0.25+0.025*code} v(xrow7.xb13.qb)=0 v(xrow7.xb14.q)=0 v(xrow7.xb14.qb)={0.25+0.025*code} v(xrow7.xb15.q)={0.25+0.025*code} v(xrow7.xb15.qb)=0
-.nodeset v(xrow8.xb0.q)={0.25+0.025*code} v(xrow8.xb0.qb)=0 v(xrow8.xb1.q)=0 v(xrow8.xb1.qb)={0.25+0.025*code} v(xrow8.xb2.q)={0.25+0.025*code} v(xrow8.xb2.qb)=0 v(xrow8.xb3.q)=0 v(xrow8.xb3.qb)={0.25+0.025*code} v(xrow8.xb4.q)={0.25+0.025*code} v(xrow8.xb4.qb)=0 v(xrow8.xb5.q)=0 v(xrow8.xb5.qb)={0.25+0.025*code} v(xrow8.xb6.q)={0.25+0.025*code} v(xrow8.xb6.qb)=0 v(xrow8.xb7.q)=0 v(xrow8.xb7.qb)={0.25+0.025*code}
-.nodeset v(xrow8.xb8.q)={0.25+0.025*code} v(xrow8.xb8.qb)=0 v(xrow8.xb9.q)=0 v(xrow8.xb9.qb)={0.25+0.025*code} v(xrow8.xb10.q)={0.25+0.025*code} v(xrow8.xb10.qb)=0 v(xrow8.xb11.q)=0 v(xrow8.xb11.qb)={0.25+0.025*code} v(xrow8.xb12.q)={0.25+0.025*code} v(xrow8.xb12.qb)=0 v(xrow8.xb13.q)=0 v(xrow8.xb13.qb)={0.25+0.025*code} v(xrow8.xb14.q)={0.25+0.025*code} v(xrow8.xb14.qb)=0 v(xrow8.xb15.q)=0 v(xrow8.xb15.qb)={0.25+0.025*code}
-.nodeset v(xrow9.xb0.q)=0 v(xrow9.xb0.qb)={0.25+0.025*code} v(xrow9.xb1.q)={0.25+0.025*code} v(xrow9.xb1.qb)=0 v(xrow9.xb2.q)=0 v(xrow9.xb2.qb)={0.25+0.025*code} v(xrow9.xb3.q)={0.25+0.025*code} v(xrow9.xb3.qb)=0 v(xrow9.xb4.q)=0 v(xrow9.xb4.qb)={0.25+0.025*code} v(xrow9.xb5.q)={0.25+0.025*code} v(xrow9.xb5.qb)=0 v(xrow9.xb6.q)=0 v(xrow9.xb6.qb)={0.25+0.025*code} v(xrow9.xb7.q)={0.25+0.025*code} v(xrow9.xb7.qb)=0
-.nodeset v(xrow9.xb8.q)=0 v(xrow9.xb8.qb)={0.25+0.025*code} v(xrow9.xb9.q)={0.25+0.025*code} v(xrow9.xb9.qb)=0 v(xrow9.xb10.q)=0 v(xrow9.xb10.qb)={0.25+0.025*code} v(xrow9.xb11.q)={0.25+0.025*code} v(xrow9.xb11.qb)=0 v(xrow9.xb12.q)=0 v(xrow9.xb12.qb)={0.25+0.025*code} v(xrow9.xb13.q)={0.25+0.025*code} v(xrow9.xb13.qb)=0 v(xrow9.xb14.q)=0 v(xrow9.xb14.qb)={0.25+0.025*code} v(xrow9.xb15.q)={0.25+0.025*code} v(xrow9.xb15.qb)=0
-.nodeset v(xrow10.xb0.q)={0.25+0.025*code} v(xrow10.xb0.qb)=0 v(xrow10.xb1.q)=0 v(xrow10.xb1.qb)={0.25+0.025*code} v(xrow10.xb2.q)={0.25+0.025*code} v(xrow10.xb2.qb)=0 v(xrow10.xb3.q)=0 v(xrow10.xb3.qb)={0.25+0.025*code} v(xrow10.xb4.q)={0.25+0.025*code} v(xrow10.xb4.qb)=0 v(xrow10.xb5.q)=0 v(xrow10.xb5.qb)={0.25+0.025*code} v(xrow10.xb6.q)={0.25+0.025*code} v(xrow10.xb6.qb)=0 v(xrow10.xb7.q)=0 v(xrow10.xb7.qb)={0.25+0.025*code}
-.nodeset v(xrow10.xb8.q)={0.25+0.025*code} v(xrow10.xb8.qb)=0 v(xrow10.xb9.q)=0 v(xrow10.xb9.qb)={0.25+0.025*code} v(xrow10.xb10.q)={0.25+0.025*code} v(xrow10.xb10.qb)=0 v(xrow10.xb11.q)=0 v(xrow10.xb11.qb)={0.25+0.025*code} v(xrow10.xb12.q)={0.25+0.025*code} v(xrow10.xb12.qb)=0 v(xrow10.xb13.q)=0 v(xrow10.xb13.qb)={0.25+0.025*code} v(xrow10.xb14.q)={0.25+0.025*code} v(xrow10.xb14.qb)=0 v(xrow10.xb15.q)=0 v(xrow10.xb15.qb)={0.25+0.025*code}
-.nodeset v(xrow11.xb0.q)=0 v(xrow11.xb0.qb)={0.25+0.025*code} v(xrow11.xb1.q)={0.25+0.025*code} v(xrow11.xb1.qb)=0 v(xrow11.xb2.q)=0 v(xrow11.xb2.qb)={0.25+0.025*code} v(xrow11.xb3.q)={0.25+0.025*code} v(xrow11.xb3.qb)=0 v(xrow11.xb4.q)=0 v(xrow11.xb4.qb)={0.25+0.025*code} v(xrow11.xb5.q)={0.25+0.025*code} v(xrow11.xb5.qb)=0 v(xrow11.xb6.q)=0 v(xrow11.xb6.qb)={0.25+0.025*code} v(xrow11.xb7.q)={0.25+0.025*code} v(xrow11.xb7.qb)=0
-.nodeset v(xrow11.xb8.q)=0 v(xrow11.xb8.qb)={0.25+0.025*code} v(xrow11.xb9.q)={0.25+0.025*code} v(xrow11.xb9.qb)=0 v(xrow11.xb10.q)=0 v(xrow11.xb10.qb)={0.25+0.025*code} v(xrow11.xb11.q)={0.25+0.025*code} v(xrow11.xb11.qb)=0 v(xrow11.xb12.q)=0 v(xrow11.xb12.qb)={0.25+0.025*code} v(xrow11.xb13.q)={0.25+0.025*code} v(xrow11.xb13.qb)=0 v(xrow11.xb14.q)=0 v(xrow11.xb14.qb)={0.25+0.025*code} v(xrow11.xb15.q)={0.25+0.025*code} v(xrow11.xb15.qb)=0
-.nodeset v(xrow12.xb0.q)={0.25+0.025*code} v(xrow12.xb0.qb)=0 v(xrow12.xb1.q)=0 v(xrow12.xb1.qb)={0.25+0.025*code} v(xrow12.xb2.q)={0.25+0.025*code} v(xrow12.xb2.qb)=0 v(xrow12.xb3.q)=0 v(xrow12.xb3.qb)={0.25+0.025*code} v(xrow12.xb4.q)={0.25+0.025*code} v(xrow12.xb4.qb)=0 v(xrow12.xb5.q)=0 v(xrow12.xb5.qb)={0.25+0.025*code} v(xrow12.xb6.q)={0.25+0.025*code} v(xrow12.xb6.qb)=0 v(xrow12.xb7.q)=0 v(xrow12.xb7.qb)={0.25+0.025*code}
-.nodeset v(xrow12.xb8.q)={0.25+0.025*code} v(xrow12.xb8.qb)=0 v(xrow12.xb9.q)=0 v(xrow12.xb9.qb)={0.25+0.025*code} v(xrow12.xb10.q)={0.25+0.025*code} v(xrow12.xb10.qb)=0 v(xrow12.xb11.q)=0 v(xrow12.xb11.qb)={0.25+0.025*code} v(xrow12.xb12.q)={0.25+0.025*code} v(xrow12.xb12.qb)=0 v(xrow12.xb13.q)=0 v(xrow12.xb13.qb)={0.25+0.025*code} v(xrow12.xb14.q)={0.25+0.025*code} v(xrow12.xb14.qb)=0 v(xrow12.xb15.q)=0 v(xrow12.xb15.qb)={0.25+0.025*code}
-.nodeset v(xrow13.xb0.q)=0 v(xrow13.xb0.qb)={0.25+0.025*code} v(xrow13.xb1.q)={0.25+0.025*code} v(xrow13.xb1.qb)=0 v(xrow13.xb2.q)=0 v(xrow13.xb2.qb)={0.25+0.025*code} v(xrow13.xb3.q)={0.25+0.025*code} v(xrow13.xb3.qb)=0 v(xrow13.xb4.q)=0 v(xrow13.xb4.qb)={0.25+0.025*code} v(xrow13.xb5.q)={0.25+0.025*code} v(xrow13.xb5.qb)=0 v(xrow13.xb6.q)=0 v(xrow13.xb6.qb)={0.25+0.025*code} v(xrow13.xb7.q)={0.25+0.025*code} v(xrow13.xb7.qb)=0
-.nodeset v(xrow13.xb8.q)=0 v(xrow13.xb8.qb)={0.25+0.025*code} v(xrow13.xb9.q)={0.25+0.025*code} v(xrow13.xb9.qb)=0 v(xrow13.xb10.q)=0 v(xrow13.xb10.qb)={0.25+0.025*code} v(xrow13.xb11.q)={0.25+0.025*code} v(xrow13.xb11.qb)=0 v(xrow13.xb12.q)=0 v(xrow13.xb12.qb)={0.25+0.025*code} v(xrow13.xb13.q)={0.25+0.025*code} v(xrow13.xb13.qb)=0 v(xrow13.xb14.q)=0 v(xrow13.xb14.qb)={0.25+0.025*code} v(xrow13.xb15.q)={0.25+0.025*code} v(xrow13.xb15.qb)=0
-.nodeset v(xrow14.xb0.q)={0.25+0.025*code} v(xrow14.xb0.qb)=0 v(xrow14.xb1.q)=0 v(xrow14.xb1.qb)={0.25+0.025*code} v(xrow14.xb2.q)={0.25+0.025*code} v(xrow14.xb2.qb)=0 v(xrow14.xb3.q)=0 v(xrow14.xb3.qb)={0.25+0.025*code} v(xrow14.xb4.q)={0.25+0.025*code} v(xrow14.xb4.qb)=0 v(xrow14.xb5.q)=0 v(xrow14.xb5.qb)={0.25+0.025*code} v(xrow14.xb6.q)={0.25+0.025*code} v(xrow14.xb6.qb)=0 v(xrow14.xb7.q)=0 v(xrow14.xb7.qb)={0.25+0.025*code}
-.nodeset v(xrow14.xb8.q)={0.25+0.025*code} v(xrow14.xb8.qb)=0 v(xrow14.xb9.q)=0 v(xrow14.xb9.qb)={0.25+0.025*code} v(xrow14.xb10.q)={0.25+0.025*code} v(xrow14.xb10.qb)=0 v(xrow14.xb11.q)=0 v(xrow14.xb11.qb)={0.25+0.025*code} v(xrow14.xb12.q)={0.25+0.025*code} v(xrow14.xb12.qb)=0 v(xrow14.xb13.q)=0 v(xrow14.xb13.qb)={0.25+0.025*code} v(xrow14.xb14.q)={0.25+0.025*code} v(xrow14.xb14.qb)=0 v(xrow14.xb15.q)=0 v(xrow14.xb15.qb)={0.25+0.025*code}
-.nodeset v(xrow15.xb0.q)=0 v(xrow15.xb0.qb)={0.25+0.025*code} v(xrow15.xb1.q)={0.25+0.025*code} v(xrow15.xb1.qb)=0 v(xrow15.xb2.q)=0 v(xrow15.xb2.qb)={0.25+0.025*code} v(xrow15.xb3.q)={0.25+0.025*code} v(xrow15.xb3.qb)=0 v(xrow15.xb4.q)=0 v(xrow15.xb4.qb)={0.25+0.025*code} v(xrow15.xb5.q)={0.25+0.025*code} v(xrow15.xb5.qb)=0 v(xrow15.xb6.q)=0 v(xrow15.xb6.qb)={0.25+0.025*code} v(xrow15.xb7.q)={0.25+0.025*code} v(xrow15.xb7.qb)=0
-.nodeset v(xrow15.xb8.q)=0 v(xrow15.xb8.qb)={0.25+0.025*code} v(xrow15.xb9.q)={0.25+0.025*code} v(xrow15.xb9.qb)=0 v(xrow15.xb10.q)=0 v(xrow15.xb10.qb)={0.25+0.025*code} v(xrow15.xb11.q)={0.25+0.025*code} v(xrow15.xb11.qb)=0 v(xrow15.xb12.q)=0 v(xrow15.xb12.qb)={0.25+0.025*code} v(xrow15.xb13.q)={0.25+0.025*code} v(xrow15.xb13.qb)=0 v(xrow15.xb14.q)=0 v(xrow15.xb14.qb)={0.25+0.025*code} v(xrow15.xb15.q)={0.25+0.025*code} v(xrow15.xb15.qb)=0
-
-.tran 10n 30u
+* power-up state
+* the run starts from 0 V everywhere, and each cell's high side gets 50 mV so that
+* the array powers up in a checkerboard rather than at its metastable point
+.ic v(xrow0.xb0.qb)=0.05 v(xrow0.xb1.q)=0.05 v(xrow0.xb2.qb)=0.05 v(xrow0.xb3.q)=0.05 v(xrow0.xb4.qb)=0.05 v(xrow0.xb5.q)=0.05 v(xrow0.xb6.qb)=0.05 v(xrow0.xb7.q)=0.05
+.ic v(xrow0.xb8.qb)=0.05 v(xrow0.xb9.q)=0.05 v(xrow0.xb10.qb)=0.05 v(xrow0.xb11.q)=0.05 v(xrow0.xb12.qb)=0.05 v(xrow0.xb13.q)=0.05 v(xrow0.xb14.qb)=0.05 v(xrow0.xb15.q)=0.05
+.ic v(xrow1.xb0.q)=0.05 v(xrow1.xb1.qb)=0.05 v(xrow1.xb2.q)=0.05 v(xrow1.xb3.qb)=0.05 v(xrow1.xb4.q)=0.05 v(xrow1.xb5.qb)=0.05 v(xrow1.xb6.q)=0.05 v(xrow1.xb7.qb)=0.05
+.ic v(xrow1.xb8.q)=0.05 v(xrow1.xb9.qb)=0.05 v(xrow1.xb10.q)=0.05 v(xrow1.xb11.qb)=0.05 v(xrow1.xb12.q)=0.05 v(xrow1.xb13.qb)=0.05 v(xrow1.xb14.q)=0.05 v(xrow1.xb15.qb)=0.05
+.ic v(xrow2.xb0.qb)=0.05 v(xrow2.xb1.q)=0.05 v(xrow2.xb2.qb)=0.05 v(xrow2.xb3.q)=0.05 v(xrow2.xb4.qb)=0.05 v(xrow2.xb5.q)=0.05 v(xrow2.xb6.qb)=0.05 v(xrow2.xb7.q)=0.05
+.ic v(xrow2.xb8.qb)=0.05 v(xrow2.xb9.q)=0.05 v(xrow2.xb10.qb)=0.05 v(xrow2.xb11.q)=0.05 v(xrow2.xb12.qb)=0.05 v(xrow2.xb13.q)=0.05 v(xrow2.xb14.qb)=0.05 v(xrow2.xb15.q)=0.05
+.ic v(xrow3.xb0.q)=0.05 v(xrow3.xb1.qb)=0.05 v(xrow3.xb2.q)=0.05 v(xrow3.xb3.qb)=0.05 v(xrow3.xb4.q)=0.05 v(xrow3.xb5.qb)=0.05 v(xrow3.xb6.q)=0.05 v(xrow3.xb7.qb)=0.05
+.ic v(xrow3.xb8.q)=0.05 v(xrow3.xb9.qb)=0.05 v(xrow3.xb10.q)=0.05 v(xrow3.xb11.qb)=0.05 v(xrow3.xb12.q)=0.05 v(xrow3.xb13.qb)=0.05 v(xrow3.xb14.q)=0.05 v(xrow3.xb15.qb)=0.05
+.ic v(xrow4.xb0.qb)=0.05 v(xrow4.xb1.q)=0.05 v(xrow4.xb2.qb)=0.05 v(xrow4.xb3.q)=0.05 v(xrow4.xb4.qb)=0.05 v(xrow4.xb5.q)=0.05 v(xrow4.xb6.qb)=0.05 v(xrow4.xb7.q)=0.05
+.ic v(xrow4.xb8.qb)=0.05 v(xrow4.xb9.q)=0.05 v(xrow4.xb10.qb)=0.05 v(xrow4.xb11.q)=0.05 v(xrow4.xb12.qb)=0.05 v(xrow4.xb13.q)=0.05 v(xrow4.xb14.qb)=0.05 v(xrow4.xb15.q)=0.05
+.ic v(xrow5.xb0.q)=0.05 v(xrow5.xb1.qb)=0.05 v(xrow5.xb2.q)=0.05 v(xrow5.xb3.qb)=0.05 v(xrow5.xb4.q)=0.05 v(xrow5.xb5.qb)=0.05 v(xrow5.xb6.q)=0.05 v(xrow5.xb7.qb)=0.05
+.ic v(xrow5.xb8.q)=0.05 v(xrow5.xb9.qb)=0.05 v(xrow5.xb10.q)=0.05 v(xrow5.xb11.qb)=0.05 v(xrow5.xb12.q)=0.05 v(xrow5.xb13.qb)=0.05 v(xrow5.xb14.q)=0.05 v(xrow5.xb15.qb)=0.05
+.ic v(xrow6.xb0.qb)=0.05 v(xrow6.xb1.q)=0.05 v(xrow6.xb2.qb)=0.05 v(xrow6.xb3.q)=0.05 v(xrow6.xb4.qb)=0.05 v(xrow6.xb5.q)=0.05 v(xrow6.xb6.qb)=0.05 v(xrow6.xb7.q)=0.05
+.ic v(xrow6.xb8.qb)=0.05 v(xrow6.xb9.q)=0.05 v(xrow6.xb10.qb)=0.05 v(xrow6.xb11.q)=0.05 v(xrow6.xb12.qb)=0.05 v(xrow6.xb13.q)=0.05 v(xrow6.xb14.qb)=0.05 v(xrow6.xb15.q)=0.05
+.ic v(xrow7.xb0.q)=0.05 v(xrow7.xb1.qb)=0.05 v(xrow7.xb2.q)=0.05 v(xrow7.xb3.qb)=0.05 v(xrow7.xb4.q)=0.05 v(xrow7.xb5.qb)=0.05 v(xrow7.xb6.q)=0.05 v(xrow7.xb7.qb)=0.05
+.ic v(xrow7.xb8.q)=0.05 v(xrow7.xb9.qb)=0.05 v(xrow7.xb10.q)=0.05 v(xrow7.xb11.qb)=0.05 v(xrow7.xb12.q)=0.05 v(xrow7.xb13.qb)=0.05 v(xrow7.xb14.q)=0.05 v(xrow7.xb15.qb)=0.05
+.ic v(xrow8.xb0.qb)=0.05 v(xrow8.xb1.q)=0.05 v(xrow8.xb2.qb)=0.05 v(xrow8.xb3.q)=0.05 v(xrow8.xb4.qb)=0.05 v(xrow8.xb5.q)=0.05 v(xrow8.xb6.qb)=0.05 v(xrow8.xb7.q)=0.05
+.ic v(xrow8.xb8.qb)=0.05 v(xrow8.xb9.q)=0.05 v(xrow8.xb10.qb)=0.05 v(xrow8.xb11.q)=0.05 v(xrow8.xb12.qb)=0.05 v(xrow8.xb13.q)=0.05 v(xrow8.xb14.qb)=0.05 v(xrow8.xb15.q)=0.05
+.ic v(xrow9.xb0.q)=0.05 v(xrow9.xb1.qb)=0.05 v(xrow9.xb2.q)=0.05 v(xrow9.xb3.qb)=0.05 v(xrow9.xb4.q)=0.05 v(xrow9.xb5.qb)=0.05 v(xrow9.xb6.q)=0.05 v(xrow9.xb7.qb)=0.05
+.ic v(xrow9.xb8.q)=0.05 v(xrow9.xb9.qb)=0.05 v(xrow9.xb10.q)=0.05 v(xrow9.xb11.qb)=0.05 v(xrow9.xb12.q)=0.05 v(xrow9.xb13.qb)=0.05 v(xrow9.xb14.q)=0.05 v(xrow9.xb15.qb)=0.05
+.ic v(xrow10.xb0.qb)=0.05 v(xrow10.xb1.q)=0.05 v(xrow10.xb2.qb)=0.05 v(xrow10.xb3.q)=0.05 v(xrow10.xb4.qb)=0.05 v(xrow10.xb5.q)=0.05 v(xrow10.xb6.qb)=0.05 v(xrow10.xb7.q)=0.05
+.ic v(xrow10.xb8.qb)=0.05 v(xrow10.xb9.q)=0.05 v(xrow10.xb10.qb)=0.05 v(xrow10.xb11.q)=0.05 v(xrow10.xb12.qb)=0.05 v(xrow10.xb13.q)=0.05 v(xrow10.xb14.qb)=0.05 v(xrow10.xb15.q)=0.05
+.ic v(xrow11.xb0.q)=0.05 v(xrow11.xb1.qb)=0.05 v(xrow11.xb2.q)=0.05 v(xrow11.xb3.qb)=0.05 v(xrow11.xb4.q)=0.05 v(xrow11.xb5.qb)=0.05 v(xrow11.xb6.q)=0.05 v(xrow11.xb7.qb)=0.05
+.ic v(xrow11.xb8.q)=0.05 v(xrow11.xb9.qb)=0.05 v(xrow11.xb10.q)=0.05 v(xrow11.xb11.qb)=0.05 v(xrow11.xb12.q)=0.05 v(xrow11.xb13.qb)=0.05 v(xrow11.xb14.q)=0.05 v(xrow11.xb15.qb)=0.05
+.ic v(xrow12.xb0.qb)=0.05 v(xrow12.xb1.q)=0.05 v(xrow12.xb2.qb)=0.05 v(xrow12.xb3.q)=0.05 v(xrow12.xb4.qb)=0.05 v(xrow12.xb5.q)=0.05 v(xrow12.xb6.qb)=0.05 v(xrow12.xb7.q)=0.05
+.ic v(xrow12.xb8.qb)=0.05 v(xrow12.xb9.q)=0.05 v(xrow12.xb10.qb)=0.05 v(xrow12.xb11.q)=0.05 v(xrow12.xb12.qb)=0.05 v(xrow12.xb13.q)=0.05 v(xrow12.xb14.qb)=0.05 v(xrow12.xb15.q)=0.05
+.ic v(xrow13.xb0.q)=0.05 v(xrow13.xb1.qb)=0.05 v(xrow13.xb2.q)=0.05 v(xrow13.xb3.qb)=0.05 v(xrow13.xb4.q)=0.05 v(xrow13.xb5.qb)=0.05 v(xrow13.xb6.q)=0.05 v(xrow13.xb7.qb)=0.05
+.ic v(xrow13.xb8.q)=0.05 v(xrow13.xb9.qb)=0.05 v(xrow13.xb10.q)=0.05 v(xrow13.xb11.qb)=0.05 v(xrow13.xb12.q)=0.05 v(xrow13.xb13.qb)=0.05 v(xrow13.xb14.q)=0.05 v(xrow13.xb15.qb)=0.05
+.ic v(xrow14.xb0.qb)=0.05 v(xrow14.xb1.q)=0.05 v(xrow14.xb2.qb)=0.05 v(xrow14.xb3.q)=0.05 v(xrow14.xb4.qb)=0.05 v(xrow14.xb5.q)=0.05 v(xrow14.xb6.qb)=0.05 v(xrow14.xb7.q)=0.05
+.ic v(xrow14.xb8.qb)=0.05 v(xrow14.xb9.q)=0.05 v(xrow14.xb10.qb)=0.05 v(xrow14.xb11.q)=0.05 v(xrow14.xb12.qb)=0.05 v(xrow14.xb13.q)=0.05 v(xrow14.xb14.qb)=0.05 v(xrow14.xb15.q)=0.05
+.ic v(xrow15.xb0.q)=0.05 v(xrow15.xb1.qb)=0.05 v(xrow15.xb2.q)=0.05 v(xrow15.xb3.qb)=0.05 v(xrow15.xb4.q)=0.05 v(xrow15.xb5.qb)=0.05 v(xrow15.xb6.q)=0.05 v(xrow15.xb7.qb)=0.05
+.ic v(xrow15.xb8.q)=0.05 v(xrow15.xb9.qb)=0.05 v(xrow15.xb10.q)=0.05 v(xrow15.xb11.qb)=0.05 v(xrow15.xb12.q)=0.05 v(xrow15.xb13.qb)=0.05 v(xrow15.xb14.q)=0.05 v(xrow15.xb15.qb)=0.05
 
 .control
 set num_threads=1
-let worst = 0
 foreach cd 0 15
   alterparam code=$cd
-  alterparam ramp=0
   reset
-  op
-  let op_err = (v(vret) - 0.25 - 0.025*$cd)*1000
-  set operr_{$cd} = "$&op_err"
-  alterparam ramp=1
-  reset
-  tran 10n 30u 0 20n
+  tran 10n 30u 0 20n uic
   let level = 0.25 + 0.025*$cd
   let outside = abs(v(vret) - level) gt 0.005
   let tlast = vecmax(time*outside)
   let settle = tlast*1e6
   let err = (v(vret)[length(time)-1] - level)*1000
+  let supply = -i(vdd)[length(time)-1]*1e6
   set settle_{$cd} = "$&settle"
   set err_{$cd} = "$&err"
-  if settle > worst
-    let worst = settle
-  end
+  set supply_{$cd} = "$&supply"
 end
-echo "op_error_c0_mv = $operr_0"
-echo "op_error_c15_mv = $operr_15"
 echo "settle_c0_us = $settle_0"
 echo "settle_c15_us = $settle_15"
 echo "final_error_c0_mv = $err_0"
 echo "final_error_c15_mv = $err_15"
+echo "rail_supply_c0_ua = $supply_0"
+echo "rail_supply_c15_ua = $supply_15"
 compose settles values $settle_0 $settle_15
 let settle_us = vecmax(settles)
 print settle_us

@@ -1,10 +1,12 @@
 .subckt rail_generator vref c0 c1 c2 c3 vret vdd vss
 xbias pbias nbias vdd vss rail_bias
-xota tap vref gate sdrv pbias vdd vss rail_ota
-xpass gate sdrv vret vdd vss rail_pass
+xota tap vref gate sdrv pbias nbias vdd vss rail_ota
+xpass gate sdrv nbias vret vdd vss rail_pass
 xladder vret tap c0 c1 c2 c3 vdd vss rail_ladder
 
 * decoupling
+* the third plate keeps the kick of 16 switch gates turning on under 10 mV
 xcd1 vret vss cap_cmim w=40u l=40u  $ 2.4 pF
 xcd2 vret vss cap_cmim w=40u l=40u  $ 2.4 pF
+xcd3 vret vss cap_cmim w=40u l=40u  $ 2.4 pF
 .ends

@@ -1,12 +1,8 @@
-.subckt rail_pass gate sdrv vret vdd vss
-
-* pass mirror
-* the diode holds the pass gate at low impedance and never lets it rise past
-* vdd, so the second stage stays out of saturation when the pass turns off
-xpd gate gate vdd vdd sg13_lv_pmos w=2u l=0.5u  $ gate clamp, a quarter of the pass
-xpp vret gate vdd vdd sg13_lv_pmos w=8u l=0.5u  $ weak inversion up to a few uA, so its gm follows the load
+.subckt rail_pass gate sdrv nbias vret vdd vss
+xpp vret gate vdd vdd sg13_lv_pmos w=1u l=2u
 
 * sink
-xnd sdrv sdrv vss vss sg13_lv_nmos w=0.3u l=0.13u  $ mirror input
-xns vret sdrv vss vss sg13_lv_nmos w=6u l=0.13u  $ twenty times, about 10 uA at full drive
+xnd sdrv sdrv vss vss sg13_lv_nmos w=0.5u l=0.7u  $ mirror input
+xns vret sdrv vss vss sg13_lv_nmos w=4u l=0.7u  $ eight times, 10 to 15 uA at full drive
+xnp sdrv nbias vss vss sg13_lv_nmos w=4u l=2u  $ two units, the threshold of the sink
 .ends

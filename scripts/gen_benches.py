@@ -222,10 +222,11 @@ def rail_entry_bench():
             if levels[row][-1][1] != level:
                 levels[row].append((times["t"], level))
 
-    for code in (0, 15):
+    # the rail settles from the operating point at code 0, but needs about 500 ns at ss to climb to code 15
+    for code, wait in ((0, 200e-9), (15, 800e-9)):
         if code_levels[-1][1] != code:
             code_levels.append((times["t"], code))
-        times["t"] += 400e-9
+        times["t"] += wait
         events.append({"name": f"all_code{code}", "level_from": times["t"] - 50e-9, "entry": times["t"],
                        "stop": times["t"] + 400e-9})
         sleep(ALL_ROWS)
@@ -236,7 +237,7 @@ def rail_entry_bench():
     sleep(ALL_ROWS & ~1)
     times["t"] += 800e-9
     events.append({"name": "one_row_code0", "level_from": times["t"] - 50e-9, "entry": times["t"],
-                   "stop": times["t"] + 300e-9})
+                   "stop": times["t"] + 300e-9, "row": 0})
     sleep(ALL_ROWS)
     times["t"] += 300e-9
 
@@ -274,11 +275,12 @@ def rail_entry_bench():
         for column in range(COLUMNS):
             one = (row + column) % 2
             lines.append(f".ic v(xc{row}_{column}.q)={one} v(xc{row}_{column}.qb)={1 - one}")
-    lines += [f".tran 20p {times['t']:.4e} 0 1n", ".control", "save v(vret)", "run", "let probe0 = v(vret)",
-              "set wr_singlescale", "set wr_vecnames", "wrdata readback.txt probe0", ".endc", ".end"]
+    lines += [f".tran 20p {times['t']:.4e} 0 1n", ".control", "save v(vret) v(vv0)", "run",
+              "let probe0 = v(vret)", "let probe1 = v(vv0)",
+              "set wr_singlescale", "set wr_vecnames", "wrdata readback.txt probe0 probe1", ".endc", ".end"]
     (BENCHES / "rail_entry.sp").write_text("\n".join(lines) + "\n")
     (BENCHES / "rail_entry.expect.json").write_text(
-        json.dumps({"reads": [], "probes": ["v(vret)"], "events": events}, indent=1) + "\n")
+        json.dumps({"reads": [], "probes": ["v(vret)", "v(vv0)"], "events": events}, indent=1) + "\n")
 
 
 if __name__ == "__main__":

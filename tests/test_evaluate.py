@@ -151,3 +151,44 @@ def test_rail_entry_that_never_settles_reports_the_window(capsys):
     found = figures(capsys.readouterr().out)
     assert found["settle_ns"] == pytest.approx(400.0)
     assert found["all_code0_settled"] == 0
+
+
+def entry_waves(peaks):
+    time = np.linspace(0.0, 1e-6, 10001)
+    waves = {"time": time, "v(vret)": np.full_like(time, 0.25)}
+    for row, (at, peak) in enumerate(peaks):
+        supply = np.where(time < at, VDD, 0.25)
+        bump = (time >= at) & (time < at + 1e-9)
+        supply[bump] = peak
+        waves[f"v(vv{row})"] = supply
+    return waves
+
+
+def test_rail_entry_prints_the_entering_rows_peak_supply(capsys):
+    waves = entry_waves([(300e-9, 1.361)])
+    expect = {"events": [{"name": "one_row_code0", "level_from": 200e-9, "entry": 300e-9, "stop": 600e-9,
+                          "row": 0}]}
+    evaluate.rail_entry(waves, expect, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["one_row_code0_vvdd_peak_mv"] == pytest.approx(1361.0, abs=0.5)
+    assert found["entry_vvdd_peak_mv"] == pytest.approx(1361.0, abs=0.5)
+
+
+def test_rail_entry_takes_the_highest_row_peak_in_either_order(capsys):
+    waves = entry_waves([(300e-9, 1.30), (600e-9, 1.361)])
+    first = {"name": "first", "level_from": 200e-9, "entry": 300e-9, "stop": 500e-9, "row": 0}
+    second = {"name": "second", "level_from": 550e-9, "entry": 600e-9, "stop": 800e-9, "row": 1}
+    for events in ([first, second], [second, first]):
+        evaluate.rail_entry(waves, {"events": events}, VDD)
+        found = figures(capsys.readouterr().out)
+        assert found["first_vvdd_peak_mv"] == pytest.approx(1300.0, abs=0.5)
+        assert found["entry_vvdd_peak_mv"] == pytest.approx(1361.0, abs=0.5)
+
+
+def test_rail_entry_without_the_row_supply_fails():
+    waves = entry_waves([(300e-9, 1.361)])
+    del waves["v(vv0)"]
+    expect = {"events": [{"name": "one_row_code0", "level_from": 200e-9, "entry": 300e-9, "stop": 600e-9,
+                          "row": 0}]}
+    with pytest.raises(KeyError):
+        evaluate.rail_entry(waves, expect, VDD)
