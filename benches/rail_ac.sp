@@ -879,6 +879,8 @@ foreach cd 0 15
   op
   let split = abs(v(xc0_1.q)-v(xc0_1.qb))
   set split_{$cd} = "$&split"
+  let hold = (abs(i(lh0_1)) + abs(i(ll0_1)))*1e12
+  set hold_{$cd} = "$&hold"
   let rail = -i(vdda)*1e6
   set rail_{$cd} = "$&rail"
   let array = (i(vdda)-i(vddb))*1e6
@@ -946,6 +948,8 @@ echo "level_error_c0_mv = $level_0"
 echo "level_error_c15_mv = $level_15"
 echo "cell_split_c0_v = $split_0"
 echo "cell_split_c15_v = $split_15"
+echo "hold_current_c0_pa = $hold_0"
+echo "hold_current_c15_pa = $hold_15"
 compose margins values $pm_a0 $pm_a15 $pm_b0 $pm_b15
 let pm_deg = vecmin(margins)
 print pm_deg

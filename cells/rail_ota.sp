@@ -1,19 +1,19 @@
 .subckt rail_ota inp inn out sdrv pbias nbias vdd vss
 
 * first stage
-xpt tail pbias vdd vdd sg13_lv_pmos w=12u l=2u  $ six units
+xpt tail pbias vdd vdd sg13_lv_pmos w=12u l=2u  $ six units, about 1.7 uA at tt, the slew current into cc
 xp1 d1 inn tail tail sg13_lv_pmos w=10u l=1u  $ own well on the tail, so the pair fits at 0.25 V and 1.08 V
-xp2 x inp tail tail sg13_lv_pmos w=10u l=1u
-xn3 d1 d1 vss vss sg13_lv_nmos w=0.5u l=1u
-xn4 x d1 vss vss sg13_lv_nmos w=0.5u l=1u
+xp2 x inp tail tail sg13_lv_pmos w=10u l=1u  $ weak inversion, most gm for the tail current
+xn3 d1 d1 vss vss sg13_lv_nmos w=0.5u l=1u  $ small, keeps the first stage's output node fast
+xn4 x d1 vss vss sg13_lv_nmos w=0.5u l=1u  $ as xn3
 
 * second stage
-xn6 out x vss vss sg13_lv_nmos w=1.5u l=1u  $ three times xn4, carries the nine units of xp7 at balance; small, so that rz and the gate make a fast pole
-xp7 out pbias vdd vdd sg13_lv_pmos w=18u l=2u  $ nine units
+xn6 out x vss vss sg13_lv_nmos w=1.5u l=1u  $ three times xn4's density, so it carries the nine units of xp7 at balance
+xp7 out pbias vdd vdd sg13_lv_pmos w=18u l=2u  $ nine units, current-source load and the sink's drive
 
 * miller compensation
-xrz x cz vss rhigh w=0.5u l=186u b=0  $ 550 kohm
-xcc cz out cap_cmim w=36.5u l=36.5u  $ 2 pF
+xrz x cz vss rhigh w=0.5u l=186u b=0  $ 550 kohm, the loop crosses at gm1 rz gm of the pass over the decoupling
+xcc cz out cap_cmim w=36.5u l=36.5u  $ 2 pF, rz cc of 1.1 us keeps the zero well under the fastest crossover
 
 * sink feed
 * xp8 hands what xp7 gives beyond xn6 to the sink mirror. Its gate sits two replica
@@ -22,5 +22,5 @@ xcc cz out cap_cmim w=36.5u l=36.5u  $ 2 pF
 xpr r1 r1 vdd vdd sg13_lv_pmos w=2u l=2u  $ two pass devices
 xpq vc vc r1 r1 sg13_lv_pmos w=10u l=0.5u  $ as xp8
 xnc vc nbias vss vss sg13_lv_nmos w=2u l=2u  $ one unit
-xp8 sdrv vc out out sg13_lv_pmos w=10u l=0.5u
+xp8 sdrv vc out out sg13_lv_pmos w=10u l=0.5u  $ own well on out, like xpq on r1
 .ends

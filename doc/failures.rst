@@ -97,27 +97,70 @@ Retention rail
 Indirect compensation oscillated
    A capacitor from VRET into the first stage's diode-side cascode oscillated near 5 MHz in
    transient, although the opened loop showed 100 degrees or more. At 0.1 uA the cascode's 1/gm
-   (about 330 kOhm) puts a second integrator into the capacitor's own loop. The loop is now
-   compensated by a series 200 kOhm rhigh and 4 pF MIM at the first stage's output, and the pass
-   gate is driven from a diode-connected PMOS that mirrors four times into the pass device, which
-   also clamps the gate.
+   (about 330 kOhm) puts a second integrator into the capacitor's own loop. A series RC at the
+   first stage's output with a diode-loaded second stage followed. It had a single gain stage
+   and has been replaced by the two-stage Miller OTA.
 
 Sink running statically
    A gate clamp referenced to a replica, with its current mirrored into the sink, ran the sink
    statically at ff. A comparator on the first stage's output gave a static sink at code 0 and a
-   dead zone that moved with the corner. The sink is now driven from a cascoded copy of the first
-   stage's diode side compared with 0.8 of the tail current.
+   dead zone that moved with the corner. Both are gone: the sink is now fed by the OTA's own
+   output stage.
 
 Narrow-width mirror ratio
    A single 4 um copy of a 1 um mirror device gave six times the current, not four. The copy is
    built from four unit devices.
 
-Sink too slow (open)
-   After a step of 0.6 pF at VDD onto VRET, VRET takes 0.8 to more than 1 us to settle within
-   5 mV, and dips 12 to 18 mV at ff. The first stage's output can only slew at its tail current
-   through the compensation resistor, and the sink threshold is taken at the OTA input, so at
-   code 15 it is scaled down by the feedback fraction. Not fixed; the rail entry rows stand in
-   the pending list.
+Pass gate too close to VDD for a dead band
+   With the pass device at 8/0.5 um its gate sat only 0.27 V below VDD at ff, which left no room
+   between the pass turning off and the sink feed turning on. At 1/2 um the gate sits 0.46 to
+   0.52 V below VDD at every corner.
+
+Sink feed biased from a fixed drop
+   The sink feed device (``xp8``) first had its gate one diode drop below VDD. Its turn-on then
+   stayed fixed against VDD while the pass gate moved with the PMOS threshold, and at ff the
+   sink drew 12.5 uA statically. The gate now sits two replica drops below VDD (the pass device
+   and ``xp8`` itself), so the sink starts once the pass device is down to about 80 nA at every
+   corner.
+
+Sink leakage
+   A 24/0.5 um sink leaked 0.56 uA into ground at ff with its gate at 5 mV. The sink is now
+   4/0.7 um and leaks 48 nA there.
+
+Sink held on after the event
+   With nothing but the mirror diode on its gate, the sink stayed partly on for hundreds of
+   nanoseconds after the feed let go, and pulled VRET 41 mV under its level. Two units of
+   current now pull the mirror node down. They also set the sink's threshold, so the sink draws
+   nothing while the feed only leaks.
+
+First stage winding up during the event
+   With 0.6 pF of Miller capacitance the first stage charged it by about 85 mV while the sink
+   worked, and VRET then sat 6 to 8 mV under its level for about 300 ns while that charge was
+   undone. The residue after an event is about the integral of the error over Rz Cc, so Cc is
+   now 2 pF (Rz Cc 1.1 us) and VRET is within 5 mV after 51 to 88 ns.
+
+Sink overshoot with a large Rz
+   Rz of 1 MOhm with a twelvefold sink pulled VRET 28 mV under its level at ss and rang. The
+   sink's gain scales with Rz and the sink ratio, and the first stage's output node is slowed
+   by Rz. Rz is 550 kOhm and the sink eightfold.
+
+Switch gates kicking VRET
+   When 16 rows enter drowsy, their VRET switch gates swing to ground within a nanosecond and
+   pull VRET down 9.2 mV at tt code 0 and 10.2 mV at code 15 before any row charge arrives, with
+   4.8 pF of decoupling. A third 2.4 pF plate brings the kick to about 6.5 mV.
+
+Loop operating point after a transient
+   An ``.ac`` run after a transient computes its own operating point, and at ss -20 C the held
+   cells came back at their metastable point. In the ``rail_ac`` testbench each storage node
+   hangs on a 1 MH choke to its row supply or to ground, which fixes the state in the operating
+   point and is open at the loop's frequencies. The testbench prints one cell's split and the
+   choke current as checks.
+
+Step to code 15 overshoots
+   After a code step from 0 to 15 the pass device charges VRET at full drive, the first stage
+   winds up, and VRET overshoots by about 11 mV at ff and needs about 1.2 us to come back within
+   5 mV. The ``rail_entry`` testbench therefore starts at code 15 and steps down to code 0,
+   which the sink handles. Not fixed in the circuit.
 
 Open at other corners
 ---------------------

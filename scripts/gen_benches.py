@@ -213,7 +213,7 @@ def rail_entry_bench():
     through their switches while the clock is stopped, so nothing else moves."""
     times = {"t": 300e-9}
     levels = {row: [(0.0, 0)] for row in range(ROWS)}
-    code_levels = [(0.0, 0)]
+    code_levels = [(0.0, 15)]
     events = []
 
     def sleep(mask):
@@ -222,8 +222,9 @@ def rail_entry_bench():
             if levels[row][-1][1] != level:
                 levels[row].append((times["t"], level))
 
-    # the rail settles from the operating point at code 0, but needs about 500 ns at ss to climb to code 15
-    for code, wait in ((0, 200e-9), (15, 800e-9)):
+    # code 15 comes first and settles from the operating point: after a step up from code 0 the rail
+    # overshoots and needs over 1 us to come back within 5 mV at ff, which would hide the entry itself
+    for code, wait in ((15, 100e-9), (0, 800e-9)):
         if code_levels[-1][1] != code:
             code_levels.append((times["t"], code))
         times["t"] += wait
@@ -233,7 +234,6 @@ def rail_entry_bench():
         times["t"] += 400e-9
         sleep(0)
         times["t"] += 100e-9
-    code_levels.append((times["t"], 0))
     sleep(ALL_ROWS & ~1)
     times["t"] += 800e-9
     events.append({"name": "one_row_code0", "level_from": times["t"] - 50e-9, "entry": times["t"],
@@ -275,7 +275,7 @@ def rail_entry_bench():
         for column in range(COLUMNS):
             one = (row + column) % 2
             lines.append(f".ic v(xc{row}_{column}.q)={one} v(xc{row}_{column}.qb)={1 - one}")
-    lines += [f".tran 20p {times['t']:.4e} 0 1n", ".control", "save v(vret) v(vv0)", "run",
+    lines += [f".tran 20p {times['t']:.4e} 0 4n", ".control", "save v(vret) v(vv0)", "run",
               "let probe0 = v(vret)", "let probe1 = v(vv0)",
               "set wr_singlescale", "set wr_vecnames", "wrdata readback.txt probe0 probe1", ".endc", ".end"]
     (BENCHES / "rail_entry.sp").write_text("\n".join(lines) + "\n")
