@@ -879,6 +879,9 @@ foreach cd 0 15
   op
   let split = abs(v(xc0_1.q)-v(xc0_1.qb))
   set split_{$cd} = "$&split"
+  if split < 0.125 + 0.0125*$cd
+    set failed = 1
+  end
   let hold = (abs(i(lh0_1)) + abs(i(ll0_1)))*1e12
   set hold_{$cd} = "$&hold"
   let rail = -i(vdda)*1e6
@@ -892,22 +895,22 @@ foreach cd 0 15
     let loop = -v(tap$side)/v(inj$side)
     let gain = db(loop)
     let phase = cph(loop)*180/pi
-    let ugf = -1
-    let phugf = 1
-    let dcgain = -1000
-    let pole = -1
+    let ugf = 0
+    let phugf = 0
+    let dcgain = 0
+    let pole = 0
     meas ac ugf when gain=0
     meas ac phugf find phase at=ugf
     meas ac dcgain find gain at=10
     meas ac pole when gain='dcgain-3'
     let pm = 180 + phugf
-    if ugf < 0
+    if ugf <= 0
       set failed = 1
     end
-    if pole < 0
+    if pole <= 0
       set failed = 1
     end
-    if phugf > 0
+    if phugf >= 0
       set failed = 1
     end
     set pm_{$side}{$cd} = "$&pm"
@@ -917,9 +920,10 @@ foreach cd 0 15
   end
 end
 
-* a measure that failed leaves its old value, so the run stops instead of printing it
+* a measure that failed leaves zero or its old value, and a cell split under half of the level means
+* the array sat at its metastable point, so either stops the run instead of printing figures
 if $failed > 0
-  echo "ERROR: a loop-gain measure failed"
+  echo "ERROR: a loop-gain measure failed or the array was not held"
   quit 1
 end
 

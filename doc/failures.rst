@@ -125,7 +125,7 @@ Sink feed biased from a fixed drop
 
 Sink leakage
    A 24/0.5 um sink leaked 0.56 uA into ground at ff with its gate at 5 mV. The sink is now
-   4/0.7 um and leaks 48 nA there.
+   4/0.7 um and leaks about 40 nA there.
 
 Sink held on after the event
    With nothing but the mirror diode on its gate, the sink stayed partly on for hundreds of
