@@ -156,11 +156,18 @@ Loop operating point after a transient
    point and is open at the loop's frequencies. The testbench prints one cell's split and the
    choke current as checks.
 
-Step to code 15 overshoots
+Sink feed conducting at the operating point (open)
+   At the operating point ``xp8`` carries 17 nA (ss) to 184 nA (ff) into the threshold current,
+   so the sink stays off, but its conductance lowers the second stage's gain from about 32 to
+   19 (ss), 12 (tt) and 7.5 (ff). A replica of eight pass devices brings the gain to 23 to 26,
+   but delays the sink enough that VRET takes 123 ns to settle after all rows enter at code 0,
+   ff. The replica of two pass devices is kept.
+
+Step to code 15 overshoots (open)
    After a code step from 0 to 15 the pass device charges VRET at full drive, the first stage
    winds up, and VRET overshoots by about 11 mV at ff and needs about 1.2 us to come back within
    5 mV. The ``rail_entry`` testbench therefore starts at code 15 and steps down to code 0,
-   which the sink handles. Not fixed in the circuit.
+   which the sink handles.
 
 Open at other corners
 ---------------------

@@ -78,16 +78,16 @@ run inside the CI run of commit e2e3bf6, where eight or more simulations share t
      - 2.3
      -
    * - rail_entry
-     - rail, switches and array
-     - 2.4
+     - rail, switches and array, 3.3 us
+     - 1.5
      -
    * - rail_ac
-     - two rail generators, four loop-gain cases
-     - 0.4
+     - two rail generators, one with the held array, four loop-gain cases
+     - 2.0
      -
    * - startup
-     - rail generator and array, 10 us supply ramp, two codes
-     - over 10 (stopped)
+     - rail generator and array from 0 V, 10 us supply ramp, two codes
+     - 2.0
      -
    * - hold_snm
      - one sample: row levels and butterflies
