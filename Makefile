@@ -25,5 +25,10 @@ logic: setup
 signoff: setup
 	signoff run $(CONFIG)
 
+# the whole search through d_cosim against the transistor macro
+trim-cosim:
+	@echo "trim-cosim: the d_cosim search against the transistor macro is not written yet" >&2
+	@exit 1
+
 clean:
 	rm -rf build

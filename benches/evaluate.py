@@ -26,11 +26,13 @@ def read_errors(waves, expect, vdd):
 
 
 def function(waves, expect, vdd):
-    print(f"errors = {read_errors(waves, expect, vdd)}")
-
-
-def modes(waves, expect, vdd):
-    print(f"errors = {read_errors(waves, expect, vdd)}")
+    """The main function's reads, and those after the mode changes."""
+    main = [read for read in expect["reads"] if read.get("group") is None]
+    modes = [read for read in expect["reads"] if read.get("group") == "modes"]
+    if not main or not modes:
+        raise ValueError("the expectations list no function reads or no modes reads")
+    print(f"errors = {readback.read_errors(waves, main, vdd)}")
+    print(f"modes_errors = {readback.read_errors(waves, modes, vdd)}")
 
 
 def access(waves, expect, vdd):
@@ -54,18 +56,32 @@ def access(waves, expect, vdd):
     print(f"access_errors = {read_errors(waves, expect, vdd)}")
 
 
+def output_valid(time, waves, word, edge, vdd):
+    """Time at which dout shows word after a read edge: the last 50% crossing of the bits that
+    differ from what dout held at the edge."""
+    held, _ = readback.word([readback.sample(time, waves[f"dout{bit}"], edge)[0] for bit in range(WIDTH)], vdd)
+    moving = held ^ word
+    if not moving:
+        raise ValueError(f"dout already holds {word:#06x} at the read edge {edge:g} s, so its delay is unseen")
+    return max(waveform.crossing(time, waves[f"dout{bit}"], vdd / 2, "rise" if (word >> bit) & 1 else "fall",
+                                 after=edge)
+               for bit in range(WIDTH) if (moving >> bit) & 1)
+
+
 def wake(waves, expect, vdd):
-    """Drowsy bit falling to the tester's first read edge, where the word came back."""
+    """Drowsy bit falling to dout valid of the first read that returns the word, worst over the
+    wakes; a word lost in any wake fails the bench."""
     time = waves["time"]
-    row, word = expect["row"], expect["word"]
-    retained = []
-    lowest_ready = 100.0
-    for code in (0, 15):
-        start = expect["marks"][f"wake_code{code}"]
-        fall = waveform.crossing(time, waves["v(dr5)"], vdd / 2, "fall", after=start)
+    word = expect["word"]
+    cases = [name[len("wake_"):] for name in expect["marks"] if name.startswith("wake_")]
+    if not cases:
+        raise ValueError("the expectations mark no wake")
+    times, lowest_ready, lost = {}, 100.0, []
+    for case in cases:
+        fall = waveform.crossing(time, waves["v(dr5)"], vdd / 2, "fall", after=expect["marks"][f"wake_{case}"])
         ready = waveform.crossing(time, waves["v(wake_ready)"], vdd / 2, "rise", after=fall)
-        for r in range(16):
-            level = readback.sample(time, waves[f"v(xdut.xcore.vv{r})"], ready)[0]
+        for row in range(16):
+            level = readback.sample(time, waves[f"v(xdut.xcore.vv{row})"], ready)[0]
             lowest_ready = min(lowest_ready, 100.0 * level / vdd)
         first = waveform.crossing(time, waves["v(clk)"], vdd / 2, "rise", after=ready)
         second = waveform.crossing(time, waves["v(clk)"], vdd / 2, "rise", after=first + 20e-9)
@@ -74,15 +90,17 @@ def wake(waves, expect, vdd):
             levels = [readback.sample(time, waves[f"dout{bit}"], edge + 9.5e-9)[0] for bit in range(WIDTH)]
             value, undecided = readback.word(levels, vdd)
             good.append(readback.bit_errors(value, word, undecided) == 0)
-        wake_ns = (first - fall) * 1e9 if good[0] else (second - fall) * 1e9
-        print(f"wake_code{code}_ns = {wake_ns:.4f}")
-        print(f"retained_code{code} = {int(good[1] or good[0])}")
-        if good[0] or good[1]:
-            retained.append(wake_ns)
+        if not good[1]:
+            lost.append(case)
+            continue
+        edge = first if good[0] else second
+        times[case] = output_valid(time, waves, word, edge, vdd) - fall
+    if lost:
+        raise SystemExit(f"wake: the word of row {expect['row']} was lost in the {', '.join(lost)} wake")
+    for case in cases:
+        print(f"wake_{case}_ns = {times[case] * 1e9:.4f}")
     print(f"vvdd_at_ready_pct = {lowest_ready:.3f}")
-    if not retained:
-        raise SystemExit("no code retained the word, so wake_ns has no value")
-    print(f"wake_ns = {max(retained):.4f}")
+    print(f"wake_ns = {max(times.values()) * 1e9:.4f}")
 
 
 def leakage(waves, expect, vdd):
@@ -141,5 +159,5 @@ def rail_entry(waves, expect, vdd):
 
 if __name__ == "__main__":
     bench = sys.argv[1]
-    handlers = {f.__name__: f for f in (function, modes, access, wake, leakage, drowsy_current, rail_entry)}
+    handlers = {f.__name__: f for f in (function, access, wake, leakage, drowsy_current, rail_entry)}
     handlers[bench](*load(bench))

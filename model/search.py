@@ -24,7 +24,7 @@ def table(lowest_one, lowest_zero, weak=()):
 
 
 def run(binary, work, name, codes, guard, expect_fail=0, expect_lowest=None, expect_shipped=None,
-        stuck_not_ready=False):
+        stuck_not_ready=False, plusargs=None):
     """Runs one search; returns (passed, unknowns, lowest, shipped, fail)."""
     path = pathlib.Path(work) / f"{name}.memh"
     path.write_text("".join(f"{code:02x}\n" for code in codes))
@@ -35,6 +35,7 @@ def run(binary, work, name, codes, guard, expect_fail=0, expect_lowest=None, exp
         arguments.append(f"+expect_shipped={expect_shipped}")
     if stuck_not_ready:
         arguments.append("+stuck_not_ready")
+    arguments += [f"+{key}={value}" for key, value in (plusargs or {}).items()]
     output = subprocess.run(arguments, capture_output=True, text=True, timeout=600).stdout
     found = {key: re.search(rf"^{key} = (\d+)$", output, re.M) for key in ("unknowns", "lowest_code", "shipped_code", "fail")}
     result = re.search(r"^result: (PASS|FAIL)", output, re.M)

@@ -137,7 +137,8 @@ module trim_search #(
                     end
                 end
 
-                // dout of a read is taken a whole macro cycle after its edge
+                // dout of a read is taken a whole macro cycle after its edge; the compares
+                // are case inequalities, so that an X or Z word counts as wrong
                 READ: begin
                     if (!phase) begin
                         macro_clk <= 1'b0;
@@ -145,7 +146,7 @@ module trim_search #(
                         we        <= 1'b0;
                         phase     <= 1'b1;
                     end else begin
-                        if (read_pending && dout != pattern(row - 4'd1, inverse))
+                        if (read_pending && dout !== pattern(row - 4'd1, inverse))
                             word_error <= 1'b1;
                         macro_clk    <= 1'b1;
                         phase        <= 1'b0;
@@ -165,7 +166,7 @@ module trim_search #(
                         phase        <= 1'b0;
                         read_pending <= 1'b0;
                         row          <= 4'd0;
-                        if (word_error || dout != pattern(4'd15, inverse)) begin
+                        if (word_error || dout !== pattern(4'd15, inverse)) begin
                             if (code == 4'd15) begin
                                 fail  <= 1'b1;
                                 state <= FINISH;

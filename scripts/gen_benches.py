@@ -3,7 +3,7 @@
 import json
 import pathlib
 
-from stimulus import COLUMNS, DRIVER, ROWS, Schedule, dut, power_up, supplies, wrap
+from stimulus import COLUMNS, DRIVER, ROWS, Schedule, dut, initial_state, supplies, wrap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -15,7 +15,7 @@ def pattern(row):
     return rotated ^ (0x0F0F if row % 2 else 0x0000)
 
 
-def deck(title, schedule, stop, probes, extra="", tester="", tmax="1n", core=False):
+def deck(title, schedule, stop, probes, state, extra="", tester="", tmax="10n", core=False):
     outputs = " ".join(f"v(q{i})" for i in range(COLUMNS))
     saves = f"{outputs} {' '.join(probes)}".strip()
     lets = "\n".join(f"let dout{i} = v(q{i})" for i in range(COLUMNS))
@@ -34,7 +34,7 @@ def deck(title, schedule, stop, probes, extra="", tester="", tmax="1n", core=Fal
         dut(core),
         schedule.sources(),
         tester,
-        power_up("xdut" if core else "xdut.xcore"),
+        state,
         f".tran 20p {stop:.4e} 0 {tmax}",
         ".control",
         wrap(f"save {saves}"),
@@ -49,24 +49,13 @@ def deck(title, schedule, stop, probes, extra="", tester="", tmax="1n", core=Fal
     ]) + "\n"
 
 
-def nodesets():
-    """A power-up state for every cell, so that the operating point holds no cell at its
-    metastable point."""
-    lines = ["* power-up state"]
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            one = (row + column) % 2
-            cell = f"xdut.xcol{column}.xc{row}"
-            lines.append(f".nodeset v({cell}.q)={one} v({cell}.qb)={1 - one}")
-    return "\n".join(lines)
-
-
 def write(name, text, schedule, **extra):
     (BENCHES / f"{name}.sp").write_text(text)
     (BENCHES / f"{name}.expect.json").write_text(schedule.expectations(**extra))
 
 
 def function_bench():
+    """The main function, then the mode changes on rows 0 to 3, which the writes have set."""
     s = Schedule(code=15)
     s.idle(20e-9)
     for row in range(ROWS):
@@ -80,69 +69,9 @@ def function_bench():
     for row in range(ROWS):
         s.read(row, expect=pattern(row))
     s.idle(10e-9)
-    probes = [f"v(xdut.xcore.vv{row})" for row in (0, 8)]
-    write("function", deck("function testbench", s, s.time, probes), s, probes=probes)
 
-
-def access_bench():
-    s = Schedule(code=15)
-    s.idle(20e-9)
-    words = {0: 0x0000, 15: 0xFFFF, 5: 0x5555, 10: 0xAAAA}
-    for row, word in words.items():
-        s.write(row, word)
-    for row in (15, 0, 15, 0, 5, 10, 5):
-        s.read(row, expect=words[row])
-    s.idle(10e-9)
-    probes = ["v(clk)"]
-    write("access", deck("access testbench", s, s.time, probes, tmax="50p"), s, probes=probes)
-
-
-def wake_bench():
-    """The tester raises clk 0.3 ns after wake_ready and again 50 ns later."""
-    s = Schedule(code=0)
-    s.idle(20e-9)
-    s.write(5, 0x5A5A)
-    s.write(6, 0xA5A5)
-    s.set_bus("a", 4, 5)
-    s.set("we", 0)
-    s.set_drowsy(ALL_ROWS)
-    s.idle(1.5e-6)
-    s.mark("wake_code0")
-    s.set_drowsy(0)
-    s.idle(100e-9)
-    s.set_code(15)
-    s.write(5, 0x5A5A)
-    s.write(6, 0xA5A5)
-    s.set_bus("a", 4, 5)
-    s.set_drowsy(ALL_ROWS)
-    s.idle(1.0e-6)
-    s.mark("wake_code15")
-    s.set_drowsy(0)
-    s.idle(100e-9)
-    # the pwl clock runs into the tester, which adds its own pulses
-    tester = "\n".join([
-        "* tester: a ramp that counts nanoseconds of wake_ready since the drowsy bit fell",
-        "* it rests near 100 before the first wake, so that no pulse comes early",
-        "cramp ramp 0 1p",
-        "rramp ramp 0 1g",
-        "bramp 0 ramp i = -10m*v(ramp)*0.5*(1 + tanh((v(dr5) - {vdd}/2)/0.05))"
-        " + 1m*0.5*(1 + tanh((v(wake_ready) - {vdd}/2)/0.05))*0.5*(1 - tanh(v(ramp) - 100))",
-        "bclock s_clk_tester 0 v = {vdd}*(1 - max(1 - v(s_clk)/{vdd}, "
-        "0.25*(1 + tanh((v(ramp) - 0.3)/0.03))*(1 - tanh((v(ramp) - 5.3)/0.03)) + "
-        "0.25*(1 + tanh((v(ramp) - 50.3)/0.03))*(1 - tanh((v(ramp) - 55.3)/0.03))))",
-    ])
-    text = deck("wake testbench", s, s.time, ["v(clk)", "v(dr5)", "v(wake_ready)"]
-                + [f"v(xdut.xcore.vv{row})" for row in range(ROWS)], tester=tester, tmax="0.5n")
-    text = text.replace("xd_clk s_clk clk vdd 0 bench_driver", "xd_clk s_clk_tester clk vdd 0 bench_driver")
-    write("wake", text, s, row=5, word=0x5A5A,
-          probes=["v(clk)", "v(dr5)", "v(wake_ready)"] + [f"v(xdut.xcore.vv{row})" for row in range(ROWS)])
-
-
-def modes_bench():
-    s = Schedule(code=15)
-    s.idle(20e-9)
-    for row in range(4):
-        s.write(row, pattern(row))
+    s.group = "modes"
+    s.mark("modes")
 
     # drowsy rising in the cycle of a read of that row
     edge = s.read(1, expect=pattern(1))
@@ -173,8 +102,81 @@ def modes_bench():
     for row, word in ((0, pattern(0)), (1, pattern(1)), (2, 0x00FF), (3, pattern(3))):
         s.read(row, expect=word)
     s.idle(10e-9)
-    probes = ["v(xdut.xcore.vv1)", "v(xdut.xcore.vv2)", "v(xdut.xcore.wl1)", "v(xdut.xcore.wl2)"]
-    write("modes", deck("modes testbench", s, s.time, probes), s, probes=probes)
+
+    probes = [f"v(xdut.xcore.vv{row})" for row in (0, 8)] + ["v(xdut.xcore.vv1)", "v(xdut.xcore.vv2)",
+                                                           "v(xdut.xcore.wl1)", "v(xdut.xcore.wl2)"]
+    state = initial_state(pins=s.first_levels())
+    write("function", deck("function testbench", s, s.time, probes, state), s, probes=probes)
+
+
+def access_bench():
+    """Reads of both values on every bit; the words are stored by the initial state."""
+    s = Schedule(code=15)
+    s.idle(20e-9)
+    words = {0: 0x0000, 15: 0xFFFF, 5: 0x5555, 10: 0xAAAA}
+    for row in (15, 0, 15, 0, 5, 10, 5):
+        s.read(row, expect=words[row])
+    s.idle(10e-9)
+    probes = ["v(clk)"]
+    state = initial_state(words=words, pins=s.first_levels())
+    write("access", deck("access testbench", s, s.time, probes, state, tmax="50p"), s, probes=probes)
+
+
+def wake_bench():
+    """Three wakes of row 5: from a long full drowsy at code 0 with every bit line at 0 V, then
+    from codes 0 and 15 once vvdd has settled. Before each, dout holds the complement of the
+    row's word, so that every bit of the first correct read moves. The tester raises clk 0.3 ns
+    after wake_ready and again 50 ns later. Those edges come from a behavioural source and set
+    no breakpoint, so the 80 ns after each wake are paced at 0.5 ns."""
+    word, other = 0x5A5A, 0xA5A5
+    s = Schedule(code=0)
+    s.set_bus("a", 4, 5)
+    s.set_drowsy(ALL_ROWS)
+    s.idle(30e-9)
+    s.mark("wake_cold")
+    s.set_drowsy(0)
+    s.pace(80e-9, 0.5e-9)
+    s.idle(100e-9)
+
+    s.read(6, expect=other)
+    s.set_bus("a", 4, 5)
+    s.set_drowsy(ALL_ROWS)
+    s.idle(1.5e-6)
+    s.mark("wake_code0")
+    s.set_drowsy(0)
+    s.pace(80e-9, 0.5e-9)
+    s.idle(100e-9)
+
+    s.set_code(15)
+    s.read(6, expect=other)
+    s.set_bus("a", 4, 5)
+    s.set_drowsy(ALL_ROWS)
+    s.idle(1.0e-6)
+    s.mark("wake_code15")
+    s.set_drowsy(0)
+    s.pace(80e-9, 0.5e-9)
+    s.idle(100e-9)
+
+    # the pwl clock runs into the tester, which adds its own pulses
+    tester = "\n".join([
+        "* tester: a ramp that counts nanoseconds of wake_ready since the drowsy bit fell",
+        "* it rests near 100 once ready, so that no pulse comes early",
+        "cramp ramp 0 1p",
+        "rramp ramp 0 1g",
+        "bramp 0 ramp i = -10m*v(ramp)*0.5*(1 + tanh((v(dr5) - {vdd}/2)/0.05))"
+        " + 1m*0.5*(1 + tanh((v(wake_ready) - {vdd}/2)/0.05))*0.5*(1 - tanh(v(ramp) - 100))",
+        "bclock s_clk_tester 0 v = {vdd}*(1 - max(1 - v(s_clk)/{vdd}, "
+        "0.25*(1 + tanh((v(ramp) - 0.3)/0.03))*(1 - tanh((v(ramp) - 5.3)/0.03)) + "
+        "0.25*(1 + tanh((v(ramp) - 50.3)/0.03))*(1 - tanh((v(ramp) - 55.3)/0.03))))",
+        ".ic v(ramp)=0",
+    ])
+    probes = ["v(clk)", "v(dr5)", "v(wake_ready)"] + [f"v(xdut.xcore.vv{row})" for row in range(ROWS)]
+    words = {5: word, 6: other}
+    state = initial_state(words=words, drowsy=ALL_ROWS, code=0, dout=other, bit_lines="0",
+                          pins=s.first_levels())
+    text = deck("wake testbench", s, s.time, probes, state, tester=tester)
+    text = text.replace("xd_clk s_clk clk vdd 0 bench_driver", "xd_clk s_clk_tester clk vdd 0 bench_driver")
+    write("wake", text, s, row=5, word=word, probes=probes)
 
 
 def leakage_bench():
@@ -190,7 +192,8 @@ def leakage_bench():
         s.idle(300e-9)
         windows.append({"code": code, "start": s.time - 100e-9, "stop": s.time})
     probes = ["i(vvdda)", "i(vmeter)"]
-    write("leakage", deck("leakage testbench", s, s.time, probes, tmax="5n", core=True), s,
+    state = initial_state("xdut", pins=s.first_levels())
+    write("leakage", deck("leakage testbench", s, s.time, probes, state, core=True), s,
           probes=probes, active={"start": 200e-9, "stop": 300e-9}, windows=windows)
 
 
@@ -204,7 +207,8 @@ def drowsy_current_bench():
     s.idle(1.0e-6)
     windows.append({"code": 0, "start": s.time - 200e-9, "stop": s.time})
     probes = ["i(vvdd)", "i(vvdda)"]
-    write("drowsy_current", deck("drowsy supply current testbench", s, s.time, probes, tmax="5n", core=True), s,
+    state = initial_state("xdut", pins=s.first_levels())
+    write("drowsy_current", deck("drowsy supply current testbench", s, s.time, probes, state, core=True), s,
           probes=probes, windows=windows)
 
 
@@ -285,7 +289,6 @@ if __name__ == "__main__":
     function_bench()
     access_bench()
     wake_bench()
-    modes_bench()
     leakage_bench()
     drowsy_current_bench()
     rail_entry_bench()

@@ -24,7 +24,8 @@ def main():
         codes = search.table(case["lowest"], case["lowest"], case.get("weak", []))
         passed, unknown, lowest, shipped, fail = search.run(
             binary, work, case["name"], codes, case["guard"], case["expect_fail"],
-            case.get("expect_lowest"), case.get("expect_shipped"), case.get("stuck_not_ready", False))
+            case.get("expect_lowest"), case.get("expect_shipped"), case.get("stuck_not_ready", False),
+            {key: case[key] for key in ("unknown_row", "floating_row", "reset_at") if key in case})
         failures += not passed
         unknowns += unknown
         print(f"{case['name']}: {'pass' if passed else 'FAIL'} (fail={fail} lowest={lowest} shipped={shipped})")

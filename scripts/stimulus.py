@@ -23,6 +23,8 @@ class Schedule:
         self.levels = {pin: [(0.0, 0)] for pin in PINS}
         self.reads = []
         self.marks = {}
+        self.group = None
+        self.paced = []
         self.set_code(code)
 
     def set(self, pin, level, at=None):
@@ -51,6 +53,14 @@ class Schedule:
     def mark(self, name):
         self.marks[name] = self.time
 
+    def pace(self, seconds, step):
+        """Breakpoints every step from now on, for a window in which nothing else sets the time
+        step and a held node must not see a long one."""
+        self.paced.append((self.time, self.time + seconds, step))
+
+    def first_levels(self):
+        return {pin: points[0][1] for pin, points in self.levels.items()}
+
     def cycle(self, row, word=None, write=False, expect=None):
         """One access: inputs change at the start, clk rises half a period later."""
         self.set_bus("a", 4, row)
@@ -61,7 +71,10 @@ class Schedule:
         self.set("clk", 1, edge)
         self.set("clk", 0, edge + PERIOD / 2)
         if expect is not None:
-            self.reads.append({"t": edge + SAMPLE_AFTER_EDGE, "edge": edge, "row": row, "word": expect})
+            read = {"t": edge + SAMPLE_AFTER_EDGE, "edge": edge, "row": row, "word": expect}
+            if self.group:
+                read["group"] = self.group
+            self.reads.append(read)
         self.time += PERIOD
         return edge
 
@@ -86,6 +99,13 @@ class Schedule:
                     points.append(f"0 {value}")
             lines.append(wrap(f"vs_{pin} s_{pin} 0 pwl({' '.join(points)})"))
             lines.append(f"xd_{pin} s_{pin} {pin} vdd 0 bench_driver")
+        if self.paced:
+            points = ["0 0"]
+            for start, stop, step in self.paced:
+                for index in range(round((stop - start) / step) + 1):
+                    points.append(f"{start + index * step:.4e} {index % 2}")
+            lines.append("* breakpoints only: the source drives nothing")
+            lines.append(wrap(f"vpace pace 0 pwl({' '.join(points)})"))
         return "\n".join(lines)
 
     def expectations(self, **extra):
@@ -122,18 +142,70 @@ def supplies(core=True):
     ] + [f"cload{i} q{i} 0 10f" for i in range(COLUMNS)] + ["cload_ready wake_ready 0 10f"])
 
 
-def power_up(prefix="xdut.xcore"):
-    """Initial conditions for the operating point: every bit cell, output latch and register
-    slave is set, so that no storage loop rests at its metastable point."""
-    lines = ["* power-up state"]
+def level(code):
+    """Retention rail set point in volts."""
+    return 0.250 + 0.025 * code
+
+
+def default_word(row):
+    return sum(1 << column for column in range(COLUMNS) if (row + column) % 2)
+
+
+def initial_state(prefix="xdut.xcore", words=None, drowsy=0, code=15, dout=0, bit_lines="{vdd}",
+                  pins=None):
+    """Initial conditions that hold every storage loop of the macro and the logic around it
+    at a set state through the operating point, so that its Newton iterations start near the
+    answer and no latch rests metastable. The rail and the row supplies are left to the
+    operating point.
+
+    words maps a row to its stored word (other rows hold a checkerboard), drowsy is the mask of
+    rows that start from the rail, pins the logic levels of the input pins at time 0.
+    """
+    words = {row: default_word(row) for row in range(ROWS)} | dict(words or {})
+    vret = f"{level(code):.4f}"
+    high, low = "{vdd}", "0"
+
+    def pair(first, second, one, value=high):
+        return f"v({first})={value if one else low} v({second})={low if one else value}"
+
+    lines = ["* initial state"]
     for row in range(ROWS):
+        asleep = (drowsy >> row) & 1
+        supply = vret if asleep else high
+
+        # switch: header on and VRET switch off while awake
+        switch = f"{prefix}.xswitch{row}"
+        lines.append(f".ic v({switch}.sleepb)={low if asleep else high} "
+                     + pair(f"{switch}.hdrg", f"{switch}.retg", asleep))
+        lines.append(".ic " + pair(f"{switch}.hdra", f"{switch}.hdrsense", not asleep) + " "
+                     + pair(f"{switch}.reta", f"{switch}.retsense", asleep))
+
+        # detector, the row's sleep and enable latches, its word line
+        detect = f"{prefix}.xdetect{row}"
+        control = f"{prefix}.xcontrol"
+        lines.append(".ic " + pair(f"{detect}.low", f"{detect}.rc", asleep))
+        lines.append(".ic " + pair(f"{control}.xls{row}.l", f"{control}.xls{row}.lb", asleep) + " "
+                     + pair(f"{control}.xle{row}.l", f"{control}.xle{row}.lb", not asleep))
+        lines.append(f".ic v({prefix}.xdecoder.xrow{row}.sel)={high} v({prefix}.wl{row})=0")
+
+        # cells
         for column in range(COLUMNS):
-            one = (row + column) % 2
             cell = f"{prefix}.xcol{column}.xc{row}"
-            lines.append(f".ic v({cell}.q)={one} v({cell}.qb)={1 - one}")
+            lines.append(".ic " + pair(f"{cell}.q", f"{cell}.qb", (words[row] >> column) & 1, supply))
+
+    # bit lines and output latches
     for column in range(COLUMNS):
-        lines.append(f".ic v({prefix}.xcol{column}.xol.q)=0 v({prefix}.xcol{column}.xol.qb)=1")
+        node = f"{prefix}.xcol{column}"
+        lines.append(f".ic v({node}.bl)={bit_lines} v({node}.blb)={bit_lines} "
+                     + pair(f"{node}.xol.q", f"{node}.xol.qb", (dout >> column) & 1))
+
+    # input registers: master open with its input at 0, slave holding 0
     registers = [f"xra{bit}" for bit in range(4)] + [f"xrd{bit}" for bit in range(COLUMNS)] + ["xrwe"]
     for register in registers:
-        lines.append(f".ic v({prefix}.xcontrol.{register}.s)=0")
+        node = f"{prefix}.xcontrol.{register}"
+        lines.append(".ic " + pair(f"{node}.m", f"{node}.mb", 0) + " " + pair(f"{node}.s", f"{node}.sb", 0))
+
+    # input pins at their first level
+    if pins:
+        lines.append(wrap(".ic " + " ".join(f"v({pin})={high if value else low}" for pin, value in pins.items())))
     return "\n".join(lines)

@@ -5,6 +5,8 @@ import re
 import numpy as np
 import pytest
 
+from model import readback
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("evaluate", ROOT / "benches/evaluate.py")
 evaluate = importlib.util.module_from_spec(spec)
@@ -64,47 +66,173 @@ def test_access_fails_on_a_late_bit():
         evaluate.access(waves, expect, VDD)
 
 
-def wake_waves(ready_after, lost_first=False):
-    """Two wakes at 10 ns and 60 ns; the tester reads 0.3 ns after wake_ready and 20 ns later."""
-    waves = {"time": TIME}
-    drowsy = np.zeros_like(TIME)
-    ready = np.zeros_like(TIME)
-    clock = np.zeros_like(TIME)
-    words = []
-    for fall in (10e-9, 60e-9):
-        drowsy[(TIME >= fall - 5e-9) & (TIME < fall)] = VDD
-        ready[(TIME >= fall + ready_after) & (TIME < fall + 45e-9)] = VDD
-        first = fall + ready_after + 0.3e-9
-        for edge in (first, first + 21e-9):
-            clock[(TIME >= edge) & (TIME < edge + 2e-9)] = VDD
-        words.append((first + 1e-9, 0x0000 if lost_first and fall < 30e-9 else 0x5A5A))
-        words.append((first + 21e-9 + 1e-9, 0x5A5A))
-    waves.update(output_waves(words))
-    waves["v(dr5)"] = drowsy
-    waves["v(wake_ready)"] = ready
-    waves["v(clk)"] = clock
+WORD, OTHER = 0x5A5A, 0xA5A5
+WAKE_TIME = np.linspace(0.0, 330e-9, 66001)
+
+
+def wake_waves(wakes):
+    """Three wakes of row 5 at 30, 130 and 230 ns. Each entry gives the time from the drowsy bit
+    to wake_ready, from the read edge to dout, the extra delay of bit 7, the word of the first
+    read and of the second, and the lowest row supply at ready (row 3)."""
+    time = WAKE_TIME
+    waves = {"time": time}
+    drowsy, ready, clock = (np.zeros_like(time) for _ in range(3))
+    dout = [np.zeros_like(time) for _ in range(16)]
+    supplies = [np.full_like(time, 0.98 * VDD) for _ in range(16)]
+
+    def show(at, word, late=0.0):
+        for bit in range(16):
+            dout[bit][time >= at + (late if bit == 7 else 0.0)] = VDD * ((word >> bit) & 1)
+
+    marks = {}
+    for fall, wake in zip((30e-9, 130e-9, 230e-9), wakes):
+        marks[f"wake_{wake['name']}"] = fall - 10e-9
+        show(fall - 25e-9, OTHER)
+        drowsy[(time >= fall - 20e-9) & (time < fall)] = VDD
+        up = fall + wake["ready"]
+        ready[(time >= up) & (time < fall + 80e-9)] = VDD
+        supplies[3][(time >= up - 1e-9) & (time < up + 1e-9)] = wake.get("vvdd", 0.98) * VDD
+        first = up + 0.3e-9
+        second = first + 50e-9
+        for edge in (first, second):
+            clock[(time >= edge) & (time < edge + 5e-9)] = VDD
+        show(first + wake["delay"], wake.get("first", WORD), wake.get("late", 0.0))
+        show(second + wake["delay"], wake.get("second", WORD))
+    for bit in range(16):
+        waves[f"dout{bit}"] = dout[bit]
     for row in range(16):
-        waves[f"v(xdut.xcore.vv{row})"] = np.full_like(TIME, 0.95 * VDD)
-    return waves
+        waves[f"v(xdut.xcore.vv{row})"] = supplies[row]
+    waves["v(dr5)"], waves["v(wake_ready)"], waves["v(clk)"] = drowsy, ready, clock
+    return waves, {"row": 5, "word": WORD, "marks": marks}
 
 
-def test_wake_measures_from_the_drowsy_edge(monkeypatch, capsys):
-    waves = wake_waves(3e-9)
-    expect = {"row": 5, "word": 0x5A5A, "marks": {"wake_code0": 4e-9, "wake_code15": 54e-9}}
+def three_wakes(order):
+    cases = {"cold": {"name": "cold", "ready": 4e-9, "delay": 2e-9, "late": 0.5e-9, "vvdd": 0.93},
+             "code0": {"name": "code0", "ready": 3e-9, "delay": 2e-9, "vvdd": 0.96},
+             "code15": {"name": "code15", "ready": 2e-9, "delay": 2e-9}}
+    return wake_waves([cases[name] for name in order])
+
+
+def test_wake_runs_from_the_drowsy_edge_to_the_last_output_bit(capsys):
+    waves, expect = three_wakes(["cold", "code0", "code15"])
     evaluate.wake(waves, expect, VDD)
     found = figures(capsys.readouterr().out)
-    assert found["wake_ns"] == pytest.approx(3.3, abs=0.02)
-    assert found["vvdd_at_ready_pct"] == pytest.approx(95.0, abs=0.1)
+    # ready, the tester's 0.3 ns, the output delay and the late bit
+    assert found["wake_cold_ns"] == pytest.approx(6.8, abs=0.02)
+    assert found["wake_code0_ns"] == pytest.approx(5.3, abs=0.02)
+    assert found["wake_code15_ns"] == pytest.approx(4.3, abs=0.02)
+    assert found["wake_ns"] == pytest.approx(6.8, abs=0.02)
+    assert found["vvdd_at_ready_pct"] == pytest.approx(93.0, abs=0.1)
 
 
-def test_wake_tells_a_slow_wake_from_a_fast_one(capsys):
-    waves = wake_waves(3e-9, lost_first=True)
-    expect = {"row": 5, "word": 0x5A5A, "marks": {"wake_code0": 4e-9, "wake_code15": 54e-9}}
+def test_wake_takes_the_worst_in_either_order(capsys):
+    waves, expect = three_wakes(["code15", "code0", "cold"])
     evaluate.wake(waves, expect, VDD)
     found = figures(capsys.readouterr().out)
-    assert found["wake_code0_ns"] == pytest.approx(24.3, abs=0.05)
-    assert found["wake_code15_ns"] == pytest.approx(3.3, abs=0.02)
-    assert found["wake_ns"] == pytest.approx(24.3, abs=0.05)
+    assert found["wake_ns"] == pytest.approx(6.8, abs=0.02)
+    assert found["vvdd_at_ready_pct"] == pytest.approx(93.0, abs=0.1)
+
+
+def test_wake_times_a_falling_bit_as_well_as_a_rising_one(capsys):
+    # bit 7 of 0x5A5A is 0: it falls from 0xA5A5, and it is the late one
+    waves, expect = wake_waves([{"name": "code0", "ready": 3e-9, "delay": 1e-9, "late": 2e-9}])
+    evaluate.wake(waves, expect, VDD)
+    assert figures(capsys.readouterr().out)["wake_ns"] == pytest.approx(6.3, abs=0.02)
+
+
+def test_wake_from_the_second_read_when_the_first_is_wrong(capsys):
+    waves, expect = wake_waves([{"name": "code0", "ready": 3e-9, "delay": 2e-9, "first": 0x0000},
+                                {"name": "code15", "ready": 2e-9, "delay": 2e-9}])
+    evaluate.wake(waves, expect, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["wake_code0_ns"] == pytest.approx(55.3, abs=0.02)
+    assert found["wake_ns"] == pytest.approx(55.3, abs=0.02)
+
+
+@pytest.mark.parametrize("first", [0x0000, WORD])
+def test_a_lost_word_fails_the_wake_bench_and_prints_no_figure(capsys, first):
+    waves, expect = wake_waves([{"name": "code0", "ready": 3e-9, "delay": 2e-9},
+                                {"name": "code15", "ready": 2e-9, "delay": 2e-9, "first": first,
+                                 "second": 0x5A5B}])
+    with pytest.raises(SystemExit) as stop:
+        evaluate.wake(waves, expect, VDD)
+    assert "code15" in str(stop.value)
+    assert "wake_ns" not in capsys.readouterr().out
+
+
+def test_wake_needs_dout_to_move(capsys):
+    waves, expect = wake_waves([{"name": "code0", "ready": 3e-9, "delay": 2e-9}])
+    for bit in range(16):
+        waves[f"dout{bit}"] = np.full_like(WAKE_TIME, VDD * ((WORD >> bit) & 1))
+    with pytest.raises(ValueError):
+        evaluate.wake(waves, expect, VDD)
+
+
+def test_wake_without_marks_fails():
+    waves, expect = wake_waves([{"name": "code0", "ready": 3e-9, "delay": 2e-9}])
+    expect["marks"] = {}
+    with pytest.raises(ValueError):
+        evaluate.wake(waves, expect, VDD)
+
+
+def function_waves():
+    reads = [{"t": 5e-9, "word": 0x1234}, {"t": 15e-9, "word": 0xFFFF},
+             {"t": 25e-9, "word": 0x00FF, "group": "modes"}, {"t": 35e-9, "word": 0x5555, "group": "modes"}]
+    changes = [(0.0, 0x1234), (10e-9, 0xFFFE), (20e-9, 0x00FF), (30e-9, 0x5557)]
+    return output_waves(changes), {"reads": reads}
+
+
+def test_function_counts_its_own_reads_and_the_modes_reads_apart(capsys):
+    waves, expect = function_waves()
+    evaluate.function(waves, expect, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["errors"] == 1
+    assert found["modes_errors"] == 1
+
+
+def test_function_without_modes_reads_fails():
+    waves, expect = function_waves()
+    expect["reads"] = expect["reads"][:2]
+    with pytest.raises(ValueError):
+        evaluate.function(waves, expect, VDD)
+
+
+def drowsy_waves():
+    time = np.linspace(0.0, 2e-6, 2001)
+    core = np.where(time < 1e-6, -3e-6, -2e-6)
+    array = np.where(time < 1e-6, -1e-6, -0.5e-6)
+    return {"time": time, "i(vvdd)": core, "i(vvdda)": array}
+
+
+def test_drowsy_current_adds_both_supplies_and_takes_the_worst_window(capsys):
+    waves = drowsy_waves()
+    windows = [{"code": 15, "start": 0.7e-6, "stop": 0.9e-6}, {"code": 0, "start": 1.7e-6, "stop": 1.9e-6}]
+    evaluate.drowsy_current(waves, {"windows": windows}, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["idd_code15_ua"] == pytest.approx(4.0, abs=0.01)
+    assert found["idd_code0_ua"] == pytest.approx(2.5, abs=0.01)
+    assert found["idd_ua"] == pytest.approx(4.0, abs=0.01)
+    evaluate.drowsy_current(waves, {"windows": windows[::-1]}, VDD)
+    assert figures(capsys.readouterr().out)["idd_ua"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("supply, scale, idd", [("i(vvdda)", 0.0, 3.0), ("i(vvdd)", 0.0, 1.0),
+                                                ("i(vvdda)", 2.0, 5.0), ("i(vvdd)", 2.0, 7.0)])
+def test_drowsy_current_follows_each_supply(capsys, supply, scale, idd):
+    waves = drowsy_waves()
+    waves[supply] = waves[supply] * scale
+    evaluate.drowsy_current(waves, {"windows": [{"code": 15, "start": 0.7e-6, "stop": 0.9e-6}]}, VDD)
+    assert figures(capsys.readouterr().out)["idd_ua"] == pytest.approx(idd, abs=0.01)
+
+
+def test_garbled_or_missing_expectations_fail(tmp_path, monkeypatch):
+    cases = ROOT / "tests/cases/expect"
+    with pytest.raises(ValueError):
+        readback.load_expectations(cases / "garbled.expect.json")
+    with pytest.raises(ValueError):
+        readback.load_expectations(cases / "no_reads.expect.json")
+    with pytest.raises(OSError):
+        readback.load_expectations(tmp_path / "missing.expect.json")
 
 
 def test_leakage_ratio_counts_both_paths_and_takes_the_worst(capsys):

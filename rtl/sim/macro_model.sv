@@ -4,7 +4,8 @@
 // stored value through a drowsy interval only while the code stays at or
 // above that bit's lowest retaining code for the value it holds; the codes
 // come from a file of 512 entries (value 1 for the 256 bits, then value 0),
-// 16 meaning that no code retains.
+// 16 meaning that no code retains. +unknown_row and +floating_row make every
+// read of that row return X or Z.
 module macro_model #(
     parameter real ACCESS_NS = 3.0,
     parameter real WAKE_NS = 6.0
@@ -24,6 +25,7 @@ module macro_model #(
     logic [3:0]  lowest_seen [16];
     logic        stuck_not_ready;
     logic        waking;
+    int          unknown_row, floating_row;
     string       file;
 
     initial begin
@@ -38,6 +40,8 @@ module macro_model #(
                 $fatal(1);
             end
         stuck_not_ready = $test$plusargs("stuck_not_ready");
+        if (!$value$plusargs("unknown_row=%d", unknown_row)) unknown_row = -1;
+        if (!$value$plusargs("floating_row=%d", floating_row)) floating_row = -1;
         for (int r = 0; r < 16; r++) begin
             memory[r] = $urandom;
             lowest_seen[r] = 4'd15;
@@ -51,6 +55,10 @@ module macro_model #(
         if (!drowsy[addr]) begin
             if (we)
                 memory[addr] <= din;
+            else if (addr == unknown_row)
+                dout <= #(ACCESS_NS) 16'bx;
+            else if (addr == floating_row)
+                dout <= #(ACCESS_NS) 16'bz;
             else
                 dout <= #(ACCESS_NS) memory[addr];
         end else if (!we) begin

@@ -63,3 +63,30 @@ weak = [{row = 1, bit = 0, value = 1, lowest = 9}]
 expect_fail = 0
 expect_lowest = 9
 expect_shipped = 11
+
+# every read of row 3 returns X: the first compare at code 15 must see a wrong word
+[[case]]
+name = "unknown_word"
+lowest = 0
+guard = 0
+unknown_row = 3
+expect_fail = 1
+
+# every read of row 12 returns Z
+[[case]]
+name = "floating_word"
+lowest = 0
+guard = 0
+floating_row = 12
+expect_fail = 1
+
+# reset asserted between clock edges in the middle of the search; the bench checks every
+# output before the next edge and then runs the search again from the start
+[[case]]
+name = "reset_mid_run"
+lowest = 4
+guard = 2
+reset_at = 900
+expect_fail = 0
+expect_lowest = 4
+expect_shipped = 6

@@ -1,0 +1,64 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("trim", ROOT / "benches/trim.py")
+trim = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim)
+
+TIME = np.linspace(0.0, 2.5e-6, 25001)
+ENTRY, END = 0.1e-6, 2.3e-6
+
+
+def supplies(slow_row, slow_tau=200e-9, tau=50e-9):
+    """Row supplies that fall from 1.2 V to 0.25 V after the entry, one of them slower."""
+    rows = []
+    for row in range(16):
+        constant = slow_tau if row == slow_row else tau
+        after = np.clip(TIME - ENTRY, 0.0, None)
+        rows.append(0.25 + 0.95 * np.exp(-after / constant))
+    return rows
+
+
+@pytest.mark.parametrize("slow_row", [0, 15])
+def test_settle_takes_the_slowest_row(slow_row):
+    # 0.95 exp(-t/tau) falls to 5 mV at tau ln(190)
+    settled = trim.settle_time(TIME, supplies(slow_row), ENTRY, END)
+    assert settled == pytest.approx(200e-9 * np.log(190.0), abs=1e-9)
+
+
+def test_settle_is_measured_from_the_level_reached_not_the_code():
+    rows = [values + 0.012 for values in supplies(4)]
+    assert trim.settle_time(TIME, rows, ENTRY, END) == pytest.approx(200e-9 * np.log(190.0), abs=1e-9)
+
+
+def test_a_supply_still_moving_at_the_end_has_no_settled_time():
+    rows = supplies(3)
+    rows[7] = rows[7] + np.where(TIME > 2.25e-6, (TIME - 2.25e-6) * 4e5, 0.0)
+    assert trim.settle_time(TIME, rows, ENTRY, END) == pytest.approx(END - ENTRY)
+
+
+def test_a_short_dwell_fails_the_bench(capsys):
+    trim.check_dwell(4, {"checkerboard": (0, 0.7e-6, 1.0e-6), "inverse": (0, 0.6e-6, 1.1e-6)})
+    found = capsys.readouterr().out
+    assert "settle_code4_checkerboard_ns = 700.0" in found
+    assert "dwell_code4_inverse_ns = 1100.0" in found
+    with pytest.raises(SystemExit) as stop:
+        trim.check_dwell(4, {"checkerboard": (0, 0.5e-6, 1.2e-6), "inverse": (0, 0.8e-6, 0.9e-6)})
+    assert "inverse" in str(stop.value) and "checkerboard" not in str(stop.value)
+
+
+def test_settle_allowance_follows_the_search(tmp_path):
+    source = tmp_path / "search.sv"
+    source.write_text("module m #(\n    parameter int SETTLE_CYCLES = 240,  // wait\n) ();\nendmodule\n")
+    assert trim.settle_allowance(source) == pytest.approx(1.2e-6)
+    source.write_text("module m #(parameter int SETTLE = 240) ();\nendmodule\n")
+    with pytest.raises(ValueError):
+        trim.settle_allowance(source)
+
+
+def test_the_shipped_search_covers_its_own_dwell():
+    assert trim.settle_allowance() >= 0.5e-6
