@@ -79,6 +79,8 @@ def wake(waves, expect, vdd):
     times, lowest_ready, lost = {}, 100.0, []
     for case in cases:
         fall = waveform.crossing(time, waves["v(dr5)"], vdd / 2, "fall", after=expect["marks"][f"wake_{case}"])
+        held = readback.sample(time, waves[f"v(xdut.xcore.vv{expect['row']})"], fall - 1e-9)[0]
+        print(f"vvdd_before_{case}_mv = {held * 1e3:.1f}")
         ready = waveform.crossing(time, waves["v(wake_ready)"], vdd / 2, "rise", after=fall)
         for row in range(16):
             level = readback.sample(time, waves[f"v(xdut.xcore.vv{row})"], ready)[0]

@@ -119,6 +119,50 @@ Sink too slow (open)
    code 15 it is scaled down by the feedback fraction. Not fixed; the rail entry rows stand in
    the pending list.
 
+Testbenches
+-----------
+
+Initial conditions with uic make the storage nodes jump
+   A transient with ``uic`` from set initial conditions moved a bit cell's high node from 1.2 V
+   to 0.59 V in the first 0.1 ps (two cells alone, tt). On the rail generator alone at tt, with
+   every one of its nodes set to its own operating point, the pass gate fell from 0.88 V to
+   0.02 V in the first step, VRET overshot to 0.31 V and was still 8 mV low after 1 us. The
+   sg13_lv devices are PSP models loaded through OSDI, whose internal nodes cannot be named in
+   ``.ic`` and start at 0 V, so their charges are out of step with the set nodes at the first
+   time point. The macro testbenches therefore keep the operating point and hold every storage
+   loop with ``.ic`` through it.
+
+Operating point in gmin stepping
+   The function testbench's operating point at tt does not converge by plain Newton iterations:
+   an OSDI noise node of one NMOS leaves the matrix singular and ngspice falls back to gmin
+   stepping, which took 816 iterations and 158 CPU seconds with KLU. With every storage loop and
+   the logic around it held by ``.ic`` it still steps, but in 251 iterations and 95 s. A shunt
+   on every node (``rshunt``) and ngspice's transient operating point option did not avoid the
+   stepping.
+
+Decoupling capacitors discharged by uic
+   The MIM capacitor of the kit has a 55 mOhm series resistor to an inner node. With ``uic`` and
+   an initial condition on VRET alone, the inner node of the 4.8 pF decoupling started at 0 V and
+   pulled VRET to 7 mV in the first nanoseconds. Any initial condition on a capacitor of the kit
+   must name its inner node (for example ``xcd1.1``) as well.
+
+Trim hold wrecked by a long step after a long first step
+   The trim hold deck, run with a 1 ns time step for its output and a 10 ns maximum step, gave
+   row supplies of 4.6 V and -3.1 V during the dwell at ss without any error from ngspice. The
+   output step also sets how long ngspice's first step after every breakpoint may be, about
+   100 ps against the inputs' 100 ps edges. The deck now uses a 20 ps output step like the other
+   macro decks and writes the accepted time points without interpolation.
+
+Access edges moved by a long step
+   A 1 ns maximum step in the access testbench moved access_ns at ss -20 C from 2.978 ns to
+   2.998 ns. The access testbench keeps its 50 ps maximum step.
+
+Tester edges skipped by a long step
+   The wake testbench's tester clock comes from a behavioural source that counts time since
+   wake_ready, so its edges set no breakpoint, and a 10 ns maximum step could step over a 5 ns
+   pulse. A source that drives nothing now sets a breakpoint every 0.5 ns for 80 ns after each
+   wake, and the rest of the run keeps the 10 ns step.
+
 Open at other corners
 ---------------------
 

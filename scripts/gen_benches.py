@@ -147,11 +147,12 @@ def wake_bench():
     s.pace(80e-9, 0.5e-9)
     s.idle(100e-9)
 
+    # the rail climbs from code 0 to code 15 at about 0.2 mV/ns at ss
     s.set_code(15)
     s.read(6, expect=other)
     s.set_bus("a", 4, 5)
     s.set_drowsy(ALL_ROWS)
-    s.idle(1.0e-6)
+    s.idle(2.5e-6)
     s.mark("wake_code15")
     s.set_drowsy(0)
     s.pace(80e-9, 0.5e-9)
