@@ -75,7 +75,10 @@ Trim
 The trim search (``rtl/trim_search.sv``) runs on the tester. It writes the checkerboard
 (0x5555 on even rows, 0xAAAA on odd rows), sets every drowsy bit, and steps the code down from
 15. At each code it holds the checkerboard and then its inverse in drowsy for a dwell of 1 us
-after a settling time, wakes the array, waits for wake_ready and reads all 16 words. The first
+after a settling time of 2 us (400 cycles of the 5 ns tester clock), wakes the array, waits for
+wake_ready and reads all 16 words. In the trim testbench's holds at code 0 (schematic) the row
+supplies came within 5 mV of their level 1.25 us after entry at ss and 2.23 us at tt, where the
+rail undershoots to 238 mV before it recovers, so the wait does not yet cover tt. The first
 code at which a word reads back wrong ends the search, and the lowest retaining code is the one
 above it. The shipped code is the lowest retaining code plus a guard band, which the tester
 takes from the aging model. The FSM raises ``fail`` when code 15 does not retain, when the

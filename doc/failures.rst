@@ -146,16 +146,42 @@ Decoupling capacitors discharged by uic
    pulled VRET to 7 mV in the first nanoseconds. Any initial condition on a capacitor of the kit
    must name its inner node (for example ``xcd1.1``) as well.
 
-Trim hold wrecked by a long step after a long first step
-   The trim hold deck, run with a 1 ns time step for its output and a 10 ns maximum step, gave
-   row supplies of 4.6 V and -3.1 V during the dwell at ss without any error from ngspice. The
-   output step also sets how long ngspice's first step after every breakpoint may be, about
-   100 ps against the inputs' 100 ps edges. The deck now uses a 20 ps output step like the other
-   macro decks and writes the accepted time points without interpolation.
+Trim hold wrecked by a long output step
+   The trim hold deck, run with a 1 ns output step and a 10 ns maximum step, gave row supplies of
+   4.6 V and -3.1 V during the dwell at ss without any error from ngspice. With a 20 ps output
+   step like the other macro decks, and the accepted time points written without interpolation,
+   the same hold is sound (row supplies from 1.08 V down to 0.244 V, every read correct). The
+   cause inside ngspice was not traced further.
+
+Trim dwell shorter than 1 us at ss
+   With the search waiting 1 us (200 tester cycles) before its dwell, the row supplies at ss,
+   code 0, came within 5 mV of their level only 1.34 us after entry, so the hold's dwell from
+   that moment was 0.66 us and the trim testbench failed. The rail settles slowly after the
+   rows' charge (see Retention rail, Sink too slow). The search now waits 2 us (400 cycles), and
+   the measured settle at ss is 1.25 us, a dwell of 1.75 us. At tt the rail undershoots to
+   238 mV 1.5 us after entry and the supplies settle only after 2.23 us, so the hold still fails
+   there (open, with the rail; a longer wait needs a wider counter in the search).
 
 Access edges moved by a long step
    A 1 ns maximum step in the access testbench moved access_ns at ss -20 C from 2.978 ns to
    2.998 ns. The access testbench keeps its 50 ps maximum step.
+
+Leakage ratio moved by the initial state
+   With every storage node held at its supply through the operating point, the leakage
+   testbench's ratio at ff, code 15, moved from 30.535% to 31.081% (code 0 from 19.506% to
+   19.489%). KLU alone gave 30.535% again, and a 5 ns maximum step gave 31.082%. The committed
+   deck held the cells at 1 V against a 1.32 V supply, so at the first time point the array
+   charged and the rail current started at -178 nA instead of -101 nA. The rail was still
+   recovering when the rows entered drowsy, and the code 15 window falls inside the rail's
+   settling at ff (its current swings between +24 and -40 nA there). The new state is kept.
+   The ratio's windows need a settled rail once the rail is fixed.
+
+Modes lost at ss
+   In the merged function testbench at ss, 14 bits of the modes reads were wrong: the read of
+   row 1 with its drowsy bit rising 0.2 ns after the edge returned 0xddee for 0xbb77, and the
+   write of row 2 with its drowsy bit rising 0.2 ns after the edge was lost (0x68f1 read back
+   for 0x00ff). This is the row latch's hold race already seen at sf and fs (the latch closes
+   about 0.31 ns after clk). Open, with the control.
 
 Tester edges skipped by a long step
    The wake testbench's tester clock comes from a behavioural source that counts time since

@@ -5,7 +5,7 @@
 // half a macro period ahead of each rising edge, and it stays low in the dwell.
 module trim_search #(
     parameter int DWELL_CYCLES = 200,  // 1 us at a 5 ns tester clock
-    parameter int SETTLE_CYCLES = 400,  // 2 us for vvdd to come within 5 mV, 1.34 us at ss
+    parameter int SETTLE_CYCLES = 400,  // 2 us for vvdd within 5 mV, see the datasheet
     parameter int WAKE_TIMEOUT = 64
 ) (
     input  logic        clk,
