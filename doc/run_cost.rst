@@ -2,9 +2,9 @@ Run cost
 ========
 
 The whole macro holds about 2,600 sg13_lv transistors, PSP models loaded through OSDI, and
-ngspice spends nearly all of its time evaluating them. In a transient, devices whose terminals
-did not move are bypassed, so one Newton iteration costs about 30 ms of CPU with KLU. In the
-operating point every device is evaluated at every iteration, about 0.3 s each. A 10 ns clock
+ngspice spends nearly all of its time evaluating them. One Newton iteration of a transient costs
+about 30 ms of CPU with KLU, and one of the operating point about 0.3 s, presumably because
+ngspice bypasses devices whose terminals did not move only in the transient. A 10 ns clock
 cycle takes about 80 time points and 20 CPU seconds at tt, so the cost of a macro testbench is
 set by its clock cycles and its operating point. A quiet interval costs almost nothing once the
 maximum step is long.
@@ -22,7 +22,8 @@ Settings
    * - KLU (``[spice] options = "method=gear klu"``)
      - every deck (no ``.noise`` deck exists)
      - identical waveforms on the function testbench at tt (Notes on signoff, ngspice and the
-       kit, section ngspice)
+       kit, section ngspice); the committed leakage testbench at ff gave 30.535% with either
+       solver, in 4.2 CPU minutes with KLU against 7.2
    * - 10 ns maximum step, 20 ps output step
      - function, wake, leakage, drowsy_current, trim holds
      - function at tt against the committed function testbench with KLU (1 ns maximum step,
@@ -96,10 +97,10 @@ bound. The trim testbench runs its two holds side by side, so its CPU time is th
    * - access
      - ss, -20 C and 85 C
      - 2
-     - ACCBEFORE (-20 C)
+     - 23.9 (-20 C)
      - 15.6 (both temperatures)
      - 16
-     - access_ns 2.978 at -20 C (before ACCNS), 2.949 at 85 C
+     - access_ns 2.978 at -20 C (before 2.978), 2.949 at 85 C
    * - trim
      - ss
      - 5
