@@ -31,5 +31,10 @@ layout: build/gds/column.gds
 build/gds/column.gds: layout/column.py
 	$(PYTHON_EXE) layout/column.py $@
 
+# the whole search through d_cosim against the transistor macro
+trim-cosim:
+	@echo "trim-cosim: the d_cosim search against the transistor macro is not written yet" >&2
+	@exit 1
+
 clean:
 	rm -rf build
