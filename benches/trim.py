@@ -10,9 +10,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 from model import blocks, readback, search, waveform  # noqa: E402
-from stimulus import COLUMNS, DRIVER, ROWS, Schedule, dut, initial_state, supplies, wrap  # noqa: E402
+from stimulus import COLUMNS, DRIVER, ROWS, Schedule, column_node, dut, initial_state, supplies, wrap  # noqa: E402
 
-GUARD_CODES = 0  # the aging model is not built yet
+GUARD_CODES = 0  # the search here adds no guard band yet, so the picked code is the lowest retaining one
 DWELL = 1e-6
 FAIL_ERRORS = 256
 TOLERANCE = 0.005
@@ -46,7 +46,8 @@ def retention_deck(code, inverse, settle):
     for row in range(ROWS):
         s.read(row, expect=words[row])
     s.idle(10e-9)
-    cells = [f"v(xdut.xcore.xcol{c}.xc{r}.{node})" for r in range(ROWS) for c in range(COLUMNS) for node in ("q", "qb")]
+    cells = [f"v({column_node('xdut.xcore', c, f'xc{r}.{node}')})" for r in range(ROWS) for c in range(COLUMNS)
+             for node in ("q", "qb")]
     rows = [f"v(xdut.xcore.vv{r})" for r in range(ROWS)]
     outputs = [f"v(q{i})" for i in range(COLUMNS)]
     probes = outputs + rows + cells

@@ -3,7 +3,7 @@
 import json
 import pathlib
 
-from stimulus import COLUMNS, DRIVER, ROWS, Schedule, dut, initial_state, supplies, wrap
+from stimulus import COLUMNS, DRIVER, HOLD_TIME, ROWS, Schedule, dut, initial_state, supplies, wrap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -73,9 +73,9 @@ def function_bench():
     s.group = "modes"
     s.mark("modes")
 
-    # drowsy rising in the cycle of a read of that row
+    # drowsy rising at the stated hold time after the edge of a read of that row
     edge = s.read(1, expect=pattern(1))
-    s.set("dr1", 1, edge + 0.2e-9)
+    s.set("dr1", 1, edge + HOLD_TIME)
     s.idle(200e-9)
 
     # a read and a write of a drowsy row leave it unchanged
@@ -89,9 +89,9 @@ def function_bench():
     s.set_code(15)
     s.idle(300e-9)
 
-    # a write with drowsy rising on its edge finishes
+    # a write with drowsy rising at the hold time after its edge finishes
     edge = s.write(2, 0x00FF)
-    s.set("dr2", 1, edge + 0.2e-9)
+    s.set("dr2", 1, edge + HOLD_TIME)
     s.idle(300e-9)
 
     # a wake just after the edge of a read of that row

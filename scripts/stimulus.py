@@ -4,6 +4,8 @@ import json
 ROWS = COLUMNS = 16
 PERIOD = 10e-9
 EDGE = 100e-12
+# drowsy bits may change this long after the rising clock edge without touching that access
+HOLD_TIME = 0.6e-9
 SAMPLE_AFTER_EDGE = 9.5e-9
 
 PINS = (["clk"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(COLUMNS)] + ["we"]
@@ -151,6 +153,12 @@ def default_word(row):
     return sum(1 << column for column in range(COLUMNS) if (row + column) % 2)
 
 
+def column_node(prefix, column, path):
+    """A net inside a column. The macro simulates the drawn column's extracted netlist, which is
+    flat, so a cell's q (xc3.q in the schematic) is the net xc3_q there."""
+    return f"{prefix}.xcol{column}.{path.replace('.', '_')}"
+
+
 def initial_state(prefix="xdut.xcore", words=None, drowsy=0, code=15, dout=0, bit_lines="{vdd}",
                   pins=None):
     """Initial conditions that hold every storage loop of the macro and the logic around it
@@ -190,14 +198,15 @@ def initial_state(prefix="xdut.xcore", words=None, drowsy=0, code=15, dout=0, bi
 
         # cells
         for column in range(COLUMNS):
-            cell = f"{prefix}.xcol{column}.xc{row}"
-            lines.append(".ic " + pair(f"{cell}.q", f"{cell}.qb", (words[row] >> column) & 1, supply))
+            lines.append(".ic " + pair(column_node(prefix, column, f"xc{row}.q"),
+                                       column_node(prefix, column, f"xc{row}.qb"), (words[row] >> column) & 1, supply))
 
     # bit lines and output latches
     for column in range(COLUMNS):
         node = f"{prefix}.xcol{column}"
         lines.append(f".ic v({node}.bl)={bit_lines} v({node}.blb)={bit_lines} "
-                     + pair(f"{node}.xol.q", f"{node}.xol.qb", (dout >> column) & 1))
+                     + pair(column_node(prefix, column, "xol.q"), column_node(prefix, column, "xol.qb"),
+                            (dout >> column) & 1))
 
     # input registers: master open with its input at 0, slave holding 0
     registers = [f"xra{bit}" for bit in range(4)] + [f"xrd{bit}" for bit in range(COLUMNS)] + ["xrwe"]
