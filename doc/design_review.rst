@@ -141,3 +141,148 @@ Second round
      - Precharge starts when the first drowsy bit falls with clk low, and wake_ready waits for a
        precharge delay as well as every awake row (``control``).
      - ``wake``; a start with the bit lines at 0 V is not run yet and is listed
+
+Review of the first landed macro
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV1
+     - The rail OTA had one gain stage and no Miller capacitor.
+     - serious
+     - A two-stage Miller OTA: PMOS input pair on a 1.7 uA tail (tt), a common-source second
+       stage with a current-source load that drives the pass gate directly, and Cc of 2 pF
+       with Rz of 550 kOhm across it (``rail_ota``, ``rail_pass``).
+     - ``rail_ac`` (row ``rail_phase_margin``, 77.4 deg worst at ff), ``rail_entry``, ``startup``
+   * - RV2
+     - The sink answered a large step slowly and never fired at code 15.
+     - serious
+     - The sink is fed by the second stage's own current beyond what the pass device takes, with
+       a two-unit threshold as dead band, and the first stage's tail slews into Cc.
+     - ``rail_entry`` (rows ``rail_entry_settle``, 85 ns worst at ff, and ``rail_entry_dip``, 6.97 mV worst at tt)
+   * - RV3
+     - rail_ac loaded the loop with a metastable array and reused a stale measure.
+     - serious
+     - Each storage node is held through the operating point by a choke; the deck prints one
+       cell's split and stops with an error on any failed measure or unheld array.
+     - ``rail_ac``
+   * - RV4
+     - A drowsy bit just after the clock edge cut an accepted write.
+     - serious
+     - The row latch stays transparent while clk is low. Its close time is 0.31 to 0.36 ns after
+       the edge at ss, -20 C (``char/characterize.toml`` bench ``row_latch``), and the
+       datasheet states a hold time of 0.6 ns. The modes part of the function bench raises the
+       drowsy bits at that hold time for a read and for a write.
+     - ``function`` (row ``modes``)
+   * - RV5
+     - Estimated wire loads were missing on most long nets.
+     - serious
+     - Every net longer than a cell carries its floorplan length times 0.2 fF/um
+       (``scripts/floorplan.py``), written beside the capacitor. The column is drawn, so the
+       macro simulates its extracted netlist instead of estimates.
+     - every macro bench
+   * - RV6
+     - wake_ns stopped at the tester's clock edge, and a word lost at one code passed.
+     - serious
+     - wake_ns runs to dout valid of the first correct read, a lost word fails the bench, and a
+       wake from bit lines at 0 V after full drowsy is part of the worst.
+     - ``wake`` (row ``wake_time``)
+   * - RV7
+     - The retention criterion was a lobe above zero.
+     - serious
+     - A retention floor of 10 mV, about four times the kT/C noise of a 1 fF storage node at
+       85 C, in ``model/blocks.py``; the search's behavioural macro and hold_snm use it.
+     - ``trim``, ``hold_snm``, ``tests/test_hold_snm.py``
+   * - RV8
+     - The dwell did not start from a settled vvdd.
+     - serious
+     - The trim holds measure each vvdd within 5 mV, count 1 us from the last and fail a hold
+       whose dwell from then is shorter; the FSM waits 2 us before its dwell.
+     - ``trim`` (figures ``settle_ns``, ``dwell_ns``)
+   * - RV9
+     - Mutations of the measurement code passed every test.
+     - moderate
+     - Known answers, both orders where a worst is taken, and garbled inputs for every measure
+       (``tests/``).
+     - ``make test``
+   * - RV10
+     - The reset test and the read compare missed unknowns.
+     - moderate
+     - Outputs checked before the first edge and after a reset mid-run; the FSM compares with
+       ``!==``.
+     - ``logic`` cases ``unknown_word``, ``floating_word``, ``reset_mid_run``
+   * - RV11
+     - ``make trim-cosim`` passed silently.
+     - moderate
+     - The target exits 1 until the search through d_cosim is written; it stands in
+       ``signoff/pending``.
+     - ``signoff/pending`` row ``trim_cosim``
+   * - RV12
+     - CI took 94 minutes and the slow corner did not finish.
+     - serious
+     - KLU, a 10 ns maximum step in quiet intervals, states set by initial conditions through
+       the operating point, data by initial conditions where a row does not test writing, and
+       modes merged into the function bench. The budget of 200 CPU minutes is not met yet.
+     - :doc:`run_cost`, open in ``signoff/pending`` (``run_cost``)
+   * - RV13
+     - The entering row's supply rose above VDD.
+     - minor
+     - Printed by rail_entry (1.351 V at ff, against 1.32 V); the gap between header off and
+       VRET switch on is not shortened yet.
+     - ``rail_entry`` figure ``entry_vvdd_peak_mv``
+
+Review of the repaired plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RP1
+     - Cc sized by a wrong rule, and the clamp was the second stage's load.
+     - serious
+     - Rz Cc is 1.1 us against 0.26 us needed at the fastest crossover (1.55 MHz, ff, code 0).
+       The pass gate has no clamp. The sink feed device carries 17 to 184 nA in operation, which
+       lowers the second stage's gain to 7.5 to 19, and the margins still hold.
+     - ``rail_ac``
+   * - RP2
+     - A separate sink comparator cannot share the loop's set point.
+     - serious
+     - The sink is driven from the OTA's own output stage; each hold_snm sample prints its static
+       sink current.
+     - ``rail_entry``, ``hold_snm`` (figure ``sink_ua``)
+   * - RP3
+     - Drowsy bits registered on an edge never act in a dwell.
+     - serious
+     - Transparent-low row latch, as RV4.
+     - ``function`` (row ``modes``), ``wake``
+   * - RP4
+     - The run-cost budget did not close.
+     - serious
+     - As RV12; not met yet.
+     - :doc:`run_cost`
+   * - RP5
+     - hold_snm judged each sample at its own lowest code.
+     - serious
+     - Every sample is judged at the corner's code: the lower median of the lowest retaining code
+       over both states of 16 cells drawn apart in the same sample, plus the guard band. Its
+       mismatch part, 5 codes, comes from 120 samples a corner on seed 2 (3 codes at ss, 5 at
+       ff), and 40 samples a corner at those 5 codes held 67.5 mV at worst.
+     - ``hold_snm`` (row ``hold_snm``)
+   * - RP6
+     - A model-moving fault caught by the agreement row cannot fail.
+     - moderate
+     - The model's fault waits for the model and stands in ``signoff/pending``.
+     - ``fault_circuit_model``
