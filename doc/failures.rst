@@ -321,3 +321,11 @@ Function testbench too slow at ss
 Trim hold too slow at ss
    At ss (1.08 V, -20 C) each of the trim testbench's two macro runs passed its own 50-minute
    limit in CI, so the retention rows have no figure there. Not fixed.
+
+Wake over 8 ns at ss with the extracted column (open)
+   With the drawn column's extracted netlist in the macro, a read at ss takes about 1.4 ns more
+   than on the schematic, because the sense nodes carry 26 to 28 fF of wire and the output latch
+   and buffer drive longer wires. The wake bench of the clean-clone CI run gave 8.77 ns at ss
+   (the cold-bit-line wake), against 7.24 ns on the schematic column, over the 8 ns limit; tt,
+   ff and sf stayed at 5.20, 3.51 and 6.62 ns. Not fixed: the sense amplifier's output stage and
+   the column's sense wiring are to be shortened. The row stands in ``signoff/pending``.
