@@ -329,3 +329,18 @@ Wake over 8 ns at ss with the extracted column (open)
    (the cold-bit-line wake), against 7.24 ns on the schematic column, over the 8 ns limit; tt,
    ff and sf stayed at 5.20, 3.51 and 6.62 ns. Not fixed: the sense amplifier's output stage and
    the column's sense wiring are to be shortened. The row stands in ``signoff/pending``.
+
+Rail entry settle over 100 ns at tt (open)
+   The clean-clone CI run gave 136.8 ns at tt for VRET back within 5 mV after the rows enter
+   drowsy, against 77.1 ns in the rail's own runs before the merge, which used the earlier
+   bitcell junction areas. Not fixed yet; the row stands in ``signoff/pending``.
+
+Planted switch fault no longer caught
+   The VRET switch gate wired to the header's gate net gave a 90 mV drop on the earlier rail but
+   only 7.1 mV on the repaired one, under the 10 mV limit, so switch_drop no longer caught it. The
+   planted circuit fault is now the Miller capacitor returned past its nulling resistor, which
+   takes the phase margin to -2.1 deg at ff.
+
+drowsy_current timed out in CI
+   With eight simulations sharing the machine the bench passed its 6-minute limit at tt; the
+   limit is now 20 minutes.

@@ -33,20 +33,20 @@ control's wire loads and the extracted column came in, so `bash .ci/run` gives t
 
 | row | limit | value | corner | netlist | run |
 |---|---|---|---|---|---|
-| function_tt, function (bits in error) | 0 | 0 | tt, ss | schematic column | function bench |
-| access_time (ns) | 5.0 | 4.40 (-20 C), 4.35 (85 C) | ss | extracted column | hand run of the access deck |
-| wake_time (ns) | 8.0 | 4.31 at tt, 7.24 at ss (cold bit lines the worst) | tt, ss | schematic column | wake bench |
+| function_tt, function (bits in error) | 0 | 0 at every corner | all | extracted column | clean-clone CI run |
+| access_time (ns) | 5.0 | 4.38 (-20 C), 4.33 (85 C) | ss | extracted column | clean-clone CI run |
+| wake_time (ns) | 8.0 | 5.20 at tt, 8.77 at ss (cold bit lines the worst) | all | extracted column | clean-clone CI run |
 | wake_vvdd_at_ready (%) | 90 | 100 | tt, ss | schematic column | wake bench |
-| retention_checkerboard, retention_inverse, trim_errors_at_lowest (bits) | 0 | 0 at ss; the hold failed its dwell at tt on the earlier rail | ss, tt | schematic column | trim bench |
-| hold_snm (mV, 40 samples) | 60 | 67.5 at ff, 93.5 at ss, seed 2 at code 5 | ff, ss | schematic | hold_snm bench |
+| retention_checkerboard, retention_inverse, trim_errors_at_lowest (bits) | 0 | 0 at every corner, at the lowest retaining code | all | extracted column | clean-clone CI run |
+| hold_snm (mV, 40 samples) | 60 | 65.7 worst of ss and ff at code 5 | ff, ss | schematic | clean-clone CI run |
 | drowsy_leakage_ratio (%) | 45 | 31.1 (code 15) | ff | schematic column | leakage bench |
 | drowsy_supply_current (uA) | 12 | 6.68 (code 15) | tt | extracted column | drowsy_current bench |
 | rail_phase_margin (deg) | 50 | 77.4 worst (ff, code 15, array) | all | schematic | rail_ac bench |
 | rail_startup (us) | 20 | 13.63 worst | ss | schematic | startup bench |
-| rail_entry_settle (ns) | 100 | 85.3 worst | ff | schematic | rail_entry bench |
+| rail_entry_settle (ns) | 100 | 85.3 worst on the rail alone; 136.8 at tt in the clean-clone CI run | tt | schematic | rail_entry bench, CI |
 | rail_entry_dip (mV) | 10 | 6.97 worst | tt | schematic | rail_entry bench |
 | switch_drop (mV) | 10 | 0.12 | fs | schematic | switch_drop bench |
-| modes (bits) | 0 | drowsy edges now at the 0.6 ns hold time; see CI | all | | function bench |
+| modes (bits) | 0 | 0 at every corner, drowsy edges at the 0.6 ns hold time | all | extracted column | clean-clone CI run |
 | bitline_split (mV, column alone) | 100 | 369 | ss | extracted | `signoff run signoff/column.toml` |
 | logic_bench, logic_reset | 0 | 0, 0 | (none) | RTL in Icarus | logic bench |
 | qcrit_ratio (stretch), model_leakage_agreement, flow rows | | not built | | | |
