@@ -279,7 +279,8 @@ Review of the repaired plan
      - Every sample is judged at the corner's code: the lower median of the lowest retaining code
        over both states of 16 cells drawn apart in the same sample, plus the guard band. Its
        mismatch part, 5 codes, comes from 120 samples a corner on seed 2 (3 codes at ss, 5 at
-       ff), and 40 samples a corner at those 5 codes held 67.5 mV at worst.
+       ff). At those 5 codes 40 samples a corner of seed 2 held 67.5 mV at worst on the earlier rail,
+       and the judged draw of the clean-clone CI run held 65.7 mV.
      - ``hold_snm`` (row ``hold_snm``)
    * - RP6
      - A model-moving fault caught by the agreement row cannot fail.
