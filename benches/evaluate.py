@@ -14,6 +14,7 @@ WIDTH = 16
 
 def load(bench):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    readback.check_operating_point((folder / "run.log").read_text())
     waves = readback.load_wrdata(folder / "readback.txt")
     expect = readback.load_expectations(pathlib.Path(__file__).parent / f"{bench}.expect.json")
     for index, name in enumerate(expect.get("probes", [])):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Trim at one corner: the model's retention per code, the search in Icarus, then the
-checkerboard and its inverse held on the transistor macro at the picked and the lowest code."""
+"""Trim at one corner: the model's retention per code, the search in Icarus with the guard band,
+then the checkerboard and its inverse held on the transistor macro at the picked and the lowest code."""
 import concurrent.futures
 import os
 import pathlib
@@ -9,11 +9,11 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
-from model import blocks, readback, search, waveform  # noqa: E402
+from model import blocks, guard, readback, search, waveform  # noqa: E402
 from stimulus import COLUMNS, DRIVER, ROWS, Schedule, column_node, dut, initial_state, supplies, wrap  # noqa: E402
 
-GUARD_CODES = 0  # the search here adds no guard band yet, so the picked code is the lowest retaining one
 DWELL = 1e-6
+WOKEN = 30e-9
 FAIL_ERRORS = 256
 TOLERANCE = 0.005
 TESTER_PERIOD = 5e-9
@@ -31,34 +31,39 @@ def checkerboard(row, inverse):
     return (0xAAAA if row % 2 else 0x5555) ^ (0xFFFF if inverse else 0)
 
 
-def retention_deck(code, inverse, settle):
-    """The pattern stored by the initial state, every row drowsy from 10 ns for the search's
-    settle time and the dwell, then a wake and 16 reads."""
+def retention_deck(codes, inverse, settle):
+    """The pattern stored by the initial state, held at each code in turn: every row drowsy for
+    the search's settle time and the dwell, then woken. The code changes while the rows are
+    awake, so that each hold enters drowsy from VDD. Every cell is judged at its own nodes, so
+    no read cycles are spent here (the function testbench reads words back after a drowsy
+    spell). Returns the deck, the words, and each hold's entry, dwell end and wake judgement."""
     words = {row: checkerboard(row, inverse) for row in range(ROWS)}
-    s = Schedule(code=code)
+    s = Schedule(code=codes[0])
     s.idle(10e-9)
-    entry = s.time
-    s.set_drowsy((1 << ROWS) - 1)
-    s.idle(settle + DWELL)
-    dwell_end = s.time
-    s.set_drowsy(0)
-    s.idle(30e-9)
-    for row in range(ROWS):
-        s.read(row, expect=words[row])
-    s.idle(10e-9)
+    holds = []
+    for index, code in enumerate(codes):
+        if index:
+            s.set_code(code)
+            s.idle(10e-9)
+        entry = s.time
+        s.set_drowsy((1 << ROWS) - 1)
+        s.idle(settle + DWELL)
+        dwell_end = s.time
+        s.set_drowsy(0)
+        s.idle(WOKEN)
+        holds.append((entry, dwell_end, s.time))
     cells = [f"v({column_node('xdut.xcore', c, f'xc{r}.{node}')})" for r in range(ROWS) for c in range(COLUMNS)
              for node in ("q", "qb")]
     rows = [f"v(xdut.xcore.vv{r})" for r in range(ROWS)]
-    outputs = [f"v(q{i})" for i in range(COLUMNS)]
-    probes = outputs + rows + cells
+    probes = rows + cells
     lets = [f"let w{index} = {probe}" for index, probe in enumerate(probes)]
     deck = "\n".join([
-        "retention at one code",
+        "retention at the picked and the lowest code",
         blocks.header(),
         f".include {ROOT}/cells/niadrowsy_core.sp",
         f".include {ROOT}/cells/niadrowsy.sp",
         DRIVER, supplies(core=False), dut(core=False), s.sources(),
-        initial_state(words=words, code=code, pins=s.first_levels()),
+        initial_state(words=words, code=codes[0], pins=s.first_levels()),
         f".tran 20p {s.time:.4e} 0 10n",
         ".control",
         wrap("save " + " ".join(probes)),
@@ -70,7 +75,7 @@ def retention_deck(code, inverse, settle):
         ".endc",
         ".end",
     ]) + "\n"
-    return deck, s, entry, dwell_end
+    return deck, words, holds
 
 
 def settle_time(time, supplies, entry, dwell_end, window=50e-9):
@@ -86,56 +91,70 @@ def settle_time(time, supplies, entry, dwell_end, window=50e-9):
     return worst
 
 
-def held_errors(folder, code, inverse, vdd, settle):
-    """Wrong or drifting bits of one pattern held at one code, the time its rows took to settle,
-    and the dwell that followed."""
+def cell_errors(time, waves, words, dwell_end, woken):
+    """Cells whose |Q - QB| ends the dwell under half of their row supply, or that hold the
+    wrong value once woken."""
+    wrong = 0
+    for row in range(ROWS):
+        vv = readback.sample(time, waves[f"w{row}"], dwell_end)[0]
+        for column in range(COLUMNS):
+            index = ROWS + 2 * (row * COLUMNS + column)
+            q, qb = (readback.sample(time, waves[f"w{index + node}"], dwell_end)[0] for node in (0, 1))
+            q_woken, qb_woken = (readback.sample(time, waves[f"w{index + node}"], woken)[0] for node in (0, 1))
+            expected = (words[row] >> column) & 1
+            if readback.drift_errors([q], [qb], [vv]) or int(q_woken > qb_woken) != expected:
+                wrong += 1
+    return wrong
+
+
+def held_errors(folder, codes, inverse, settle):
+    """One pattern held at each code in turn: for each hold its wrong or drifting bits, the time
+    its rows took to settle, and the dwell that followed."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, schedule, entry, dwell_end = retention_deck(code, inverse, settle)
+    deck, words, holds = retention_deck(codes, inverse, settle)
     blocks.run(deck, "retention", folder)
     waves = readback.load_wrdata(folder / "retention.txt")
     time = waves["time"]
-    settled = settle_time(time, [waves[f"w{COLUMNS + row}"] for row in range(ROWS)], entry, dwell_end)
-    wrong = 0
-    for read in schedule.reads:
-        row = read["row"]
-        levels = [readback.sample(time, waves[f"w{bit}"], read["t"])[0] for bit in range(COLUMNS)]
-        value, undecided = readback.word(levels, vdd)
-        bad = (value ^ read["word"]) | undecided
-        vv = readback.sample(time, waves[f"w{COLUMNS + row}"], dwell_end)[0]
-        for column in range(COLUMNS):
-            index = 2 * COLUMNS + 2 * (row * COLUMNS + column)
-            q = readback.sample(time, waves[f"w{index}"], dwell_end)[0]
-            qb = readback.sample(time, waves[f"w{index + 1}"], dwell_end)[0]
-            if readback.drift_errors([q], [qb], [vv]):
-                bad |= 1 << column
-        wrong += bin(bad).count("1")
-    return wrong, settled, dwell_end - entry - settled
+    if time[-1] < holds[-1][2] - 1e-12:
+        raise ValueError(f"{folder}: the run ended at {time[-1] * 1e9:.1f} ns, before {holds[-1][2] * 1e9:.1f} ns")
+    supplies = [waves[f"w{row}"] for row in range(ROWS)]
+    results = []
+    for entry, dwell_end, woken in holds:
+        settled = settle_time(time, supplies, entry, dwell_end)
+        wrong = cell_errors(time, waves, words, dwell_end, woken)
+        results.append((wrong, settled, dwell_end - entry - settled))
+    return results
 
 
-def check_dwell(code, results):
+def check_dwell(codes, results):
     """Prints each hold's settle time and dwell; a dwell under 1 us fails the bench."""
-    for name, (_, settled, dwell) in results.items():
-        print(f"settle_code{code}_{name}_ns = {settled * 1e9:.1f}")
-        print(f"dwell_code{code}_{name}_ns = {dwell * 1e9:.1f}")
-    short = [name for name, (_, _, dwell) in results.items() if dwell < DWELL - 1e-9]
+    short = []
+    for name, holds in results.items():
+        for code, (_, settled, dwell) in zip(codes, holds):
+            print(f"settle_code{code}_{name}_ns = {settled * 1e9:.1f}")
+            print(f"dwell_code{code}_{name}_ns = {dwell * 1e9:.1f}")
+            if dwell < DWELL - 1e-9:
+                short.append(f"the {name} hold at code {code}")
     if short:
-        raise SystemExit(f"code {code}: vvdd settled too late for a 1 us dwell in the {' and '.join(short)} hold")
+        raise SystemExit(f"vvdd settled too late for a 1 us dwell in {' and '.join(short)}")
 
 
-def held(folder, code, vdd, settle):
-    """Checkerboard and inverse at one code, in two simulations side by side."""
+def held(folder, codes, settle):
+    """Checkerboard and inverse, each held at the listed codes in turn, in two simulations side
+    by side; for each pattern the results of its holds in the order of the codes."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(held_errors, folder / f"code{code}_{name}", code, inverse, vdd, settle)
+        runs = {name: pool.submit(held_errors, folder / name, codes, inverse, settle)
                 for name, inverse in (("checkerboard", False), ("inverse", True))}
         results = {name: run.result() for name, run in runs.items()}
-    check_dwell(code, results)
-    return [results["checkerboard"], results["inverse"]]
+    check_dwell(codes, results)
+    return results
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/trim")).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    guard_codes = guard.codes()
 
     # model: rail and switch per code, then the butterfly at each vvdd
     levels = blocks.row_levels(folder, vdd)
@@ -155,9 +174,9 @@ def main():
     work.mkdir(exist_ok=True)
     binary = search.compile_bench(work)
     _, _, lowest, shipped, fail = search.run(binary, work, "corner", search.table(lowest_one, lowest_zero),
-                                             GUARD_CODES)
+                                             guard_codes)
     print(f"lowest_code = {lowest}")
-    print(f"guard_codes = {GUARD_CODES}")
+    print(f"guard_codes = {guard_codes}")
     print(f"code = {shipped}")
     print(f"search_fail = {fail}")
     if fail:
@@ -165,17 +184,15 @@ def main():
             print(f"{name} = {FAIL_ERRORS}")
         return
 
-    # both patterns held on the transistor macro
-    settle = settle_allowance()
-    picked = held(folder, shipped, vdd, settle)
-    at_lowest = picked if lowest == shipped else held(folder, lowest, vdd, settle)
-    holds = picked + ([] if lowest == shipped else at_lowest)
-    print(f"settle_ns = {max(result[1] for result in holds) * 1e9:.1f}")
-    print(f"dwell_ns = {min(result[2] for result in holds) * 1e9:.1f}")
-    print(f"errors_checkerboard = {picked[0][0]}")
-    print(f"errors_inverse = {picked[1][0]}")
-    print(f"errors_at_lowest = {at_lowest[0][0] + at_lowest[1][0]}")
-
+    # both patterns held on the transistor macro, at the picked code and then at the lowest
+    codes = [shipped] if lowest == shipped else [shipped, lowest]
+    results = held(folder, codes, settle_allowance())
+    holds = [hold for pattern in results.values() for hold in pattern]
+    print(f"settle_ns = {max(hold[1] for hold in holds) * 1e9:.1f}")
+    print(f"dwell_ns = {min(hold[2] for hold in holds) * 1e9:.1f}")
+    print(f"errors_checkerboard = {results['checkerboard'][0][0]}")
+    print(f"errors_inverse = {results['inverse'][0][0]}")
+    print(f"errors_at_lowest = {results['checkerboard'][-1][0] + results['inverse'][-1][0]}")
 
 if __name__ == "__main__":
     main()

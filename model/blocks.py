@@ -49,6 +49,7 @@ def run(deck, name, folder, timeout=3000):
            or "simulation(s) aborted" in line]
     if result.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {name}: {bad[:3] or result.returncode}")
+    readback.check_operating_point(log)
     return log
 
 

@@ -69,3 +69,14 @@ def load_expectations(path):
     if "reads" not in expectations:
         raise ValueError(f"{path}: no reads listed")
     return expectations
+
+
+FALLBACKS = ("source stepping failed", "transient op started")
+
+
+def check_operating_point(log):
+    """Fails when ngspice reached no operating point by Newton, gmin or source stepping and fell
+    back to a transient, whose end need not be a DC solution."""
+    for line in log.splitlines():
+        if any(fallback in line.lower() for fallback in FALLBACKS):
+            raise RuntimeError(f"no operating point: {line.strip()}")

@@ -73,3 +73,14 @@ def test_wrdata_garbled_fails(tmp_path):
         readback.load_wrdata(short)
     with pytest.raises(OSError):
         readback.load_wrdata(tmp_path / "missing.txt")
+
+
+def test_an_operating_point_by_source_stepping_passes():
+    readback.check_operating_point("Warning: singular matrix:  check node x\n\nNote: Starting source stepping\n"
+                                   "Note: Source stepping completed\n")
+
+
+@pytest.mark.parametrize("line", ["Warning: source stepping failed", "Note: Transient op started"])
+def test_a_transient_fallback_fails(line):
+    with pytest.raises(RuntimeError):
+        readback.check_operating_point(f"Note: Starting source stepping\n{line}\nNote: Transient op finished successfully\n")

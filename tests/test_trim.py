@@ -42,13 +42,16 @@ def test_a_supply_still_moving_at_the_end_has_no_settled_time():
 
 
 def test_a_short_dwell_fails_the_bench(capsys):
-    trim.check_dwell(4, {"checkerboard": (0, 0.7e-6, 1.0e-6), "inverse": (0, 0.6e-6, 1.1e-6)})
+    trim.check_dwell([9, 4], {"checkerboard": [(0, 0.2e-6, 1.5e-6), (0, 0.7e-6, 1.0e-6)],
+                              "inverse": [(0, 0.3e-6, 1.4e-6), (0, 0.6e-6, 1.1e-6)]})
     found = capsys.readouterr().out
     assert "settle_code4_checkerboard_ns = 700.0" in found
     assert "dwell_code4_inverse_ns = 1100.0" in found
+    assert "settle_code9_inverse_ns = 300.0" in found
     with pytest.raises(SystemExit) as stop:
-        trim.check_dwell(4, {"checkerboard": (0, 0.5e-6, 1.2e-6), "inverse": (0, 0.8e-6, 0.9e-6)})
-    assert "inverse" in str(stop.value) and "checkerboard" not in str(stop.value)
+        trim.check_dwell([9, 4], {"checkerboard": [(0, 0.2e-6, 1.5e-6), (0, 0.5e-6, 1.2e-6)],
+                                  "inverse": [(0, 0.3e-6, 1.4e-6), (0, 0.8e-6, 0.9e-6)]})
+    assert "inverse hold at code 4" in str(stop.value) and "checkerboard" not in str(stop.value)
 
 
 def test_settle_allowance_follows_the_search(tmp_path):
@@ -62,3 +65,69 @@ def test_settle_allowance_follows_the_search(tmp_path):
 
 def test_the_shipped_search_covers_its_own_dwell():
     assert trim.settle_allowance() >= 0.5e-6
+
+
+def held_waves(words, vv=0.3, vdd=1.2):
+    """Row supplies and cell nodes: drowsy up to 3 us, woken after."""
+    time = np.array([0.0, 3e-6, 3.01e-6, 3.03e-6])
+    waves = {"time": time}
+    for row in range(16):
+        waves[f"w{row}"] = np.array([vdd, vv, vdd, vdd])
+        for column in range(16):
+            index = 16 + 2 * (row * 16 + column)
+            high = np.array([vdd, vv, vdd, vdd])
+            bit = (words[row] >> column) & 1
+            waves[f"w{index}"] = high if bit else np.zeros(4)
+            waves[f"w{index + 1}"] = np.zeros(4) if bit else high
+    return waves
+
+
+WORDS = {row: trim.checkerboard(row, False) for row in range(16)}
+
+
+def test_cells_that_held_count_no_error():
+    waves = held_waves(WORDS)
+    assert trim.cell_errors(waves["time"], waves, WORDS, 3e-6, 3.03e-6) == 0
+
+
+def test_a_cell_that_flipped_counts_once():
+    waves = held_waves(WORDS)
+    index = 16 + 2 * (5 * 16 + 9)
+    waves[f"w{index}"], waves[f"w{index + 1}"] = waves[f"w{index + 1}"], waves[f"w{index}"]
+    assert trim.cell_errors(waves["time"], waves, WORDS, 3e-6, 3.03e-6) == 1
+
+
+def test_a_cell_that_ends_the_dwell_under_half_its_supply_counts():
+    waves = held_waves(WORDS)
+    index = 16 + 2 * (12 * 16 + 0)
+    waves[f"w{index}"] = waves[f"w{index}"] * np.array([1, 0.4, 1, 1])
+    waves[f"w{index + 1}"] = waves[f"w{index + 1}"] * np.array([1, 0.4, 1, 1])
+    assert trim.cell_errors(waves["time"], waves, WORDS, 3e-6, 3.03e-6) == 1
+
+
+def test_the_inverse_pattern_is_judged_against_its_own_words():
+    inverse = {row: trim.checkerboard(row, True) for row in range(16)}
+    waves = held_waves(WORDS)
+    assert trim.cell_errors(waves["time"], waves, inverse, 3e-6, 3.03e-6) == 256
+
+
+def test_a_missing_cell_wave_fails():
+    waves = held_waves(WORDS)
+    del waves["w300"]
+    with pytest.raises(KeyError):
+        trim.cell_errors(waves["time"], waves, WORDS, 3e-6, 3.03e-6)
+
+
+def test_the_deck_holds_the_picked_code_and_then_the_lowest(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / variable
+        path.write_text("* empty\n")
+        monkeypatch.setenv(variable, str(path))
+    deck, words, holds = trim.retention_deck([5, 0], False, 1.2e-6)
+    assert len(holds) == 2
+    for entry, dwell_end, woken in holds:
+        assert dwell_end - entry == pytest.approx(2.2e-6)
+        assert woken - dwell_end == pytest.approx(trim.WOKEN)
+    assert holds[1][0] - holds[0][2] == pytest.approx(10e-9)
+    assert words[1] == 0xAAAA and words[2] == 0x5555
+    assert ".tran 20p" in deck and "xc15_qb" in deck
