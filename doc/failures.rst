@@ -257,6 +257,22 @@ Operating point in gmin stepping
    on every node (``rshunt``) and ngspice's transient operating point option did not avoid the
    stepping.
 
+   With the extracted column the same operating point took 582 iterations and 233 CPU seconds
+   at tt (0.38 s an iteration, against 38 ms for a transient iteration, where quiet devices are
+   bypassed), and 731 iterations and 274 s at ss, in runs of the committed function deck with
+   a 1 ns transient. Four ways round it were tried on those decks and none is kept. Source
+   stepping alone (``gminsteps=0``) halved it at tt (255 iterations, 115 s, every node within
+   0.6 mV) but failed at ss, where ngspice fell back to a transient operating point that
+   stopped with a time step too small. A ``.nodeset`` of every node from the same deck at the
+   same corner converged in 34 iterations, but one from tt used at ss (778 iterations) or from
+   the function deck used in the wake deck at tt (412 against 408) gained nothing, so it would
+   need a stored solution for every deck, corner and trim code. Skipping the first Newton pass
+   (``noopiter``) or allowing it 400 iterations changed nothing. ngspice's transient operating
+   point (``optran 0 0 0 100p 3n 0``) took 25 s but did not hold the set states: a drowsy row's
+   supply ended at 0.18 V and its storage nodes at 0.39 V. Every run now fails when ngspice
+   reports a failed source stepping or a transient operating point, so that no figure comes from
+   such a run.
+
 Decoupling capacitors discharged by uic
    The MIM capacitor of the kit has a 55 mOhm series resistor to an inner node. With ``uic`` and
    an initial condition on VRET alone, the inner node of the 4.8 pF decoupling started at 0 V and
@@ -278,6 +294,14 @@ Trim dwell shorter than 1 us at ss
    the measured settle at ss is 1.25 us, a dwell of 1.75 us. At tt the rail undershoots to
    238 mV 1.5 us after entry and the supplies settle only after 2.23 us, so the hold still fails
    there (open, with the rail; a longer wait needs a wider counter in the search).
+
+Retention holds at ss end with the cells above their supply
+   In the trim testbench at ss (1.08 V, -20 C) the cells' high nodes were still 0.357 V at the
+   end of the 1 us dwell at code 0, with the row supplies at 0.251 V: once a row supply falls
+   below a stored high node, the node discharges only by the off NMOS's leakage, which is small
+   when cold. The retention rows are judged as the specification states them (1 us from a
+   settled vvdd), so at cold corners they test less than a long drowsy spell does. The hold
+   static noise margin, taken from butterflies at the row supply, covers the settled case.
 
 Access edges moved by a long step
    A 1 ns maximum step in the access testbench moved access_ns at ss -20 C from 2.978 ns to
@@ -309,18 +333,16 @@ Tester edges skipped by a long step
 Open at other corners
 ---------------------
 
-Wake testbench operating point at sf
-   At sf (1.08 V, -20 C) the wake testbench's operating point fails in gmin and source stepping,
-   with the transient's first point stopping at the vref node. Not fixed; the wake rows stand in
-   the pending list.
+Wake testbench operating point at sf (fixed)
+   At sf (1.08 V, -20 C) the wake testbench's operating point failed in gmin and source stepping,
+   with the transient's first point stopping at the vref node. With every storage loop held by
+   ``.ic`` through the operating point it converges; the clean-clone CI run gave 6.62 ns there.
 
-Function testbench too slow at ss
-   At ss (1.08 V, -20 C) the function testbench did not finish within its 45 minutes in CI.
-   Not fixed; the function row stands in the pending list for that corner.
-
-Trim hold too slow at ss
-   At ss (1.08 V, -20 C) each of the trim testbench's two macro runs passed its own 50-minute
-   limit in CI, so the retention rows have no figure there. Not fixed.
+Function and trim testbenches too slow at ss (fixed)
+   At ss (1.08 V, -20 C) the function testbench and each of the trim testbench's two macro runs
+   passed their time limits in CI. With KLU, a 10 ns maximum step in quiet intervals and the
+   states held by ``.ic``, the function testbench at ss took 19.8 CPU minutes, and the trim
+   holds now judge the cells at their own nodes instead of reading them back (see Run cost).
 
 Wake over 8 ns at ss with the extracted column (open)
    With the drawn column's extracted netlist in the macro, a read at ss takes about 1.4 ns more
