@@ -280,7 +280,10 @@ Review of the repaired plan
        over both states of 16 cells drawn apart in the same sample, plus the guard band. Its
        mismatch part, 5 codes, comes from 120 samples a corner on seed 2 (3 codes at ss, 5 at
        ff). At those 5 codes 40 samples a corner of seed 2 held 67.5 mV at worst on the earlier rail,
-       and the judged draw of the clean-clone CI run held 65.7 mV.
+       and the judged draw of the clean-clone CI run held 65.7 mV. In that run (commit 23d2c9c,
+       extracted column in the trim testbench, schematic cells in hold_snm) the nominal code of
+       every sample was 0 at ss and at ff, equal to the trim testbench's lowest retaining code
+       at both corners, so hold_snm judged code 5, the code that the trim search now ships.
      - ``hold_snm`` (row ``hold_snm``)
    * - RP6
      - A model-moving fault caught by the agreement row cannot fail.
