@@ -9,9 +9,8 @@ xp4 q qb n2 vdd sg13_lv_pmos w=0.8u l=0.13u
 xn3 q outb vss vss sg13_lv_nmos w=0.4u l=0.13u
 xn4 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u       $ wider, so that the latch leaves the operating point at 0 and never rests metastable
 
-* output driver for 10 fF
-xpb qd q vdd vdd sg13_lv_pmos w=0.6u l=0.13u         $ fan-out of three into the driver
-xnb qd q vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpo dout qd vdd vdd sg13_lv_pmos w=2.0u l=0.13u      $ 10 fF in about 60 ps at ss
-xno dout qd vss vss sg13_lv_nmos w=1.0u l=0.13u
+* output driver for 10 fF, straight from qb
+* a rising dout then follows sout through one latch gate, and a falling one through two
+xpo dout qb vdd vdd sg13_lv_pmos w=2.0u l=0.13u      $ 10 fF in about 60 ps at ss
+xno dout qb vss vss sg13_lv_nmos w=1.0u l=0.13u
 .ends

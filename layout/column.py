@@ -263,7 +263,7 @@ def periphery_rows():
         (3, ("sl", "slb", "foot", 750, 400)),
         (4, ("vss", "vss", "vss", 750, 400)),
     ], [
-        (1, ("saeb", "sae", "vss", 150, 130)),
+        (1, ("saeb", "sae", "vss", 600, 130)),
         (2, ("slb", "sl", "foot", 750, 400)),
         (3, ("sl", "slb", "foot", 750, 400)),
         (4, ("vss", "vss", "vss", 750, 400)),
@@ -301,18 +301,14 @@ def periphery_rows():
         (2, ("q", "soutb", "vss", 400, 130)),
     ], ["vss", "sout|soutb", "q", "qb"])
 
-    # output driver for the 10 fF load
-    driver_p = Row("p", "vdd", ("left", 2), [
-        (1, ("qd", "q", "vdd", 600, 130)),
-    ], [
-        (1, ("dout", "qd", "vdd", 1000, 130)),
-        (2, ("dout", "qd", "vdd", 1000, 130)),
-    ], ["vdd", "q", "qd", "dout"])
-    driver_n = Row("n", "vss", ("left", 2), [
-        (1, ("qd", "q", "vss", 300, 130)),
-    ], [
-        (1, ("dout", "qd", "vss", 1000, 130)),
-    ], ["vss", "q", "qd", "dout"])
+    # output driver for the 10 fF load, gated by qb
+    driver_p = Row("p", "vdd", ("left", 2), [], [
+        (1, ("dout", "qb", "vdd", 1000, 130)),
+        (2, ("dout", "qb", "vdd", 1000, 130)),
+    ], ["vdd", "qb", "dout"])
+    driver_n = Row("n", "vss", ("left", 2), [], [
+        (1, ("dout", "qb", "vss", 1000, 130)),
+    ], ["vss", "qb", "dout"])
     return [precharge, write, isolation, sense_p, sense_n, output_p, output_n, latch_p, latch_n,
             driver_p, driver_n]
 
@@ -323,7 +319,7 @@ SPINE_X = {
     "bl": BIT_X, "blb": BITB_X,
     "sl": 990, "saeb": 1400, "slb": 1810,
     "sout": BIT_X - TRACK_PITCH, "soutb": BITB_X + TRACK_PITCH,
-    "qb": 990, "qd": 1400, "q": 1810, "dout": BITB_X,
+    "qb": 990, "q": 1810, "dout": BITB_X,
     "vss": 3365, "vdda": 3775, "vdd": 4185, "din": 4595, "db": 5005,
     "sae": -565,
 }
