@@ -271,34 +271,34 @@ def periphery_rows():
 
     # output stage
     output_p = Row("p", "vdd", ("left", 3), [
-        (1, ("om", "saeb", "vdd", 600, 130)),
-        (2, ("sout", "slb", "om", 600, 130)),
+        (1, ("om", "saeb", "vdd", 1200, 130)),
+        (2, ("sout", "slb", "om", 1200, 130)),
     ], [
-        (1, ("obm", "saeb", "vdd", 600, 130)),
-        (2, ("soutb", "sl", "obm", 600, 130)),
+        (1, ("obm", "saeb", "vdd", 1200, 130)),
+        (2, ("soutb", "sl", "obm", 1200, 130)),
     ], ["saeb", "vdd", "sl", "om|obm", "slb", "vdd", "sout|soutb"])
     output_n = Row("n", "vss", ("left", 3), [
-        (1, ("sout", "saeb", "vss", 600, 130)),
-        (2, ("sout", "slb", "vss", 600, 130)),
+        (1, ("sout", "saeb", "vss", 1200, 130)),
+        (2, ("sout", "slb", "vss", 1200, 130)),
     ], [
-        (1, ("soutb", "saeb", "vss", 600, 130)),
-        (2, ("soutb", "sl", "vss", 600, 130)),
+        (1, ("soutb", "saeb", "vss", 1200, 130)),
+        (2, ("soutb", "sl", "vss", 1200, 130)),
     ], ["saeb", "vss", "sl", "sout|soutb", "slb", "vss"])
 
     # nor latch at the centre, so that q and qb stay short
     latch_p = Row("p", "vdd", ("left", 3), [
-        (1, ("qb", "q", "n1", 800, 130)),
-        (2, ("n1", "sout", "vdd", 800, 130)),
+        (1, ("qb", "q", "n1", 1600, 130)),
+        (2, ("n1", "sout", "vdd", 1600, 130)),
     ], [
-        (1, ("q", "qb", "n2", 800, 130)),
-        (2, ("n2", "soutb", "vdd", 800, 130)),
+        (1, ("q", "qb", "n2", 1600, 130)),
+        (2, ("n2", "soutb", "vdd", 1600, 130)),
     ], ["vdd", "n1|n2", "sout|soutb", "q", "qb"])
     latch_n = Row("n", "vss", ("left", 3), [
-        (1, ("qb", "q", "vss", 400, 130)),
-        (2, ("qb", "sout", "vss", 400, 130)),
+        (1, ("qb", "q", "vss", 800, 130)),
+        (2, ("qb", "sout", "vss", 800, 130)),
     ], [
-        (1, ("q", "qb", "vss", 500, 130)),
-        (2, ("q", "soutb", "vss", 400, 130)),
+        (1, ("q", "qb", "vss", 1000, 130)),
+        (2, ("q", "soutb", "vss", 800, 130)),
     ], ["vss", "sout|soutb", "q", "qb"])
 
     # output driver for the 10 fF load, gated by qb
