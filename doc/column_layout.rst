@@ -59,7 +59,7 @@ into both alike.
    * - latch p and n (vdd well)
      - output latch (two nor gates, one on each side of the centre)
    * - driver p and n (vdd well)
-     - output buffer and driver
+     - output driver, gated by the latch's qb
 
 Dimensions
 ----------
@@ -70,15 +70,15 @@ Dimensions
    * - item
      - value
    * - column bounding box
-     - 12.23 x 96.04 um
+     - 12.23 x 97.37 um
    * - column area (signoff's column.area_um2)
-     - 1175 um2
+     - 1191 um2
    * - bitcell pitch
      - 2.800 um (x) by 2.885 um (y)
    * - array with its tie strip
      - 4.11 x 46.16 um
    * - periphery
-     - 12.23 x 49.5 um
+     - 12.23 x 50.8 um
 
 Long nets
 ---------
@@ -145,9 +145,9 @@ longer side of its bounding box, so contact pads and stubs add a little to the l
      -
    * - dout
      - 4.0
-     - 6.4
+     - 5.1
      - 2.8
-     - 4.2
+     - 3.8
      -
 
 Ports
@@ -188,9 +188,9 @@ the locked column limits and one row of the project's own) ended SIGNOFF PASS.
    * - DRC, the kit's KLayout decks
      - 0 errors (density rules are not run on this cell, antenna rules are not run)
    * - LVS against cells/column.sp
-     - 135 devices and 40 ports match
+     - 133 devices and 40 ports match
    * - extraction (capacitance only)
-     - column.wiring_fF = 184.0 fF
+     - column.wiring_fF = 182.6 fF
    * - LU.b and wide-line spacing, ``layout/rules.py``
      - violations = 0 (no line on the column is wide enough for the wide-line rules)
    * - planted fault ``tests/faults/layout_well_tie.patch``
@@ -230,27 +230,27 @@ read (dout0, dout1).
      - split (mV, limit 100)
      - dout after the reads of 0 and 1
    * - tt
-     - 708
+     - 699
      - 0, 1.20 V
    * - ss (-20 C)
-     - 369
+     - 366
      - 0, 1.08 V
    * - ss at 85 C
-     - 360
+     - 357
      - 0, 1.08 V
    * - ff
-     - 925
+     - 918
      - 0, 1.32 V
    * - sf
-     - 410
+     - 404
      - 0, 1.08 V
    * - fs
-     - 556
+     - 551
      - 0, 1.08 V
 
-The ss 85 C line is from ``signoff sim signoff/column.toml column_split --corner ss --at
-temp=85``, the others from ``signoff sim`` at each corner, on the netlist that the sign-off run
-extracts. The sign-off run gave the same 369 mV at ss.
+All lines are from ``signoff run char/column.toml``, which adds the crossings of the ranges to
+the column's configuration (the ss 85 C line is its ss_hot corner), on the netlist that the run
+extracts. The sign-off run of ``signoff/column.toml`` gave the same 366 mV at ss.
 
 Schematic changes for the layout
 --------------------------------
@@ -266,10 +266,11 @@ Open items
 The periphery is 12.2 um wide while the array with its tie strip is 4.11 um wide, so the column
 does not yet pitch-match its neighbours in a 16-column macro.
 
-At ss (-20 C) the extracted column takes about 1.7 ns from sae to dout, against 0.65 ns for the
-schematic. The sense nodes sl and slb carry 26 and 28 fF of wire (5 fF of it between them) and
-saeb 14 fF, so the sense output rises about 0.6 ns after sae instead of 0.25 ns, and the output
-latch and buffer add about 1.1 ns instead of 0.4 ns.
+At ss (-20 C) the extracted column takes 0.95 ns from sae to a rising dout and 1.18 ns to a
+falling one, against 0.65 ns for the schematic before the output stage was resized (the cold
+wake of the wake testbench, cut to 150 ns and run by hand with the column's inner nodes saved).
+The sense nodes sl and slb carry 26 and 28 fF of wire (5 fF of it between them) and saeb 14 fF,
+so the sense output still rises about 0.6 ns after sae.
 
 The macro testbenches set initial conditions on the column's inner nodes by their schematic
 names (``xcol0.xc0.q``, ``xcol0.xol.q``). In the extracted netlist those nodes are ``xc0_q`` and

@@ -306,6 +306,34 @@ Tester edges skipped by a long step
    pulse. A source that drives nothing now sets a breakpoint every 0.5 ns for 80 ns after each
    wake, and the rest of the run keeps the 10 ns step.
 
+Read and wake with the extracted column
+---------------------------------------
+
+Figures in this section are from the macro with the drawn column's extracted netlist, from
+``signoff sim signoff/niadrowsy.toml wake`` and from the same deck cut to the cold wake and run
+by hand with more nodes saved.
+
+Wake over 8 ns at ss
+   The cold wake at ss took 8.77 ns. wake_ready rose 3.94 ns after the drowsy bit, held by the
+   precharged flag (3.47 ns) and by the ready tree, which took 0.59 ns after the row's ready
+   (2.98 ns). The read then took 4.47 ns from clk to dout. sae rose 0.48 ns after saet, because
+   the control's 3 um driver met about 180 fF of extracted columns and wire. The local saeb fell
+   0.46 ns after sae through a 0.15 um pull-down into 14 fF of wire and five gates, and the output
+   stage waits for saeb. A rising dout passed four gates after sout (1.11 ns). The fixes were a
+   nand with a 8/4 um driver for sae, a 0.6 um saeb pull-down, the output driver gated straight
+   from the latch's qb (the qd inverter is gone), the output stage and latch doubled in width,
+   and the detector capacitor cut from 15 to 10 fF (about seven header time constants). The
+   cold wake at ss is now 7.15 ns, with clk to dout 3.36 ns.
+
+Precharged flag from a resistor does not track the precharge
+   With the flag's capacitor cut from 29 to 22 fF, wake_ready at fs rose while the bit lines
+   stood at 94.8 and 93.7% of VDD and the sense nodes at 92.5 and 89.6%, although at ss the
+   same flag came 0.35 ns after them. rhigh is fastest hot, where the precharge devices are
+   slowest, so the flag moved about 1 ns against the precharge between ss and fs. The flag is
+   now charged by a 0.15/0.36 um PMOS into the 29 fF capacitor, which slows with the precharge
+   devices. At fs the last sense node reaches 95% 0.44 ns before wake_ready and stands at 98.5%
+   when it rises.
+
 Open at other corners
 ---------------------
 
@@ -321,14 +349,6 @@ Function testbench too slow at ss
 Trim hold too slow at ss
    At ss (1.08 V, -20 C) each of the trim testbench's two macro runs passed its own 50-minute
    limit in CI, so the retention rows have no figure there. Not fixed.
-
-Wake over 8 ns at ss with the extracted column (open)
-   With the drawn column's extracted netlist in the macro, a read at ss takes about 1.4 ns more
-   than on the schematic, because the sense nodes carry 26 to 28 fF of wire and the output latch
-   and buffer drive longer wires. The wake bench of the clean-clone CI run gave 8.77 ns at ss
-   (the cold-bit-line wake), against 7.24 ns on the schematic column, over the 8 ns limit; tt,
-   ff and sf stayed at 5.20, 3.51 and 6.62 ns. Not fixed: the sense amplifier's output stage and
-   the column's sense wiring are to be shortened. The row stands in ``signoff/pending``.
 
 Rail entry settle over 100 ns at tt (open)
    The clean-clone CI run gave 136.8 ns at tt for VRET back within 5 mV after the rows enter

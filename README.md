@@ -34,9 +34,9 @@ control's wire loads and the extracted column came in, so `bash .ci/run` gives t
 | row | limit | value | corner | netlist | run |
 |---|---|---|---|---|---|
 | function_tt, function (bits in error) | 0 | 0 at every corner | all | extracted column | clean-clone CI run |
-| access_time (ns) | 5.0 | 4.38 (-20 C), 4.33 (85 C) | ss | extracted column | clean-clone CI run |
-| wake_time (ns) | 8.0 | 5.20 at tt, 8.77 at ss (cold bit lines the worst) | all | extracted column | clean-clone CI run |
-| wake_vvdd_at_ready (%) | 90 | 100 | tt, ss | schematic column | wake bench |
+| access_time (ns) | 5.0 | 3.33 (-20 C), 3.31 (85 C) | ss | extracted column | access bench |
+| wake_time (ns) | 8.0 | 4.45 at tt, 7.15 at ss, 3.28 at ff, 5.42 at sf, 5.84 at fs | all | extracted column | wake bench |
+| wake_vvdd_at_ready (%) | 90 | 100 | all | extracted column | wake bench |
 | retention_checkerboard, retention_inverse, trim_errors_at_lowest (bits) | 0 | 0 at every corner, at the lowest retaining code | all | extracted column | clean-clone CI run |
 | hold_snm (mV, 40 samples) | 60 | 65.7 worst of ss and ff at code 5 | ff, ss | schematic | clean-clone CI run |
 | drowsy_leakage_ratio (%) | 45 | 31.1 (code 15) | ff | schematic column | leakage bench |
@@ -47,7 +47,7 @@ control's wire loads and the extracted column came in, so `bash .ci/run` gives t
 | rail_entry_dip (mV) | 10 | 6.97 worst | tt | schematic | rail_entry bench |
 | switch_drop (mV) | 10 | 0.12 | fs | schematic | switch_drop bench |
 | modes (bits) | 0 | 0 at every corner, drowsy edges at the 0.6 ns hold time | all | extracted column | clean-clone CI run |
-| bitline_split (mV, column alone) | 100 | 369 | ss | extracted | `signoff run signoff/column.toml` |
+| bitline_split (mV, column alone) | 100 | 366 | ss | extracted | `signoff run signoff/column.toml` |
 | logic_bench, logic_reset | 0 | 0, 0 | (none) | RTL in Icarus | logic bench |
 | qcrit_ratio (stretch), model_leakage_agreement, flow rows | | not built | | | |
 
