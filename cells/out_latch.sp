@@ -1,6 +1,6 @@
 .subckt out_latch out outb dout vdd vss
 * nor latch, out sets and outb resets, holds while both are low
-xp1 n1 out vdd vdd sg13_lv_pmos w=1.6u l=0.13u       $ series pull-up, twice the nmos; qb drives the output driver
+xp1 n1 out vdd vdd sg13_lv_pmos w=1.6u l=0.13u       $ series pull-up, twice the nmos
 xp2 qb q n1 vdd sg13_lv_pmos w=1.6u l=0.13u
 xn1 qb out vss vss sg13_lv_nmos w=0.8u l=0.13u
 xn2 qb q vss vss sg13_lv_nmos w=0.8u l=0.13u

@@ -17,7 +17,7 @@ xhead head saeb vdd vdd sg13_lv_pmos w=0.6u l=0.25u  $ long, because its off cur
 * outputs low while sae is low, so writes never reach the output latch
 xsp saeb sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u     $ local enable complement
 xsn saeb sae vss vss sg13_lv_nmos w=0.6u l=0.13u      $ saeb wire and five gates, about 20f
-xop1 om saeb vdd vdd sg13_lv_pmos w=1.2u l=0.13u     $ half the nmos strength keeps the trip low against the common-mode dip
+xop1 om saeb vdd vdd sg13_lv_pmos w=1.2u l=0.13u     $ weak pull-up keeps the trip low against the common-mode dip
 xop2 out slb om vdd sg13_lv_pmos w=1.2u l=0.13u
 xon1 out saeb vss vss sg13_lv_nmos w=1.2u l=0.13u    $ sized with the pull-ups for the latch input and wire
 xon2 out slb vss vss sg13_lv_nmos w=1.2u l=0.13u

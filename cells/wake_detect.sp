@@ -13,7 +13,7 @@ xna foot awake vss vss sg13_lv_nmos w=0.6u l=0.13u  $ foot, off in drowsy
 * restarts the whole delay
 xpc chg low vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ small against the resistor
 xr chg rc vss rhigh w=0.5u l=18u b=0  $ about 50k
-xc rc vss cap_cmim w=2.6u l=2.6u  $ about 10f, about six header time constants at ss cold
+xc rc vss cap_cmim w=2.6u l=2.6u  $ about 10f, about seven header time constants at ss cold
 xnc rc low vss vss sg13_lv_nmos w=0.6u l=0.13u  $ reset in tens of ps
 
 * output, forced low while drowsy
