@@ -263,7 +263,7 @@ def periphery_rows():
         (3, ("sl", "slb", "foot", 750, 400)),
         (4, ("vss", "vss", "vss", 750, 400)),
     ], [
-        (1, ("saeb", "sae", "vss", 150, 130)),
+        (1, ("saeb", "sae", "vss", 600, 130)),
         (2, ("slb", "sl", "foot", 750, 400)),
         (3, ("sl", "slb", "foot", 750, 400)),
         (4, ("vss", "vss", "vss", 750, 400)),
@@ -271,48 +271,44 @@ def periphery_rows():
 
     # output stage
     output_p = Row("p", "vdd", ("left", 3), [
-        (1, ("om", "saeb", "vdd", 600, 130)),
-        (2, ("sout", "slb", "om", 600, 130)),
+        (1, ("om", "saeb", "vdd", 1200, 130)),
+        (2, ("sout", "slb", "om", 1200, 130)),
     ], [
-        (1, ("obm", "saeb", "vdd", 600, 130)),
-        (2, ("soutb", "sl", "obm", 600, 130)),
+        (1, ("obm", "saeb", "vdd", 1200, 130)),
+        (2, ("soutb", "sl", "obm", 1200, 130)),
     ], ["saeb", "vdd", "sl", "om|obm", "slb", "vdd", "sout|soutb"])
     output_n = Row("n", "vss", ("left", 3), [
-        (1, ("sout", "saeb", "vss", 600, 130)),
-        (2, ("sout", "slb", "vss", 600, 130)),
+        (1, ("sout", "saeb", "vss", 1200, 130)),
+        (2, ("sout", "slb", "vss", 1200, 130)),
     ], [
-        (1, ("soutb", "saeb", "vss", 600, 130)),
-        (2, ("soutb", "sl", "vss", 600, 130)),
+        (1, ("soutb", "saeb", "vss", 1200, 130)),
+        (2, ("soutb", "sl", "vss", 1200, 130)),
     ], ["saeb", "vss", "sl", "sout|soutb", "slb", "vss"])
 
     # nor latch at the centre, so that q and qb stay short
     latch_p = Row("p", "vdd", ("left", 3), [
-        (1, ("qb", "q", "n1", 800, 130)),
-        (2, ("n1", "sout", "vdd", 800, 130)),
+        (1, ("qb", "q", "n1", 1600, 130)),
+        (2, ("n1", "sout", "vdd", 1600, 130)),
     ], [
-        (1, ("q", "qb", "n2", 800, 130)),
-        (2, ("n2", "soutb", "vdd", 800, 130)),
+        (1, ("q", "qb", "n2", 1600, 130)),
+        (2, ("n2", "soutb", "vdd", 1600, 130)),
     ], ["vdd", "n1|n2", "sout|soutb", "q", "qb"])
     latch_n = Row("n", "vss", ("left", 3), [
-        (1, ("qb", "q", "vss", 400, 130)),
-        (2, ("qb", "sout", "vss", 400, 130)),
+        (1, ("qb", "q", "vss", 800, 130)),
+        (2, ("qb", "sout", "vss", 800, 130)),
     ], [
-        (1, ("q", "qb", "vss", 500, 130)),
-        (2, ("q", "soutb", "vss", 400, 130)),
+        (1, ("q", "qb", "vss", 1000, 130)),
+        (2, ("q", "soutb", "vss", 800, 130)),
     ], ["vss", "sout|soutb", "q", "qb"])
 
-    # output driver for the 10 fF load
-    driver_p = Row("p", "vdd", ("left", 2), [
-        (1, ("qd", "q", "vdd", 600, 130)),
-    ], [
-        (1, ("dout", "qd", "vdd", 1000, 130)),
-        (2, ("dout", "qd", "vdd", 1000, 130)),
-    ], ["vdd", "q", "qd", "dout"])
-    driver_n = Row("n", "vss", ("left", 2), [
-        (1, ("qd", "q", "vss", 300, 130)),
-    ], [
-        (1, ("dout", "qd", "vss", 1000, 130)),
-    ], ["vss", "q", "qd", "dout"])
+    # output driver for the 10 fF load, gated by qb
+    driver_p = Row("p", "vdd", ("left", 2), [], [
+        (1, ("dout", "qb", "vdd", 1000, 130)),
+        (2, ("dout", "qb", "vdd", 1000, 130)),
+    ], ["vdd", "qb", "dout"])
+    driver_n = Row("n", "vss", ("left", 2), [], [
+        (1, ("dout", "qb", "vss", 1000, 130)),
+    ], ["vss", "qb", "dout"])
     return [precharge, write, isolation, sense_p, sense_n, output_p, output_n, latch_p, latch_n,
             driver_p, driver_n]
 
@@ -323,7 +319,7 @@ SPINE_X = {
     "bl": BIT_X, "blb": BITB_X,
     "sl": 990, "saeb": 1400, "slb": 1810,
     "sout": BIT_X - TRACK_PITCH, "soutb": BITB_X + TRACK_PITCH,
-    "qb": 990, "qd": 1400, "q": 1810, "dout": BITB_X,
+    "qb": 990, "q": 1810, "dout": BITB_X,
     "vss": 3365, "vdda": 3775, "vdd": 4185, "din": 4595, "db": 5005,
     "sae": -565,
 }
