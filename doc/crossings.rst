@@ -1,0 +1,131 @@
+Crossings of the ranges
+=======================
+
+The specification's five corners pair each process corner with one end of the supply and
+temperature ranges. The runs below take each block's shortest testbench to the crossings of
+those ranges, which the five corners do not reach. They run outside CI, from configurations in
+``char/`` that add these corners to the specification's:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 12 44
+
+   * - corner
+     - transistors
+     - supply (V)
+     - temperature (C)
+     - resistors, capacitors, HBT
+   * - ss_hot
+     - ss
+     - 1.08
+     - 85
+     - worst case
+   * - ff_low_hot
+     - ff
+     - 1.08
+     - 85
+     - best case
+   * - ff_wcs
+     - ff
+     - 1.32
+     - 85
+     - worst case
+   * - ss_bcs
+     - ss
+     - 1.08
+     - -20
+     - best case
+
+The res and cap settings switch only the kit's resistor and MIM capacitor models. The drawn
+column's extracted wiring capacitance is not scaled with them, so on the column alone ff_wcs
+equals ff and ss_bcs equals ss. The rail generator's rhigh resistors and MIM capacitors do
+follow them.
+
+Column
+------
+
+``signoff run char/column.toml -j 1`` (the drawn column, extracted, with ``column_split``), commit
+6d1687b. Every read returned the right value. The limit of the column's own row is 100 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - corner
+     - bit-line split at sae (mV)
+     - note
+   * - ss (for reference)
+     - 365.9
+     -
+   * - ss_hot
+     - 357.0
+     - the least of all corners
+   * - ff_low_hot
+     - 576.2
+     -
+   * - ff_wcs
+     - 917.6
+     - equal to ff
+   * - ss_bcs
+     - 365.9
+     - equal to ss
+
+Row latch
+---------
+
+``signoff sim char/characterize.toml row_latch --corner ss_hot,ff_low_hot,ff_wcs,ss_bcs``
+(control, timer, decoder and wake detector on the schematic), commit b07295a. The testbench
+raises a row's drowsy bit at offsets from the clock edge on a 0.05 to 0.1 ns grid; the latch
+closes between the last offset that blocks the access and the first that lets it through.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - last offset that blocks (ns)
+     - first offset that passes (ns)
+     - against the stated hold time
+   * - ss_hot
+     - 0.307
+     - 0.358
+     - within 0.6 ns
+   * - ff_low_hot
+     - 0.156
+     - 0.206
+     - within 0.6 ns
+   * - ff_wcs
+     - 0.105
+     - 0.155
+     - within 0.6 ns
+   * - ss_bcs
+     - 0.307
+     - 0.358
+     - within 0.6 ns
+
+Read path and control
+---------------------
+
+``signoff sim char/macro.toml access --corner ff_low_hot,ff_wcs,ss_bcs`` (the whole macro with the
+extracted column), commit b07295a. ss_hot is the access row's own ss corner at 85 C, which CI
+runs. Every read returned the right word.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - corner
+     - access time (ns)
+     - limit (ns)
+   * - ff_low_hot
+     - 1.904
+     - 5.0
+   * - ff_wcs
+     - 1.386
+     - 5.0
+   * - ss_bcs
+     - 3.184
+     - 5.0
+
+The same runs on the read path before it was resized (commit 314c5aa) gave 2.448, 1.775 and
+4.219 ns.
