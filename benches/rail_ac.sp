@@ -32,6 +32,7 @@ xladdera vreta tapa c0 c1 c2 c3 vdda 0 rail_ladder
 xcda1 vreta 0 cap_cmim w=40u l=40u
 xcda2 vreta 0 cap_cmim w=40u l=40u
 xcda3 vreta 0 cap_cmim w=40u l=40u
+xcda4 vreta 0 cap_cmim w=40u l=40u
 lbrka tapa inja 1e6
 cbrka inja acs 1
 
@@ -42,6 +43,7 @@ xladderb vretb tapb c0 c1 c2 c3 vddb 0 rail_ladder
 xcdb1 vretb 0 cap_cmim w=40u l=40u
 xcdb2 vretb 0 cap_cmim w=40u l=40u
 xcdb3 vretb 0 cap_cmim w=40u l=40u
+xcdb4 vretb 0 cap_cmim w=40u l=40u
 lbrkb tapb injb 1e6
 cbrkb injb acs 1
 

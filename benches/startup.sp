@@ -152,6 +152,9 @@ cblb15 blb15 0 30f
 .ic v(xrow15.xb0.q)=0.05 v(xrow15.xb1.qb)=0.05 v(xrow15.xb2.q)=0.05 v(xrow15.xb3.qb)=0.05 v(xrow15.xb4.q)=0.05 v(xrow15.xb5.qb)=0.05 v(xrow15.xb6.q)=0.05 v(xrow15.xb7.qb)=0.05
 .ic v(xrow15.xb8.q)=0.05 v(xrow15.xb9.qb)=0.05 v(xrow15.xb10.q)=0.05 v(xrow15.xb11.qb)=0.05 v(xrow15.xb12.q)=0.05 v(xrow15.xb13.qb)=0.05 v(xrow15.xb14.q)=0.05 v(xrow15.xb15.qb)=0.05
 
+* the default reltol stops the code 15 ramp at ss with 'timestep too small' at vref
+.option reltol=1e-4
+
 .control
 set num_threads=1
 foreach cd 0 15

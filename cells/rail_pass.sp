@@ -1,5 +1,5 @@
 .subckt rail_pass gate sdrv nbias vret vdd vss
-xpp vret gate vdd vdd sg13_lv_pmos w=1u l=2u  $ dense, so its gate sits 0.45 V or more below vdd and leaves room for the dead band
+xpp vret gate vdd vdd sg13_lv_pmos w=2u l=2u  $ near weak inversion for gain at code 15, its gate still about 0.4 V or more below vdd for the dead band
 
 * sink
 xnd sdrv sdrv vss vss sg13_lv_nmos w=0.5u l=0.7u  $ mirror input

@@ -236,6 +236,42 @@ Step to code 15 overshoots (open)
    5 mV. The ``rail_entry`` testbench therefore starts at code 15 and steps down to code 0,
    which the sink handles.
 
+Entry at code 15 left to the loop alone
+   With the drawn bitcell junctions on every row supply, 16 rows entering at code 15 lift VRET
+   by 10 mV (tt) to 14 mV (ff), which is inside the sink's dead band, so only the loop can take
+   it away. The 1/2 um pass device carried the ladder's 1.5 uA in moderate inversion, the first
+   stage gained about 12 from its input to the pass gate, and the loop crossed at 0.83 MHz
+   (tt, code 15, full array). VRET came back within 5 mV only after 136.8 ns at tt and
+   121.4 ns at ff in the clean-clone CI run. The tail now has twelve units (3.4 uA at tt), the
+   pass device is 2/2 um with the sink feed's replica at 4/2 um, and a fourth 2.4 pF plate
+   lowers the step to 9.7 mV at tt. The settle at code 15 is now 72.9 ns at tt and 77.4 ns at
+   ff (``rail_entry`` testbench, schematic).
+
+Wide tail device not scaling
+   A single 24/2 um tail device carried 1.78 uA at tt, against 1.71 uA for the 12/2 um device
+   it replaced, and barely changed the loop. The tail is two 12/2 um instances, which carry
+   3.41 uA.
+
+Doubled tail unbalancing the second stage
+   With twelve tail units and the first stage's mirror left at 0.5/1 um, x sat above the point
+   where ``xn6`` balances the nine units of ``xp7``, and VRET stood 4.9 mV above its level at
+   code 15 (``rail_ac`` testbench, tt). The mirror devices ``xn3`` and ``xn4`` are now 1/1 um,
+   which keeps their current density equal to that of ``xn6``.
+
+Wider pass device undershooting at code 0
+   A 4/2 um pass device (replica 8/2 um) settled code 15 in 93 ns at tt, but after all rows
+   entered at code 0 the sink let go late and VRET fell 5.2 mV under its level, so the settle
+   there grew to 98 ns. The pass device is 2/2 um.
+
+Larger Rz ringing at code 0
+   Rz of 1.1 MOhm with the 1.7 uA tail settled code 15 in 81 ns at tt, but at code 0 the first
+   stage's output recovered so late that VRET fell 16 mV under its level and settled only after
+   110 ns. Rz stays at 550 kOhm.
+
+Twelvefold sink undershooting at ss
+   With the repaired OTA, a 6/0.7 um sink pulled VRET 9.3 mV under its level after all rows
+   entered at code 0 at ss, and the settle grew from 83 to 107 ns. The sink stays eightfold.
+
 Testbenches
 -----------
 
@@ -329,11 +365,6 @@ Wake over 8 ns at ss with the extracted column (open)
    (the cold-bit-line wake), against 7.24 ns on the schematic column, over the 8 ns limit; tt,
    ff and sf stayed at 5.20, 3.51 and 6.62 ns. Not fixed: the sense amplifier's output stage and
    the column's sense wiring are to be shortened. The row stands in ``signoff/pending``.
-
-Rail entry settle over 100 ns at tt (open)
-   The clean-clone CI run gave 136.8 ns at tt for VRET back within 5 mV after the rows enter
-   drowsy, against 77.1 ns in the rail's own runs before the merge, which used the earlier
-   bitcell junction areas. Not fixed yet; the row stands in ``signoff/pending``.
 
 Planted switch fault no longer caught
    The VRET switch gate wired to the header's gate net gave a 90 mV drop on the earlier rail but
