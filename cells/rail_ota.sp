@@ -2,16 +2,16 @@
 
 * first stage
 * the tail is two instances because one 24 um device carries only 4% more than one of 12 um
-xpt1 tail pbias vdd vdd sg13_lv_pmos w=12u l=2u  $ with xpt2 twelve units, about 3.4 uA at tt, the slew current into cc
-xpt2 tail pbias vdd vdd sg13_lv_pmos w=12u l=2u  $ as xpt1
+xpt1 tail pbias vdd vdd sg13_lv_pmos w=12u l=2u  $ with xpt2 ten units, about 2.9 uA at tt, the slew current into cc
+xpt2 tail pbias vdd vdd sg13_lv_pmos w=8u l=2u  $ four units
 xp1 d1 inn tail tail sg13_lv_pmos w=10u l=1u  $ own well on the tail, so the pair fits at 0.25 V and 1.08 V
 xp2 x inp tail tail sg13_lv_pmos w=10u l=1u  $ weak inversion, most gm for the tail current
-xn3 d1 d1 vss vss sg13_lv_nmos w=1u l=1u  $ widened with the tail, so x keeps its balance point
-xn4 x d1 vss vss sg13_lv_nmos w=1u l=1u  $ as xn3
+xn3 d1 d1 vss vss sg13_lv_nmos w=0.8u l=1u  $ widened with the tail, so x keeps its balance point
+xn4 x d1 vss vss sg13_lv_nmos w=0.8u l=1u  $ as xn3
 
 * second stage
-xn6 out x vss vss sg13_lv_nmos w=1.5u l=1u  $ xn4's current density, so it carries the nine units of xp7 at balance
-xp7 out pbias vdd vdd sg13_lv_pmos w=18u l=2u  $ nine units, current-source load and the sink's drive
+xn6 out x vss vss sg13_lv_nmos w=1.1u l=1u  $ width set for the least level error over tt, ss and ff, within 1.6 mV
+xp7 out pbias vdd vdd sg13_lv_pmos w=18u l=2u  $ nine units drawn, about eight as one wide device; current-source load and the sink's drive
 
 * miller compensation
 xrz x cz vss rhigh w=0.5u l=186u b=0  $ 550 kohm, the loop crosses at gm1 rz gm of the pass over the decoupling

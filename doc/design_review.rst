@@ -157,16 +157,16 @@ Review of the first landed macro
    * - RV1
      - The rail OTA had one gain stage and no Miller capacitor.
      - serious
-     - A two-stage Miller OTA: PMOS input pair on a 1.7 uA tail (tt), a common-source second
+     - A two-stage Miller OTA: PMOS input pair on a 2.9 uA tail (tt), a common-source second
        stage with a current-source load that drives the pass gate directly, and Cc of 2 pF
        with Rz of 550 kOhm across it (``rail_ota``, ``rail_pass``).
-     - ``rail_ac`` (row ``rail_phase_margin``, 77.4 deg worst at ff), ``rail_entry``, ``startup``
+     - ``rail_ac`` (row ``rail_phase_margin``, 78.1 deg worst at ff), ``rail_entry``, ``startup``
    * - RV2
      - The sink answered a large step slowly and never fired at code 15.
      - serious
      - The sink is fed by the second stage's own current beyond what the pass device takes, with
        a two-unit threshold as dead band, and the first stage's tail slews into Cc.
-     - ``rail_entry`` (rows ``rail_entry_settle``, 85 ns worst at ff, and ``rail_entry_dip``, 6.97 mV worst at tt)
+     - ``rail_entry`` (rows ``rail_entry_settle``, 85.4 ns worst at ff, and ``rail_entry_dip``, 5.16 mV worst at tt)
    * - RV3
      - rail_ac loaded the loop with a metastable array and reused a stale measure.
      - serious

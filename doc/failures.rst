@@ -242,21 +242,27 @@ Entry at code 15 left to the loop alone
    it away. The 1/2 um pass device carried the ladder's 1.5 uA in moderate inversion, the first
    stage gained about 12 from its input to the pass gate, and the loop crossed at 0.83 MHz
    (tt, code 15, full array). VRET came back within 5 mV only after 136.8 ns at tt and
-   121.4 ns at ff in the clean-clone CI run. The tail now has twelve units (3.4 uA at tt), the
+   121.4 ns at ff in the clean-clone CI run. The tail now has ten units (2.9 uA at tt), the
    pass device is 2/2 um with the sink feed's replica at 4/2 um, and a fourth 2.4 pF plate
-   lowers the step to 9.7 mV at tt. The settle at code 15 is now 72.9 ns at tt and 77.4 ns at
+   lowers the step to 9.9 mV at tt. The settle at code 15 is now 80.9 ns at tt and 85.4 ns at
    ff (``rail_entry`` testbench, schematic).
 
 Wide tail device not scaling
    A single 24/2 um tail device carried 1.78 uA at tt, against 1.71 uA for the 12/2 um device
-   it replaced, and barely changed the loop. The tail is two 12/2 um instances, which carry
-   3.41 uA.
+   it replaced, and barely changed the loop. The tail is built from 12/2 um and 8/2 um
+   instances.
 
-Doubled tail unbalancing the second stage
-   With twelve tail units and the first stage's mirror left at 0.5/1 um, x sat above the point
-   where ``xn6`` balances the nine units of ``xp7``, and VRET stood 4.9 mV above its level at
-   code 15 (``rail_ac`` testbench, tt). The mirror devices ``xn3`` and ``xn4`` are now 1/1 um,
-   which keeps their current density equal to that of ``xn6``.
+Larger tail unbalancing the second stage
+   With twelve tail units and the first stage's mirror left at 0.5/1 um, VRET stood 4.9 mV
+   above its level at code 15 (``rail_ac`` testbench, tt). Widening the mirror in proportion
+   still left 4.4 mV at ff, code 15. Narrowing ``xn6`` lowers that error by about 0.75 mV for
+   each 0.1 um (2.1 mV at 1.2 um) and moves ss the other way. With ten tail units, the mirror at
+   0.8/1 um and ``xn6`` at 1.1/1 um, the level errors in the ``rail_ac`` runs lie between
+   -1.12 mV (ss) and 1.54 mV (ff) at codes 0 and 15.
+
+Twelve tail units over the rail's current budget
+   With twelve tail units the rail drew 8.34 uA at tt, code 15 (``rail_ac`` testbench), over its
+   8 uA budget. Ten units settle at most 8 ns later (tt, code 15) and draw 7.8 uA.
 
 Wider pass device undershooting at code 0
    A 4/2 um pass device (replica 8/2 um) settled code 15 in 93 ns at tt, but after all rows
@@ -292,6 +298,12 @@ Operating point in gmin stepping
    the logic around it held by ``.ic`` it still steps, but in 251 iterations and 95 s. A shunt
    on every node (``rshunt``) and ngspice's transient operating point option did not avoid the
    stepping.
+
+Start-up ramp stopped at ss
+   With the repaired rail the code 15 ramp of the ``startup`` testbench stopped at 8.5 us at ss
+   with 'timestep too small' at the vref node, while VRET, the pass gate and the OTA's nodes
+   moved smoothly. The testbench now sets ``reltol=1e-4``, which gives 12.39 us at ss and costs
+   2.3 to 2.8 CPU minutes a corner.
 
 Decoupling capacitors discharged by uic
    The MIM capacitor of the kit has a 55 mOhm series resistor to an inner node. With ``uic`` and
