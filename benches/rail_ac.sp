@@ -33,6 +33,7 @@ xcda1 vreta 0 cap_cmim w=40u l=40u
 xcda2 vreta 0 cap_cmim w=40u l=40u
 xcda3 vreta 0 cap_cmim w=40u l=40u
 xcda4 vreta 0 cap_cmim w=40u l=40u
+xcda5 vreta 0 cap_cmim w=40u l=40u
 lbrka tapa inja 1e6
 cbrka inja acs 1
 
@@ -44,6 +45,7 @@ xcdb1 vretb 0 cap_cmim w=40u l=40u
 xcdb2 vretb 0 cap_cmim w=40u l=40u
 xcdb3 vretb 0 cap_cmim w=40u l=40u
 xcdb4 vretb 0 cap_cmim w=40u l=40u
+xcdb5 vretb 0 cap_cmim w=40u l=40u
 lbrkb tapb injb 1e6
 cbrkb injb acs 1
 

@@ -166,7 +166,7 @@ Review of the first landed macro
      - serious
      - The sink is fed by the second stage's own current beyond what the pass device takes, with
        a two-unit threshold as dead band, and the first stage's tail slews into Cc.
-     - ``rail_entry`` (rows ``rail_entry_settle``, 85.4 ns worst at ff, and ``rail_entry_dip``, 5.16 mV worst at tt)
+     - ``rail_entry`` (rows ``rail_entry_settle``, 81.4 ns worst at ff, and ``rail_entry_dip``, 4.15 mV worst at tt)
    * - RV3
      - rail_ac loaded the loop with a metastable array and reused a stale measure.
      - serious

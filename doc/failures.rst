@@ -244,8 +244,9 @@ Entry at code 15 left to the loop alone
    (tt, code 15, full array). VRET came back within 5 mV only after 136.8 ns at tt and
    121.4 ns at ff in the clean-clone CI run. The tail now has ten units (2.9 uA at tt), the
    pass device is 2/2 um with the sink feed's replica at 4/2 um, and a fourth 2.4 pF plate
-   lowers the step to 9.9 mV at tt. The settle at code 15 is now 80.9 ns at tt and 85.4 ns at
-   ff (``rail_entry`` testbench, schematic).
+   lowers the step. A fifth plate came with the crossings (below, code 15 at ff with
+   worst-case RC). The worst settle over the five corners is now 81.4 ns (ff, code 15) in the
+   ``rail_entry`` testbench on the schematic.
 
 Wide tail device not scaling
    A single 24/2 um tail device carried 1.78 uA at tt, against 1.71 uA for the 12/2 um device
@@ -263,6 +264,19 @@ Larger tail unbalancing the second stage
 Twelve tail units over the rail's current budget
    With twelve tail units the rail drew 8.34 uA at tt, code 15 (``rail_ac`` testbench), over its
    8 uA budget. Ten units settle at most 8 ns later (tt, code 15) and draw 7.8 uA.
+
+Code 15 over 100 ns at ff with worst-case RC
+   With four plates, the crossing of ff devices with worst-case resistors and capacitors
+   (1.32 V, 85 C) gave 105.4 ns at code 15 in the ``rail_entry`` testbench, against 85.4 ns at
+   ff. The worst-case ladder draws less current, and the ladder is what discharges VRET while
+   the loop holds the pass device nearly off. A fifth 2.4 pF plate brings it to 89.5 ns, and
+   ff to 81.4 ns.
+
+Code step at ss outlasting the testbench's wait
+   With five plates the sink needs about 0.85 us at ss to bring VRET from code 15 down to
+   code 0, and the ``rail_entry`` testbench, which let the rows enter 0.8 us after that step,
+   took its level from a rail still 50 mV high and never saw it settle. The testbench now waits
+   1.2 us after the step, where VRET stands within 2 mV of its level.
 
 Wider pass device undershooting at code 0
    A 4/2 um pass device (replica 8/2 um) settled code 15 in 93 ns at tt, but after all rows

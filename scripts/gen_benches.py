@@ -229,7 +229,9 @@ def rail_entry_bench():
 
     # code 15 comes first and settles from the operating point: after a step up from code 0 the rail
     # overshoots and needs over 1 us to come back within 5 mV at ff, which would hide the entry itself
-    for code, wait in ((15, 100e-9), (0, 800e-9)):
+    # the sink takes about 0.85 us to bring VRET down from code 15 to code 0 at ss, so the entry
+    # at code 0 waits 1.2 us for a settled level
+    for code, wait in ((15, 100e-9), (0, 1200e-9)):
         if code_levels[-1][1] != code:
             code_levels.append((times["t"], code))
         times["t"] += wait

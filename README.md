@@ -43,8 +43,8 @@ control's wire loads and the extracted column came in, so `bash .ci/run` gives t
 | drowsy_supply_current (uA) | 12 | 7.83 (code 15) | tt | extracted column | drowsy_current bench |
 | rail_phase_margin (deg) | 50 | 78.1 worst (ff, code 15, array) | all | schematic | rail_ac bench |
 | rail_startup (us) | 20 | 12.39 worst | ss | schematic | startup bench |
-| rail_entry_settle (ns) | 100 | 85.4 worst (code 15) | ff | schematic | rail_entry bench |
-| rail_entry_dip (mV) | 10 | 5.16 worst | tt | schematic | rail_entry bench |
+| rail_entry_settle (ns) | 100 | 81.4 worst (code 15) | ff | schematic | rail_entry bench |
+| rail_entry_dip (mV) | 10 | 4.15 worst | tt | schematic | rail_entry bench |
 | switch_drop (mV) | 10 | 0.12 | fs | schematic | switch_drop bench |
 | modes (bits) | 0 | 0 at every corner, drowsy edges at the 0.6 ns hold time | all | extracted column | clean-clone CI run |
 | bitline_split (mV, column alone) | 100 | 369 | ss | extracted | `signoff run signoff/column.toml` |
