@@ -160,7 +160,7 @@ Review of the first landed macro
      - A two-stage Miller OTA: PMOS input pair on a 2.9 uA tail (tt), a common-source second
        stage with a current-source load that drives the pass gate directly, and Cc of 2 pF
        with Rz of 550 kOhm across it (``rail_ota``, ``rail_pass``).
-     - ``rail_ac`` (row ``rail_phase_margin``, 78.1 deg worst at ff), ``rail_entry``, ``startup``
+     - ``rail_ac`` (row ``rail_phase_margin``, 76.9 deg worst at ff), ``rail_entry``, ``startup``
    * - RV2
      - The sink answered a large step slowly and never fired at code 15.
      - serious

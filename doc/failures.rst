@@ -316,7 +316,7 @@ Operating point in gmin stepping
 Start-up ramp stopped at ss
    With the repaired rail the code 15 ramp of the ``startup`` testbench stopped at 8.5 us at ss
    with 'timestep too small' at the vref node, while VRET, the pass gate and the OTA's nodes
-   moved smoothly. The testbench now sets ``reltol=1e-4``, which gives 12.39 us at ss and costs
+   moved smoothly. The testbench now sets ``reltol=1e-4``, which gives 12.55 us at ss and costs
    2.3 to 2.8 CPU minutes a corner.
 
 Decoupling capacitors discharged by uic

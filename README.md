@@ -41,8 +41,8 @@ control's wire loads and the extracted column came in, so `bash .ci/run` gives t
 | hold_snm (mV, 40 samples) | 60 | 65.7 worst of ss and ff at code 5 | ff, ss | schematic | clean-clone CI run |
 | drowsy_leakage_ratio (%) | 45 | 31.1 (code 15) | ff | schematic column | leakage bench |
 | drowsy_supply_current (uA) | 12 | 7.83 (code 15) | tt | extracted column | drowsy_current bench |
-| rail_phase_margin (deg) | 50 | 78.1 worst (ff, code 15, array) | all | schematic | rail_ac bench |
-| rail_startup (us) | 20 | 12.39 worst | ss | schematic | startup bench |
+| rail_phase_margin (deg) | 50 | 76.9 worst (ff, code 15, array) | all | schematic | rail_ac bench |
+| rail_startup (us) | 20 | 12.55 worst | ss | schematic | startup bench |
 | rail_entry_settle (ns) | 100 | 81.4 worst (code 15) | ff | schematic | rail_entry bench |
 | rail_entry_dip (mV) | 10 | 4.15 worst | tt | schematic | rail_entry bench |
 | switch_drop (mV) | 10 | 0.12 | fs | schematic | switch_drop bench |
