@@ -236,6 +236,62 @@ Step to code 15 overshoots (open)
    5 mV. The ``rail_entry`` testbench therefore starts at code 15 and steps down to code 0,
    which the sink handles.
 
+Entry at code 15 left to the loop alone
+   With the drawn bitcell junctions on every row supply, 16 rows entering at code 15 lift VRET
+   by 10 mV (tt) to 14 mV (ff), which is inside the sink's dead band, so only the loop can take
+   it away. The 1/2 um pass device carried the ladder's 1.5 uA in moderate inversion, the first
+   stage gained about 12 from its input to the pass gate, and the loop crossed at 0.83 MHz
+   (tt, code 15, full array). VRET came back within 5 mV only after 136.8 ns at tt and
+   121.4 ns at ff in the clean-clone CI run. The tail now has ten units (2.9 uA at tt), the
+   pass device is 2/2 um with the sink feed's replica at 4/2 um, and a fourth 2.4 pF plate
+   lowers the step. A fifth plate came with the crossings (below, code 15 at ff with
+   worst-case RC). The worst settle over the five corners is now 81.4 ns (ff, code 15) in the
+   ``rail_entry`` testbench on the schematic.
+
+Wide tail device not scaling
+   A single 24/2 um tail device carried 1.78 uA at tt, against 1.71 uA for the 12/2 um device
+   it replaced, and barely changed the loop. The tail is built from 12/2 um and 8/2 um
+   instances.
+
+Larger tail unbalancing the second stage
+   With twelve tail units and the first stage's mirror left at 0.5/1 um, VRET stood 4.9 mV
+   above its level at code 15 (``rail_ac`` testbench, tt). Widening the mirror in proportion
+   still left 4.4 mV at ff, code 15. Narrowing ``xn6`` lowers that error by about 0.75 mV for
+   each 0.1 um (2.1 mV at 1.2 um) and moves ss the other way. With ten tail units, the mirror at
+   0.8/1 um and ``xn6`` at 1.1/1 um, the level errors in the ``rail_ac`` runs lie between
+   -1.12 mV (ss) and 1.54 mV (ff) at codes 0 and 15.
+
+Twelve tail units over the rail's current budget
+   With twelve tail units the rail drew 8.34 uA at tt, code 15 (``rail_ac`` testbench), over its
+   8 uA budget. Ten units settle at most 8 ns later (tt, code 15) and draw 7.8 uA.
+
+Code 15 over 100 ns at ff with worst-case RC
+   With four plates, the crossing of ff devices with worst-case resistors and capacitors
+   (1.32 V, 85 C) gave 105.4 ns at code 15 in the ``rail_entry`` testbench, against 85.4 ns at
+   ff. The worst-case ladder draws less current, and the ladder is what discharges VRET while
+   the loop holds the pass device nearly off. A fifth 2.4 pF plate brings it to 89.5 ns, and
+   ff to 81.4 ns.
+
+Code step at ss outlasting the testbench's wait
+   With five plates the sink needs about 0.85 us at ss to bring VRET from code 15 down to
+   code 0, and the ``rail_entry`` testbench, which let the rows enter 0.8 us after that step,
+   took its level from a rail still 50 mV high and never saw it settle. The testbench now waits
+   1.2 us after the step, where VRET stands within 2 mV of its level.
+
+Wider pass device undershooting at code 0
+   A 4/2 um pass device (replica 8/2 um) settled code 15 in 93 ns at tt, but after all rows
+   entered at code 0 the sink let go late and VRET fell 5.2 mV under its level, so the settle
+   there grew to 98 ns. The pass device is 2/2 um.
+
+Larger Rz ringing at code 0
+   Rz of 1.1 MOhm with the 1.7 uA tail settled code 15 in 81 ns at tt, but at code 0 the first
+   stage's output recovered so late that VRET fell 16 mV under its level and settled only after
+   110 ns. Rz stays at 550 kOhm.
+
+Twelvefold sink undershooting at ss
+   With the repaired OTA, a 6/0.7 um sink pulled VRET 9.3 mV under its level after all rows
+   entered at code 0 at ss, and the settle grew from 83 to 107 ns. The sink stays eightfold.
+
 Testbenches
 -----------
 
@@ -272,6 +328,12 @@ Operating point in gmin stepping
    supply ended at 0.18 V and its storage nodes at 0.39 V. Every run now fails when ngspice
    reports a failed source stepping or a transient operating point, so that no figure comes from
    such a run.
+
+Start-up ramp stopped at ss
+   With the repaired rail the code 15 ramp of the ``startup`` testbench stopped at 8.5 us at ss
+   with 'timestep too small' at the vref node, while VRET, the pass gate and the OTA's nodes
+   moved smoothly. The testbench now sets ``reltol=1e-4``, which gives 12.55 us at ss and costs
+   2.3 to 2.8 CPU minutes a corner.
 
 Decoupling capacitors discharged by uic
    The MIM capacitor of the kit has a 55 mOhm series resistor to an inner node. With ``uic`` and
@@ -371,11 +433,6 @@ Function and trim testbenches too slow at ss (fixed)
    passed their time limits in CI. With KLU, a 10 ns maximum step in quiet intervals and the
    states held by ``.ic``, the function testbench at ss took 19.8 CPU minutes, and the trim
    holds now judge the cells at their own nodes instead of reading them back (see Run cost).
-
-Rail entry settle over 100 ns at tt (open)
-   The clean-clone CI run gave 136.8 ns at tt for VRET back within 5 mV after the rows enter
-   drowsy, against 77.1 ns in the rail's own runs before the merge, which used the earlier
-   bitcell junction areas. Not fixed yet; the row stands in ``signoff/pending``.
 
 Planted switch fault no longer caught
    The VRET switch gate wired to the header's gate net gave a 90 mV drop on the earlier rail but
