@@ -56,25 +56,36 @@ A read or a write takes one clock cycle. While clk is low the bit lines are prec
 rising edge the inputs are registered, the addressed word line rises, and a timer fires the
 sense amplifiers and ends the word line. dout changes only on a read.
 
-Each row's drowsy bit passes a latch that is transparent while clk is low and holds while clk
-is high, so a row never changes its supply during an access. A drowsy bit that rises at or
-before the rising clock edge blocks that cycle's access to its row. A bit that changes at least
-0.6 ns after the rising edge acts once clk has fallen and leaves the access whole. Between the
-two it may do either, so the drowsy bits must not rise there. The latch closes 0.31 to 0.36 ns
-after the edge at ss, -20 C (the slowest corner; 0.11 to 0.16 ns at ff), from
-``signoff sim char/characterize.toml row_latch`` on the schematic, so the stated hold time
-carries 0.24 ns of margin. A falling bit may act at once, because the row's latched ready
-signal keeps its word line low until vvdd is restored. The word-line enable of each row is
-latched from its ready signal in the same way. A row enters
-drowsy when its latched bit rises: its header from VDD turns off before its VRET switch turns
-on, and its charge flows into VRET, where the rail's sink removes it. When every row is drowsy
-the precharge turns off and the bit lines float. A row wakes when its bit falls: the VRET
-switch turns off, the header restores vvdd, and the row's detector raises ready after a delay.
-Precharge restarts as soon as the first row wakes with clk low, and wake_ready rises once every
-awake row is ready and the bit lines have had a full precharge delay. A read of a drowsy row
-returns no defined data and leaves the row unchanged.
+Each row's drowsy bit passes a latch that is transparent while clk is low and holds while clk is
+high, so a row never changes its supply during an access. A drowsy bit that rises at or before
+the rising clock edge blocks that cycle's access to its row. A bit that changes at least 0.6 ns
+after the rising edge acts once clk has fallen and leaves the access whole. Between the two it
+may do either, so the drowsy bits must not rise there. The latch closes 0.31 to 0.36 ns after
+the edge at ss, at -20 C and at 85 C, and 0.16 to 0.21 ns at ff with a 1.08 V supply, from
+``signoff sim char/characterize.toml row_latch`` on the schematic (Crossings of the ranges), so
+the stated hold time carries 0.24 ns of margin. A falling bit may act at once, because the row's
+latched ready signal keeps its word line low until vvdd is restored. The word-line enable of
+each row is latched from its ready signal in the same way. A row enters drowsy when its latched
+bit rises: its header from VDD turns off before its VRET switch turns on, and its charge flows
+into VRET, where the rail's sink removes it. When every row is drowsy the precharge turns off
+and the bit lines float. A row wakes when its bit falls: the VRET switch turns off, the header
+restores vvdd, and the row's detector raises ready after a delay. Precharge restarts as soon as
+the first row wakes with clk low, and wake_ready rises once every awake row is ready and the bit
+lines have had a full precharge delay. A read of a drowsy row returns no defined data and leaves
+the row unchanged.
 
 The code must not change while a row sits drowsy near its retention limit.
+
+Retention rail
+--------------
+
+VRET comes from a two-stage Miller OTA that compares vref with a tap of an rhigh ladder
+(feedback fraction 10/(10 + code)) and drives the gate of a PMOS pass device from VDD. The
+OTA's output stage also drives an NMOS sink from VRET once the pass device is off, so the charge
+of rows entering drowsy is removed by the same loop, with a dead band between pass and sink.
+VRET carries 12 pF of MIM decoupling. The rail draws 7.8 uA at tt, code 15, and the loop's
+phase margin is at least 76.6 degrees at every corner and crossing, with and without the
+array's leakage (``rail_ac``, schematic).
 
 Trim
 ----
@@ -83,12 +94,11 @@ The trim search (``rtl/trim_search.sv``) runs on the tester. It writes the check
 (0x5555 on even rows, 0xAAAA on odd rows), sets every drowsy bit, and steps the code down from
 15. At each code it holds the checkerboard and then its inverse in drowsy for a dwell of 1 us
 after a settling time of 2 us (400 cycles of the 5 ns tester clock), wakes the array, waits for
-wake_ready and reads all 16 words. In the trim testbench's holds at code 0 (schematic) the row
-supplies came within 5 mV of their level 1.25 us after entry at ss and 2.23 us at tt, where the
-rail undershoots to 238 mV before it recovers, so the wait does not yet cover tt. The first
+wake_ready and reads all 16 words. In the trim testbench (extracted column, commit 314c5aa) the
+row supplies came within 5 mV of their level at most 825 ns after entry at ss and 159 ns at
+tt, so the wait covers both. The first
 code at which a word reads back wrong ends the search, and the lowest retaining code is the one
-above it. The shipped code is the lowest retaining code plus a guard band, which the tester
-takes from the aging model. The FSM raises ``fail`` when code 15 does not retain, when the
+above it. The shipped code is the lowest retaining code plus a guard band. The FSM raises ``fail`` when code 15 does not retain, when the
 lowest retaining code plus the guard band exceeds 15, or when wake_ready does not rise within
 64 tester cycles.
 
@@ -100,10 +110,17 @@ Tester procedure:
 #. Wait for ``done``. If ``fail`` is 1, reject the part.
 #. Otherwise program ``shipped_code`` into the part's code fuses.
 
-The aging model is not built yet, so the guard band is 0 in every run reported here.
+The guard band is 5 codes. It holds the mismatch part, the codes above a corner's nominal lowest
+retaining code that keep the worst cell's hold static noise margin at 60 mV (3 at ss, 5 at ff,
+from ``signoff sim signoff/niadrowsy.toml hold_snm --corner ss,ff --seed 2 --samples 120``).
+The aging part for ten years of BTI and the shift from the tester's condition to the worst
+supply and temperature are not characterized yet and count as 0 codes. In the trim testbench
+the shipped code was 5 at tt and ss, with 0 wrong bits at code 5 and at code 0.
 
 Figures
 -------
 
-See the results table in the README. Every figure there names the run that made it and comes
-from the schematic; no layout is drawn yet, so area is not reported.
+See the results table in the README. Every figure there names the run that made it and says
+whether it comes from the schematic or the extracted column. Only the column is drawn
+(``layout/column.py``, 1190.8 um\ :sup:`2` a column, periphery not yet at the bitcell pitch),
+so the macro's area is not reported.

@@ -229,7 +229,10 @@ Review of the first landed macro
      - serious
      - KLU, a 10 ns maximum step in quiet intervals, states set by initial conditions through
        the operating point, data by initial conditions where a row does not test writing, and
-       modes merged into the function bench. The budget of 200 CPU minutes is not met yet.
+       modes merged into the function bench; the trim holds judge the cells at their own
+       nodes, with both codes in one run a pattern. CI now measures about 320 CPU minutes, over
+       the budget of 200; each macro run still pays an operating point by gmin stepping, and
+       the remedies tried for it are in Design failures.
      - :doc:`run_cost`, open in ``signoff/pending`` (``run_cost``)
    * - RV13
      - The entering row's supply rose above VDD.
