@@ -286,7 +286,10 @@ Review of the repaired plan
        and the judged draw of the clean-clone CI run held 65.7 mV. In that run (commit 23d2c9c,
        extracted column in the trim testbench, schematic cells in hold_snm) the nominal code of
        every sample was 0 at ss and at ff, equal to the trim testbench's lowest retaining code
-       at both corners, so hold_snm judged code 5, the code that the trim search now ships.
+       at both corners, so hold_snm judged code 5, the code that the trim search now ships. The
+       clean-clone CI run of commit 12e48aa gave the same: nominal code 0 in all 80 samples,
+       lowest retaining code 0 and shipped code 5 in the trim testbench at ss and ff, and
+       70.0 mV at worst.
      - ``hold_snm`` (row ``hold_snm``)
    * - RP6
      - A model-moving fault caught by the agreement row cannot fail.

@@ -175,16 +175,17 @@ bench at the cost of the measured corners, and the slowest where a corner was no
      - (whole run)
      - 1
      - 1.0
-     - 1.0
+     - 1.0 (commit 67ec27d)
      - 1
      - SIGNOFF PASS
 
 The total after this change is about 320 CPU minutes, against about 390 before (trim 105,
-function 115, wake 55 and the rest as above). It is over the budget of 200 CPU minutes, and on
-8 cores the wall time is at least 320 / 8, about 40 minutes, against the aim of 30. The
-longest single run, function at ss (about 25 CPU minutes alone, 24 minutes of wall time in the
-clean-clone CI run beside seven others), fits within either. The item stands in
-``signoff/pending`` as ``run_cost``.
+function 115, wake 55 and the rest as above). It is over the budget of 200 CPU minutes. The
+clean-clone CI run of commit 12e48aa took 2383 s (39.7 minutes) on 8 cores, of which the
+macro's testbenches took 2151 s, against the aim of 30 minutes; the run before this change
+(commit 23d2c9c) took 2550 s and its landing run, on a busier machine, 3065 s with two runs past
+their time limits. The longest single run, function at ss (about 25 CPU minutes alone), fits
+within either. The item stands in ``signoff/pending`` as ``run_cost``.
 
 The remaining cost is in clock cycles and operating points: 24 macro runs pay about 80 CPU
 minutes of operating point together, and the function testbench's 45 cycles cost about 15 CPU

@@ -25,31 +25,34 @@ data but the lowest that keeps hold margin after ten years of BTI.
 
 ## Results
 
-The figures below come from single-bench runs of `signoff sim signoff/niadrowsy.toml BENCH -j 1`
-at the named corners, made while the blocks were repaired, unless the run column says otherwise.
-The drawn column is simulated from its extracted netlist only where the netlist column says so;
-the other figures are from the schematic. The whole-macro figures moved when the rail, the
-control's wire loads and the extracted column came in, so `bash .ci/run` gives the current ones.
+Every figure below is from the clean-clone CI run of commit 12e48aa (`bash .ci/run`, 2383 s on
+8 cores, ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the column) unless the run column
+says otherwise. The macro's testbenches simulate the drawn column from its extracted netlist;
+every other block is its schematic.
 
 | row | limit | value | corner | netlist | run |
 |---|---|---|---|---|---|
-| function_tt, function (bits in error) | 0 | 0 at every corner | all | extracted column | clean-clone CI run |
-| access_time (ns) | 5.0 | 3.33 (-20 C), 3.31 (85 C) | ss | extracted column | access bench |
-| wake_time (ns) | 8.0 | 4.45 at tt, 7.15 at ss, 3.28 at ff, 5.42 at sf, 5.84 at fs | all | extracted column | wake bench |
-| wake_vvdd_at_ready (%) | 90 | 100 | all | extracted column | wake bench |
-| retention_checkerboard, retention_inverse, trim_errors_at_lowest (bits) | 0 | 0 at every corner, at the lowest retaining code | all | extracted column | clean-clone CI run |
-| hold_snm (mV, 40 samples) | 60 | 65.7 worst of ss and ff at code 5 | ff, ss | schematic | clean-clone CI run |
-| drowsy_leakage_ratio (%) | 45 | 31.1 (code 15) | ff | schematic column | leakage bench |
-| drowsy_supply_current (uA) | 12 | 7.83 (code 15) | tt | extracted column | drowsy_current bench |
-| rail_phase_margin (deg) | 50 | 76.9 worst (ff, code 15, array) | all | schematic | rail_ac bench |
-| rail_startup (us) | 20 | 12.55 worst | ss | schematic | startup bench |
-| rail_entry_settle (ns) | 100 | 81.4 worst (code 15) | ff | schematic | rail_entry bench |
-| rail_entry_dip (mV) | 10 | 4.15 worst | tt | schematic | rail_entry bench |
-| switch_drop (mV) | 10 | 0.12 | fs | schematic | switch_drop bench |
-| modes (bits) | 0 | 0 at every corner, drowsy edges at the 0.6 ns hold time | all | extracted column | clean-clone CI run |
-| bitline_split (mV, column alone) | 100 | 366 | ss | extracted | `signoff run signoff/column.toml` |
-| logic_bench, logic_reset | 0 | 0, 0 | (none) | RTL in Icarus | logic bench |
+| function_tt, function (bits in error) | 0 | 0 at every corner | all | extracted column | CI |
+| access_time (ns) | 5.0 | 3.33 (-20 C), 3.31 (85 C) | ss | extracted column | CI |
+| wake_time (ns) | 8.0 | 4.45 at tt, 7.14 at ss, 3.28 at ff, 5.42 at sf, 5.84 at fs | all | extracted column | CI |
+| wake_vvdd_at_ready (%) | 90 | 100 | all | extracted column | CI |
+| retention_checkerboard, retention_inverse (bits) | 0 | 0 at every corner, at the shipped code (5; 6 at fs) | all | extracted column | CI |
+| trim_errors_at_lowest (bits) | 0 | 0 at every corner, at the lowest retaining code (0; 1 at fs) | all | extracted column | CI |
+| hold_snm (mV, 40 samples) | 60 | 70.0 worst of ss and ff at code 5 | ff, ss | schematic | CI |
+| drowsy_leakage_ratio (%) | 45 | 36.4 | ff | extracted column | CI |
+| drowsy_supply_current (uA) | 12 | 7.83 | tt | extracted column | CI |
+| rail_phase_margin (deg) | 50 | 76.9 worst (ff) | all | schematic | CI |
+| rail_startup (us) | 20 | 12.55 worst | ss | schematic | CI |
+| rail_entry_settle (ns) | 100 | 81.4 worst | ff | schematic | CI |
+| rail_entry_dip (mV) | 10 | 4.15 worst | tt | schematic | CI |
+| switch_drop (mV) | 10 | 0.21 | ss, fs | schematic | CI |
+| modes (bits) | 0 | 0 at every corner, drowsy edges at the 0.6 ns hold time | all | extracted column | CI |
+| bitline_split (mV, column alone) | 100 | 366 | ss | extracted | CI, `signoff/column.toml` |
+| logic_bench, logic_reset | 0 | 0, 0 | (none) | RTL in Icarus | CI |
 | qcrit_ratio (stretch), model_leakage_agreement, flow rows | | not built | | | |
+
+The crossings of the supply, temperature and process ranges are in `doc/crossings.rst`, and the
+cost of each run in `doc/run_cost.rst`.
 
 Rows that are not met at every corner, and the parts not built yet, are listed with their
 reasons in `signoff/pending`.
