@@ -355,7 +355,9 @@ Trim dwell shorter than 1 us at ss
    rows' charge (see Retention rail, Sink too slow). The search now waits 2 us (400 cycles), and
    the measured settle at ss is 1.25 us, a dwell of 1.75 us. At tt the rail undershoots to
    238 mV 1.5 us after entry and the supplies settle only after 2.23 us, so the hold still fails
-   there (open, with the rail; a longer wait needs a wider counter in the search).
+   there. With the repaired rail the clean-clone CI run of commit 12e48aa gave settle times of
+   148 to 880 ns over the five corners (ss the longest, after a code step while awake and a new
+   entry), so every dwell was 2.1 us or more.
 
 Retention holds at ss end with the cells above their supply
    In the trim testbench at ss (1.08 V, -20 C) the cells' high nodes were still 0.357 V at the
@@ -384,7 +386,8 @@ Modes lost at ss
    row 1 with its drowsy bit rising 0.2 ns after the edge returned 0xddee for 0xbb77, and the
    write of row 2 with its drowsy bit rising 0.2 ns after the edge was lost (0x68f1 read back
    for 0x00ff). This is the row latch's hold race already seen at sf and fs (the latch closes
-   about 0.31 ns after clk). Open, with the control.
+   about 0.31 ns after clk). The drowsy edges of the modes part now come at the stated hold time
+   of 0.6 ns, and modes gave 0 wrong bits at every corner in CI.
 
 Tester edges skipped by a long step
    The wake testbench's tester clock comes from a behavioural source that counts time since
@@ -438,8 +441,11 @@ Planted switch fault no longer caught
    The VRET switch gate wired to the header's gate net gave a 90 mV drop on the earlier rail but
    only 7.1 mV on the repaired one, under the 10 mV limit, so switch_drop no longer caught it. The
    planted circuit fault is now the Miller capacitor returned past its nulling resistor, which
-   takes the phase margin to -2.1 deg at ff.
+   takes the phase margin to -2.1 deg at ff. The clean-clone CI run of commit 12e48aa caught it
+   (rail_phase_margin failed under the fault).
 
 drowsy_current timed out in CI
    With eight simulations sharing the machine the bench passed its 6-minute limit at tt; the
-   limit is now 20 minutes.
+   limit is now 25 minutes. The landing run of the next commit still stopped leakage at ff
+   after 9 minutes and wake at fs after 17, so every macro testbench's limit is now two to four
+   times its single run time (Run cost).
