@@ -194,5 +194,6 @@ def main():
     print(f"errors_inverse = {results['inverse'][0][0]}")
     print(f"errors_at_lowest = {results['checkerboard'][-1][0] + results['inverse'][-1][0]}")
 
+
 if __name__ == "__main__":
     main()
