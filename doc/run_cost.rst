@@ -184,7 +184,8 @@ function 115, wake 55 and the rest as above). It is over the budget of 200 CPU m
 clean-clone CI run of commit 12e48aa took 2383 s (39.7 minutes) on 8 cores, of which the
 macro's testbenches took 2151 s, against the aim of 30 minutes; the run before this change
 (commit 23d2c9c) took 2550 s and its landing run, on a busier machine, 3065 s with two runs past
-their time limits. The longest single run, function at ss (about 25 CPU minutes alone), fits
+their time limits. A second clean-clone run, of commit a942879 (documents and the pending list
+changed since 12e48aa), took 2148 s (35.8 minutes), also over the aim. The longest single run, function at ss (about 25 CPU minutes alone), fits
 within either. The item stands in ``signoff/pending`` as ``run_cost``.
 
 The remaining cost is in clock cycles and operating points: 24 macro runs pay about 80 CPU
