@@ -25,13 +25,20 @@ def code_sources(code, prefix="c"):
     return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {{{'vdd' if (code >> bit) & 1 else 0}}}" for bit in range(4))
 
 
-def header():
+def header(vdd=None, temp=None):
+    """Includes of signoff's header and netlist, with the supply and temperature overridden when
+    given. In ngspice-45 a .temp or .param after the header's own wins, while .options temp= and
+    any line before the header are ignored."""
     lines = []
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = os.environ.get(variable)
         if not path or not pathlib.Path(path).exists():
             raise RuntimeError(f"{variable} names no file; run this through signoff")
         lines.append(f'.include "{path}"')
+    if temp is not None:
+        lines.append(f".temp {float(temp):g}")
+    if vdd is not None:
+        lines.append(f".param vdd={float(vdd):g}")
     return "\n".join(lines)
 
 
@@ -53,7 +60,7 @@ def run(deck, name, folder, timeout=3000):
     return log
 
 
-def row_levels(folder, vdd, codes=CODES, settle=400e-9):
+def row_levels(folder, vdd, codes=CODES, settle=400e-9, temp=None):
     """vvdd of one drowsy row held by its switch from the rail, code by code, high to low.
 
     One transient steps the code down every `settle` seconds. The other 15 rows
@@ -76,7 +83,7 @@ def row_levels(folder, vdd, codes=CODES, settle=400e-9):
     floating = "\n".join(f"cbl{column} bl{column} 0 30f\ncblb{column} blb{column} 0 30f" for column in range(16))
     stop = len(codes) * settle
     deck = f"""row levels
-{header()}
+{header(vdd, temp)}
 vvdd vdd 0 {{vdd}}
 vvref vref_source 0 {{vref}}
 rref vref_source vref 10k
@@ -108,7 +115,7 @@ wrdata row_levels.txt vret_level vvdd_level
     return result
 
 
-def butterflies(folder, supplies, bit_line=0.0):
+def butterflies(folder, supplies, bit_line=0.0, vdd=None, temp=None):
     """Hold transfer curves of both half-cells at each supply: {supply: (vin, q, qb)}.
 
     The bit lines float in full drowsy; here they are held at bit_line volts.
@@ -120,7 +127,7 @@ def butterflies(folder, supplies, bit_line=0.0):
                      f"let q_out = v(q)\nlet qb_out = v(qb)\nlet vin_level = v(vin)\n"
                      f"wrdata butterfly{index}.txt vin_level q_out qb_out\ndestroy")
     deck = f"""hold butterflies
-{header()}
+{header(vdd, temp)}
 vsupply vv 0 0.5
 vnwell vnw 0 {{vdd}}
 vbit bit 0 {bit_line}
@@ -165,3 +172,96 @@ def lowest_retaining(lobes, state, floor=RETENTION_FLOOR):
         else:
             break
     return lowest
+
+
+def retention(folder, vdd, temp=None):
+    """vvdd and the fresh lobes at each code, with the row at vdd and temp: rail and switch per
+    code, then the butterflies at each code's vvdd."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    levels = row_levels(folder, vdd, temp=temp)
+    vvdd = {code: levels[code][1] for code in levels}
+    return vvdd, snm_by_code(butterflies(folder, vvdd.values(), vdd=vdd, temp=temp), vvdd)
+
+
+def lowest_codes(folder, vdd, temp=None):
+    """Lowest retaining code of each state, (state 1, state 0), with the row at vdd and temp."""
+    _, lobes = retention(folder, vdd, temp)
+    return lowest_retaining(lobes, 1), lowest_retaining(lobes, 0)
+
+
+def half_cell_devices(path=ROOT / "cells/bitcell_half.sp"):
+    """Port list and device lines of the half cell, comments dropped."""
+    ports, devices = None, []
+    for line in pathlib.Path(path).read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if line.lower().startswith(".subckt bitcell_half "):
+            ports = line.split()[2:]
+        elif ports is not None and line.lower().startswith(".ends"):
+            break
+        elif ports is not None and line[:1].lower() == "x":
+            devices.append(line.split())
+    if not ports or not devices:
+        raise ValueError(f"{path}: no bitcell_half devices")
+    return ports, devices
+
+
+def aged_half_cell(path=ROOT / "cells/bitcell_half.sp"):
+    """The half cell with a gate offset on each device driven by its storage input: pshift raises
+    the PMOS threshold magnitude and nshift the NMOS threshold, both in volts."""
+    ports, devices = half_cell_devices(path)
+    storage_input = ports[0]
+    lines = [f".subckt bitcell_half_aged {' '.join(ports)} pshift=0 nshift=0"]
+    aged = 0
+    for fields in devices:
+        name, drain, gate, source, bulk, model, *parameters = fields
+        if gate == storage_input:
+            if "pmos" in model:
+                lines.append(f"v{name} {name}_gate {gate} {{pshift}}")
+            elif "nmos" in model:
+                lines.append(f"v{name} {name}_gate {gate} {{-nshift}}")
+            else:
+                raise ValueError(f"{path}: device {name} is neither NMOS nor PMOS")
+            gate = f"{name}_gate"
+            aged += 1
+        lines.append(" ".join([name, drain, gate, source, bulk, model, *parameters]))
+    if aged != 2:
+        raise ValueError(f"{path}: expected one pull-up and one pull-down on {storage_input}, found {aged}")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def aged_butterflies(folder, cases, bit_line=0.0, vdd=None, temp=None):
+    """Hold transfer curves of a cell that has held q = 1 through its life, one per case
+    (supply, PMOS shift, NMOS shift): the half driving q has its pull-up aged, the half driving
+    qb its pull-down. Returns [(vin, q, qb)] in the order of the cases."""
+    cases = list(cases)
+    circuit, loops = [], []
+    for index, (supply, pshift, nshift) in enumerate(cases):
+        circuit += [f"vsupply{index} vv{index} 0 {supply:.6f}", f"vin{index} vin{index} 0 0",
+                    f"xtrue{index} vin{index} q{index} 0 bit vv{index} vnw 0 bitcell_half_aged "
+                    f"pshift={pshift:.6f} nshift=0",
+                    f"xcomp{index} vin{index} qb{index} 0 bit vv{index} vnw 0 bitcell_half_aged "
+                    f"pshift=0 nshift={nshift:.6f}"]
+        loops.append(f"dc vin{index} 0 {supply:.6f} {supply / 400:.6e}\n"
+                     f"let q_out = v(q{index})\nlet qb_out = v(qb{index})\nlet vin_level = v(vin{index})\n"
+                     f"wrdata aged{index}.txt vin_level q_out qb_out\ndestroy")
+    deck = f"""aged hold butterflies
+{header(vdd, temp)}
+{aged_half_cell()}
+vnwell vnw 0 {{vdd}}
+vbit bit 0 {bit_line}
+{chr(10).join(circuit)}
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(loops)}
+.endc
+.end
+"""
+    run(deck, "aged_butterflies", folder)
+    curves = []
+    for index in range(len(cases)):
+        waves = readback.load_wrdata(pathlib.Path(folder) / f"aged{index}.txt")
+        curves.append((waves["vin_level"], waves["q_out"], waves["qb_out"]))
+    return curves
