@@ -113,9 +113,11 @@ Second round
        n-well at VDD, a die trimmed at 25 C and 1.20 V and used at 85 C and 1.32 V can need one
        or two codes more, and every bench searches again at its own corner.
      - serious
-     - Not built yet. The guard band must add the model's worst retention shift from the
-       tester's condition over the full ranges, and one die's code must be checked across them.
-     - open, listed in ``signoff/pending``
+     - The guard band's tester part adds the model's rise of the lowest retaining code from
+       1.20 V and 25 C to the worst of the supply and temperature extremes, at each process
+       corner (1 code at fs, 0 elsewhere). One die's shipped code is not yet held on the
+       transistor macro across the ranges.
+     - ``model.guard.tester_part``; the transistor check is open, listed in ``signoff/pending``
    * - 2.2
      - The search tests only one stored state of each cell, so a cell that holds a 1 well and a
        0 badly passes the checkerboard.
@@ -133,7 +135,7 @@ Second round
      - hold_snm gives every sample its own guard band, so the row cannot fail.
      - serious
      - Each sample takes its own lowest retaining code, as the tester finds it, and one guard
-       band for the whole corner. The guard band is 0 until the aging model exists.
+       band for the whole corner.
      - ``hold_snm``
    * - 2.5
      - wake_ready can rise before the bit lines are precharged after a long full drowsy.

@@ -449,3 +449,17 @@ drowsy_current timed out in CI
    limit is now 25 minutes. The landing run of the next commit still stopped leakage at ff
    after 9 minutes and wake at fs after 17, so every macro testbench's limit is now two to four
    times its single run time (Run cost).
+
+Model
+-----
+
+Figures in this section are from the model's own decks and the hold_snm testbench on schematic
+cells.
+
+Mismatch part characterized at two corners only
+   The guard band's mismatch part came from ss and ff alone (3 and 5 codes). At fs the nominal
+   lowest retaining code is 1 or 2, and 40 samples of seed 2 needed 4 to 6 codes above it to keep
+   the worst cell at 60 mV, so with the 5-code band the worst cell held 48.8 mV (sample 20022,
+   ``signoff sim signoff/niadrowsy.toml hold_snm --corner tt,sf,fs --seed 2 --samples 40``). The
+   part is now characterized at all five corners, and the band takes the worst sum of the parts,
+   9 codes at fs.
