@@ -463,3 +463,9 @@ Mismatch part characterized at two corners only
    ``signoff sim signoff/niadrowsy.toml hold_snm --corner tt,sf,fs --seed 2 --samples 40``). The
    part is now characterized at all five corners, and the band takes the worst sum of the parts,
    9 codes at fs.
+
+Aging part negative past the code range
+   With the planted pull-down drain-area fault, the model's lowest retaining code at ff was 16
+   (no code retains), and the aging part came out as -5 codes, because the count of codes left
+   in the range was returned for a start already past code 15. The aging part is now 0 there,
+   and the parts carry an overflow flag when the lowest code plus the band passes 15.

@@ -171,6 +171,13 @@ bench at the cost of the measured corners, and the slowest where a corner was no
      - 2.9
      - 14
      - phase margin below 50 degrees
+   * - planted model fault (hold_snm, 40 samples at ss and ff)
+     - as hold_snm
+     - 80
+     - (none)
+     - not timed alone (about 4 minutes wall at ``-j 3``)
+     - 12
+     - snm_mv 0 at ff in every sample
    * - signoff/column.toml (DRC, LVS, extraction, column_split at five corners, layout fault)
      - (whole run)
      - 1
@@ -186,7 +193,8 @@ macro's testbenches took 2151 s, against the aim of 30 minutes; the run before t
 (commit 23d2c9c) took 2550 s and its landing run, on a busier machine, 3065 s with two runs past
 their time limits. A second clean-clone run, of commit a942879 (documents and the pending list
 changed since 12e48aa), took 2148 s (35.8 minutes), also over the aim. The longest single run, function at ss (about 25 CPU minutes alone), fits
-within either. The item stands in ``signoff/pending`` as ``run_cost``.
+within either. The planted pull-down drain-area fault adds a second hold_snm run at ss and ff, about
+12 CPU minutes, so the total is now about 332 CPU minutes. The item stands in ``signoff/pending`` as ``run_cost``.
 
 The remaining cost is in clock cycles and operating points: 24 macro runs pay about 80 CPU
 minutes of operating point together, and the function testbench's 45 cycles cost about 15 CPU

@@ -54,14 +54,15 @@ def restoring_codes(fresh, aged, start):
 
 def aging_part(folder, vdd, corner, vvdd, fresh_lobes, start, lifetime=aging.LIFETIME):
     """Codes above start that win back the hold SNM that the nominal cell loses to BTI over the
-    lifetime, and the aged lobes behind that answer.
+    lifetime, and the aged lobes behind that answer. A start past code 15 gives 0, since the band
+    overflows there anyway.
 
     The cell holds q = 1 through its life at STRESS_VDD and STRESS_TEMP, drowsy at the vvdd of
     the code under test, and its aged butterfly is compared at each code from start upwards
     with the fresh one at start.
     """
     if start > 15:
-        return 16 - start, {}
+        return 0, {}
     candidates = list(range(start, 16))
     shifts = {code: aging.cell_shifts(vvdd[code], corner, lifetime, STRESS_VDD, STRESS_TEMP)
               for code in candidates}
@@ -93,6 +94,7 @@ def live_parts(folder, vdd, corner):
     start = lowest + MISMATCH[corner]
     aging_codes, behind = aging_part(folder / "corner", vdd, corner, vvdd, lobes, start)
     tester_codes, tester_lowest = tester_part(folder / "tester")
+    band = MISMATCH[corner] + aging_codes + tester_codes
     return {"lowest": lowest, "mismatch": MISMATCH[corner], "aging": aging_codes, "tester": tester_codes,
-            "band": MISMATCH[corner] + aging_codes + tester_codes, "start": start, "vvdd": vvdd,
+            "band": band, "overflow": int(lowest + band > 15), "start": start, "vvdd": vvdd,
             "tester_lowest": tester_lowest, **behind}

@@ -14,6 +14,7 @@ def main():
     parts = guard.live_parts(folder, float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
     for name in ("lowest", "mismatch", "aging", "tester", "band"):
         print(f"{name}_codes = {parts[name]}")
+    print(f"overflow = {parts['overflow']}")
     start = parts["start"]
     if start <= 15:
         pshift, nshift = parts["shifts"][start]
