@@ -168,7 +168,7 @@ of NBTI at equal stress, and ten years of DC NBTI at 1.32 V and 85 C give 40 mV.
 taken to hold one value for its whole life at 1.32 V and 85 C, awake for half of it (an upper
 bound for a sensor whose frame readout takes at most half of the frame period) and drowsy at the
 shipped code's vvdd for the rest. Its on pull-up then shifts by 34 to 37 mV and the on pull-down
-of the other half by 17 to 18 mV, which costs 15 to 19 mV of hold SNM, 2 codes at every corner.
+of the other half by 17 to 18 mV, which costs 15 to 20 mV of hold SNM, 2 codes at every corner.
 
 The tester part is the rise of the model's lowest retaining code from the tester's condition
 (1.20 V, 25 C) to the worst of 1.08 V and 1.32 V at -20 C and 85 C, for the same process. Only

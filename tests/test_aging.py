@@ -114,3 +114,20 @@ def test_aged_half_cell_without_a_pulldown_fails():
     from model import blocks
     with pytest.raises(ValueError):
         blocks.aged_half_cell(pathlib.Path(__file__).parent / "cases/bitcell_half_no_pulldown.sp")
+
+
+def test_header_overrides_follow_the_includes(tmp_path, monkeypatch):
+    from model import blocks
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{variable}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(variable, str(path))
+    lines = blocks.header(1.2, 25).splitlines()
+    assert [line.split()[0] for line in lines] == [".include", ".include", ".temp", ".param"]
+    assert lines[2:] == [".temp 25", ".param vdd=1.2"]
+    assert len(blocks.header().splitlines()) == 2
+    with pytest.raises(ValueError):
+        blocks.header(1.2, "hot")
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(RuntimeError):
+        blocks.header(1.2, 25)
