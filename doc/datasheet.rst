@@ -172,7 +172,7 @@ of the other half by 17 to 18 mV, which costs 15 to 20 mV of hold SNM, 2 codes a
 
 The tester part is the rise of the model's lowest retaining code from the tester's condition
 (1.20 V, 25 C) to the worst of 1.08 V and 1.32 V at -20 C and 85 C, for the same process. Only
-fs moves, from code 1 to code 2 at 1.32 V, because the n-well at VDD weakens the pull-ups.
+fs moves, from code 1 to code 2 at 1.32 V and either temperature.
 The aging and tester parts come from
 ``signoff sim scripts/guard_parts.toml guard_parts --corner tt,ss,ff,sf,fs -j 3``.
 
