@@ -296,5 +296,9 @@ Review of the repaired plan
    * - RP6
      - A model-moving fault caught by the agreement row cannot fail.
      - moderate
-     - The model's fault waits for the model and stands in ``signoff/pending``.
-     - ``fault_circuit_model``
+     - The planted fault drops the unit suffix of the bitcell pull-down's drain area. The
+       model's lowest retaining code rises from 0 to 10 at ss and from 0 to 16 (none retains)
+       at ff, and hold_snm, a fixed limit that the model's code feeds, reads 0 mV at ff in all
+       40 samples (schematic cells, ``signoff sim signoff/niadrowsy.toml hold_snm --corner
+       ss,ff -j 3`` on a patched clone).
+     - ``[[fault]]`` ``pulldown_drain_area_unit`` (row ``hold_snm``)
