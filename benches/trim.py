@@ -31,12 +31,13 @@ def checkerboard(row, inverse):
     return (0xAAAA if row % 2 else 0x5555) ^ (0xFFFF if inverse else 0)
 
 
-def retention_deck(codes, inverse, settle):
+def retention_deck(codes, inverse, settle, vdd=None, temp=None):
     """The pattern stored by the initial state, held at each code in turn: every row drowsy for
     the search's settle time and the dwell, then woken. The code changes while the rows are
     awake, so that each hold enters drowsy from VDD. Every cell is judged at its own nodes, so
     no read cycles are spent here (the function testbench reads words back after a drowsy
-    spell). Returns the deck, the words, and each hold's entry, dwell end and wake judgement."""
+    spell). The supply and temperature are the corner's unless given. Returns the deck, the
+    words, and each hold's entry, dwell end and wake judgement."""
     words = {row: checkerboard(row, inverse) for row in range(ROWS)}
     s = Schedule(code=codes[0])
     s.idle(10e-9)
@@ -58,8 +59,8 @@ def retention_deck(codes, inverse, settle):
     probes = rows + cells
     lets = [f"let w{index} = {probe}" for index, probe in enumerate(probes)]
     deck = "\n".join([
-        "retention at the picked and the lowest code",
-        blocks.header(),
+        "retention held at " + " and ".join(f"code {code}" for code in codes),
+        blocks.header(vdd, temp),
         f".include {ROOT}/cells/niadrowsy_core.sp",
         f".include {ROOT}/cells/niadrowsy.sp",
         DRIVER, supplies(core=False), dut(core=False), s.sources(),
@@ -107,12 +108,12 @@ def cell_errors(time, waves, words, dwell_end, woken):
     return wrong
 
 
-def held_errors(folder, codes, inverse, settle):
+def held_errors(folder, codes, inverse, settle, condition=(None, None)):
     """One pattern held at each code in turn: for each hold its wrong or drifting bits, the time
     its rows took to settle, and the dwell that followed."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, words, holds = retention_deck(codes, inverse, settle)
+    deck, words, holds = retention_deck(codes, inverse, settle, *condition)
     blocks.run(deck, "retention", folder)
     waves = readback.load_wrdata(folder / "retention.txt")
     time = waves["time"]
@@ -127,28 +128,41 @@ def held_errors(folder, codes, inverse, settle):
     return results
 
 
-def check_dwell(codes, results):
+def check_dwell(codes, results, suffix=""):
     """Prints each hold's settle time and dwell; a dwell under 1 us fails the bench."""
     short = []
     for name, holds in results.items():
         for code, (_, settled, dwell) in zip(codes, holds):
-            print(f"settle_code{code}_{name}_ns = {settled * 1e9:.1f}")
-            print(f"dwell_code{code}_{name}_ns = {dwell * 1e9:.1f}")
+            print(f"settle_code{code}_{name}{suffix}_ns = {settled * 1e9:.1f}")
+            print(f"dwell_code{code}_{name}{suffix}_ns = {dwell * 1e9:.1f}")
             if dwell < DWELL - 1e-9:
                 short.append(f"the {name} hold at code {code}")
     if short:
         raise SystemExit(f"vvdd settled too late for a 1 us dwell in {' and '.join(short)}")
 
 
-def held(folder, codes, settle):
+def held(folder, codes, settle, condition=(None, None), suffix=""):
     """Checkerboard and inverse, each held at the listed codes in turn, in two simulations side
     by side; for each pattern the results of its holds in the order of the codes."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(held_errors, folder / name, codes, inverse, settle)
+        runs = {name: pool.submit(held_errors, folder / f"{name}{suffix}", codes, inverse, settle, condition)
                 for name, inverse in (("checkerboard", False), ("inverse", True))}
         results = {name: run.result() for name, run in runs.items()}
-    check_dwell(codes, results)
+    check_dwell(codes, results, suffix)
     return results
+
+
+def worst_condition(own, own_lowest, lowest):
+    """The supply and temperature of the range at which this process retains worst in the model:
+    the highest lowest retaining code, the corner's own condition on a tie, then the hotter and
+    the higher supply. lowest maps (vdd, temp) to that condition's lowest retaining code."""
+    if not lowest:
+        raise ValueError("no condition of the range was run")
+    highest = max(lowest.values())
+    if own_lowest >= highest:
+        return own
+    return max((condition for condition, code in lowest.items() if code == highest),
+               key=lambda condition: (condition[1], condition[0]))
 
 
 def main():
@@ -179,20 +193,58 @@ def main():
     print(f"guard_codes = {guard_codes}")
     print(f"code = {shipped}")
     print(f"search_fail = {fail}")
+
+    # the same die trimmed on the tester, and the condition of the range where it retains worst
+    tester_one, tester_zero = blocks.lowest_codes(folder / "tester", guard.TESTER_VDD, guard.TESTER_TEMP)
+    _, _, tester_lowest, tester_code, tester_fail = search.run(
+        binary, work, "tester", search.table(tester_one, tester_zero), guard_codes)
+    print(f"lowest_code_tester = {tester_lowest}")
+    print(f"code_tester = {tester_code}")
+    print(f"search_fail_tester = {tester_fail}")
+    extremes = {}
+    for supply, temperature in guard.EXTREMES:
+        extremes[(supply, temperature)] = max(blocks.lowest_codes(
+            folder / f"vdd{supply:g}_temp{temperature:g}", supply, temperature))
+        print(f"model_lowest_vdd{supply:g}_temp{temperature:g} = {extremes[(supply, temperature)]}")
+    own = (vdd, float(os.environ["SIGNOFF_TEMP"]))
+    shift = worst_condition(own, max(lowest_one, lowest_zero), extremes)
+    print(f"shift_vdd = {shift[0]:g}")
+    print(f"shift_temp = {shift[1]:g}")
+
     if fail:
         for name in ("errors_checkerboard", "errors_inverse", "errors_at_lowest"):
             print(f"{name} = {FAIL_ERRORS}")
+    if tester_fail:
+        print(f"errors_tester = {FAIL_ERRORS}")
+    if fail and tester_fail:
         return
 
-    # both patterns held on the transistor macro, at the picked code and then at the lowest
-    codes = [shipped] if lowest == shipped else [shipped, lowest]
-    results = held(folder, codes, settle_allowance())
+    # both patterns held on the transistor macro: the picked code, the code picked at the
+    # tester's condition when it differs and this corner retains worst, then the lowest
+    codes = [] if fail else [shipped]
+    if not tester_fail and shift == own and tester_code not in codes:
+        codes.append(tester_code)
+    if not fail and lowest not in codes:
+        codes.append(lowest)
+    results = held(folder, codes, settle_allowance()) if codes else {}
+    by_code = {code: results["checkerboard"][index][0] + results["inverse"][index][0]
+               for index, code in enumerate(codes)}
     holds = [hold for pattern in results.values() for hold in pattern]
-    print(f"settle_ns = {max(hold[1] for hold in holds) * 1e9:.1f}")
-    print(f"dwell_ns = {min(hold[2] for hold in holds) * 1e9:.1f}")
-    print(f"errors_checkerboard = {results['checkerboard'][0][0]}")
-    print(f"errors_inverse = {results['inverse'][0][0]}")
-    print(f"errors_at_lowest = {results['checkerboard'][-1][0] + results['inverse'][-1][0]}")
+    if not fail:
+        print(f"settle_ns = {max(hold[1] for hold in holds) * 1e9:.1f}")
+        print(f"dwell_ns = {min(hold[2] for hold in holds) * 1e9:.1f}")
+        print(f"errors_checkerboard = {results['checkerboard'][0][0]}")
+        print(f"errors_inverse = {results['inverse'][0][0]}")
+        print(f"errors_at_lowest = {by_code[lowest]}")
+
+    # the tester's code at the worst condition of the range, in runs of its own when that
+    # condition is not this corner's
+    if not tester_fail:
+        if shift == own:
+            print(f"errors_tester = {by_code[tester_code]}")
+        else:
+            shifted = held(folder, [tester_code], settle_allowance(), shift, "_shift")
+            print(f"errors_tester = {shifted['checkerboard'][0][0] + shifted['inverse'][0][0]}")
 
 
 if __name__ == "__main__":

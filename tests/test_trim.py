@@ -131,3 +131,27 @@ def test_the_deck_holds_the_picked_code_and_then_the_lowest(tmp_path, monkeypatc
     assert holds[1][0] - holds[0][2] == pytest.approx(10e-9)
     assert words[1] == 0xAAAA and words[2] == 0x5555
     assert ".tran 20p" in deck and "xc15_qb" in deck
+
+
+def test_worst_condition_takes_the_highest_lowest_code():
+    lowest = {(1.08, -20.0): 1, (1.08, 85.0): 1, (1.32, -20.0): 2, (1.32, 85.0): 3}
+    assert trim.worst_condition((1.08, 85.0), 1, lowest) == (1.32, 85.0)
+    assert trim.worst_condition((1.08, 85.0), 1, dict(reversed(list(lowest.items())))) == (1.32, 85.0)
+
+
+def test_worst_condition_keeps_the_own_condition_on_a_tie():
+    lowest = {(1.08, -20.0): 2, (1.32, 85.0): 2}
+    assert trim.worst_condition((1.2, 25.0), 2, lowest) == (1.2, 25.0)
+    assert trim.worst_condition((1.2, 25.0), 1, lowest) == (1.32, 85.0)
+
+
+def test_worst_condition_breaks_a_tie_by_heat_then_supply():
+    lowest = {(1.32, -20.0): 2, (1.08, 85.0): 2, (1.32, 85.0): 2, (1.08, -20.0): 0}
+    assert trim.worst_condition((1.2, 25.0), 0, lowest) == (1.32, 85.0)
+    del lowest[(1.32, 85.0)]
+    assert trim.worst_condition((1.2, 25.0), 0, lowest) == (1.08, 85.0)
+
+
+def test_worst_condition_needs_a_condition():
+    with pytest.raises(ValueError):
+        trim.worst_condition((1.2, 25.0), 0, {})
