@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/niadrowsy.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup netlists function test logic signoff trim-cosim layout clean
+.PHONY: setup netlists function test logic signoff trim-cosim layout plots clean
 
 setup: .venv/.done
 
@@ -35,6 +35,12 @@ build/gds/column.gds: layout/column.py
 trim-cosim:
 	@echo "trim-cosim: the d_cosim search against the transistor macro is not written yet" >&2
 	@exit 1
+
+# the datasheet's plots, from a sign-off run and the access runs of char/macro.toml
+SPEC ?= build/signoff/niadrowsy/spec
+CHAR ?= build/access-corners/spec
+plots: setup
+	$(PYTHON) scripts/plots.py $(SPEC) --run "$(RUN)" --char $(CHAR) --char-run "$(CHAR_RUN)"
 
 clean:
 	rm -rf build
