@@ -90,3 +90,110 @@ reset_at = 900
 expect_fail = 0
 expect_lowest = 4
 expect_shipped = 6
+
+# every lowest retaining code that the uniform cases above leave out, each with a guard
+# band that keeps the shipped code at or under 15 (codes 12 to 15 reach it exactly)
+
+[[case]]
+name = "lowest_1"
+lowest = 1
+guard = 3
+expect_fail = 0
+expect_lowest = 1
+expect_shipped = 4
+
+[[case]]
+name = "lowest_2"
+lowest = 2
+guard = 1
+expect_fail = 0
+expect_lowest = 2
+expect_shipped = 3
+
+[[case]]
+name = "lowest_3"
+lowest = 3
+guard = 3
+expect_fail = 0
+expect_lowest = 3
+expect_shipped = 6
+
+[[case]]
+name = "lowest_5"
+lowest = 5
+guard = 3
+expect_fail = 0
+expect_lowest = 5
+expect_shipped = 8
+
+[[case]]
+name = "lowest_6"
+lowest = 6
+guard = 1
+expect_fail = 0
+expect_lowest = 6
+expect_shipped = 7
+
+[[case]]
+name = "lowest_7"
+lowest = 7
+guard = 3
+expect_fail = 0
+expect_lowest = 7
+expect_shipped = 10
+
+[[case]]
+name = "lowest_8"
+lowest = 8
+guard = 1
+expect_fail = 0
+expect_lowest = 8
+expect_shipped = 9
+
+[[case]]
+name = "lowest_9"
+lowest = 9
+guard = 3
+expect_fail = 0
+expect_lowest = 9
+expect_shipped = 12
+
+[[case]]
+name = "lowest_10"
+lowest = 10
+guard = 1
+expect_fail = 0
+expect_lowest = 10
+expect_shipped = 11
+
+[[case]]
+name = "lowest_12"
+lowest = 12
+guard = 3
+expect_fail = 0
+expect_lowest = 12
+expect_shipped = 15
+
+[[case]]
+name = "lowest_13"
+lowest = 13
+guard = 2
+expect_fail = 0
+expect_lowest = 13
+expect_shipped = 15
+
+[[case]]
+name = "lowest_14"
+lowest = 14
+guard = 1
+expect_fail = 0
+expect_lowest = 14
+expect_shipped = 15
+
+[[case]]
+name = "lowest_15"
+lowest = 15
+guard = 0
+expect_fail = 0
+expect_lowest = 15
+expect_shipped = 15
