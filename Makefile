@@ -31,10 +31,16 @@ layout: build/gds/column.gds
 build/gds/column.gds: layout/column.py
 	$(PYTHON_EXE) layout/column.py $@
 
-# the whole search through d_cosim against the transistor macro
-trim-cosim:
-	@echo "trim-cosim: the d_cosim search against the transistor macro is not written yet" >&2
-	@exit 1
+# The whole search through d_cosim against the transistor macro, a corner at a time (about 5 CPU
+# hours each). STOP_US ends each run early at that simulated time, for a check that it runs.
+COSIM_CORNERS ?= tt ss ff sf fs
+STOP_US ?=
+
+trim-cosim: setup layout
+	status=0; for corner in $(COSIM_CORNERS); do \
+		COSIM_STOP_US=$(STOP_US) signoff sim char/cosim.toml trim_cosim --corner $$corner -j 1 \
+			--out build/cosim-$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -117,6 +117,38 @@ The aging part for ten years of BTI and the shift from the tester's condition to
 supply and temperature are not characterized yet and count as 0 codes. In the trim testbench
 the shipped code was 5 at tt and ss, with 0 wrong bits at code 5 and at code 0.
 
+Trim logic implementation
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search goes through the kit's stock OpenROAD flow on sg13g2_stdcell (``flow/``, run by
+``flow/run.py``) with a 5 ns clock, the tester's. Inputs and outputs are given a fifth of the
+period on each side, and every path is timed with a 5% derate (0.95 early, 1.05 late). The routed
+design is timed again, one corner at a time, from its own extraction scaled by 1.12 at the slow
+corner (1.08 V, 125 C) and 0.88 at the fast corner (1.32 V, -40 C).
+
+.. list-table:: Trim logic through the stock flow (``signoff sim signoff/niadrowsy.toml flow``)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - route violations
+     - 0
+   * - setup slack, slow
+     - 1.426 ns
+   * - hold slack, slow
+     - 0.428 ns
+   * - setup slack, fast
+     - 2.988 ns
+   * - hold slack, fast
+     - 0.179 ns
+
+The logic testbench runs the search in Icarus against a behavioural macro for every lowest
+retaining code from 0 to 15, a weak bit in either state, a failure at code 15, a guard band that
+overflows, a wake time-out, words that read back X or Z, and a reset in the middle of a search.
+
+The whole search can also run through d_cosim against the transistor macro (``make
+trim-cosim``), outside CI. It costs about 5 CPU hours a corner.
+
 Figures
 -------
 
