@@ -164,6 +164,20 @@ bench at the cost of the measured corners, and the slowest where a corner was no
      - 0.03
      - 0
      - failures 0, unknowns 0
+   * - flow (stock OpenROAD flow and timing at slow and fast)
+     - (none)
+     - 1
+     - not run
+     - 2.9 (2.5 wall on 2 cores, commit 75e9c30)
+     - 3
+     - route violations 0, worst slack 0.179 ns (hold, fast)
+   * - planted logic fault (logic)
+     - (none)
+     - 1
+     - not run
+     - 0.03
+     - 0
+     - failures 19
    * - planted circuit fault (rail_ac at every corner)
      - as rail_ac
      - 5

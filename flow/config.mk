@@ -9,7 +9,7 @@ export SDC_FILE = $(PROJECT_DIR)/flow/trim_search.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # floorplan
-# a core near 120 um square: at about 50 um the power grid fails (PDN-0185)
+# a core of about 120 um, since the power grid fails near 50 um (PDN-0185)
 export DIE_AREA = 0 0 160 160
 export CORE_AREA = 20 20 140 140
 export PLACE_DENSITY = 0.60
@@ -25,8 +25,8 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# The stock post-CTS repair is skipped and run again from post_cts.tcl once the SDC
-# is read back, because the written SDC of the earlier steps has lost the derates.
+# The stock post-CTS repair is skipped and run from post_cts.tcl instead, after the SDC
+# is read again with the tree built, so that hold is repaired against propagated clocks.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_DIR)/flow/post_cts.tcl
 export TRIM_SDC = $(SDC_FILE)
