@@ -31,8 +31,8 @@ layout: build/gds/column.gds
 build/gds/column.gds: layout/column.py
 	$(PYTHON_EXE) layout/column.py $@
 
-# The whole search through d_cosim against the transistor macro, a corner at a time (about 5 CPU
-# hours each). STOP_US ends each run early at that simulated time, for a check that it runs.
+# The whole search through d_cosim against the transistor macro, a corner at a time, each for
+# many CPU hours. STOP_US ends each run early at that simulated time, for a check that it runs.
 COSIM_CORNERS ?= tt ss ff sf fs
 STOP_US ?=
 

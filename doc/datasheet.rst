@@ -147,7 +147,10 @@ retaining code from 0 to 15, a weak bit in either state, a failure at code 15, a
 overflows, a wake time-out, words that read back X or Z, and a reset in the middle of a search.
 
 The whole search can also run through d_cosim against the transistor macro (``make
-trim-cosim``), outside CI. It costs about 5 CPU hours a corner.
+trim-cosim``), outside CI. Its first 0.4 us at tt, the 16 writes of the checkerboard and the
+entry into drowsy, took 16.1 CPU minutes with the operating point (schematic macro with the
+extracted column), and the drowsy span ran at about 5.5 time points a nanosecond, so a whole
+search of up to 118 us takes many CPU hours a corner. No whole search has been run yet.
 
 Figures
 -------

@@ -449,3 +449,21 @@ drowsy_current timed out in CI
    limit is now 25 minutes. The landing run of the next commit still stopped leakage at ff
    after 9 minutes and wake at fs after 17, so every macro testbench's limit is now two to four
    times its single run time (Run cost).
+
+Trim logic
+----------
+
+The logic testbench passed every new case and the flow met every row on its first run. The
+failure below is from the d_cosim testbench, on the schematic macro with the extracted column
+at tt.
+
+Icarus ahead of ngspice in d_cosim
+   With the tester clock made inside the Icarus wrapper and a 10 ns maximum step, ngspice stepped
+   past clock edges at which the search's outputs change. Icarus ran to the edge, and ngspice
+   then went back to a time before it, which the Icarus shim reports as a time reversal (five in
+   the first 0.4 us). A source that only sets breakpoints on the clock's edges did not help,
+   because ngspice placed no time point on them. A 0.2 ns maximum step avoided the reversals over
+   0.4 us but holds every quiet interval at that step. The tester clock is now a pulse source in
+   the deck, sensed into the wrapper like the macro's outputs, so that Icarus only answers inputs
+   at times that ngspice has reached. The 0.4 us check then ran with no reversal, and the first
+   writes flipped the probed cells at 34 and 44 ns as in the 0.2 ns run.

@@ -1,25 +1,25 @@
 `timescale 1ns / 1ps
 
-// The trim search in d_cosim, with its tester clock, reset and start made here.
-// The shim passes at most 32 bits a port and keeps Icarus's port order, so the
-// macro pins go out as two vectors; in the deck each vector is listed from its
-// most significant bit.
+// The trim search in d_cosim. Its tester clock comes from the deck, so that every
+// event inside Icarus answers an input at a time that ngspice has reached. The shim
+// passes at most 32 bits a port and keeps Icarus's port order, so the macro pins go
+// out as two vectors; in the deck each vector is listed from its most significant bit.
 module trim_cosim #(
     parameter int GUARD = 0
 ) (
-    input  logic [16:0] sensed,    // {wake_ready, dout[15:0]}
+    input  logic [17:0] sensed,    // {clk, wake_ready, dout[15:0]}
     output logic [25:0] drive,     // {macro_clk, we, addr[3:0], din[15:0], code[3:0]}
     output logic [16:0] rows       // {done, drowsy[15:0]}
 );
 
-    logic        clk = 1'b0;
-    logic        rst_n;
-    logic        start = 1'b0;
+    logic        clk;
+    logic        rst_n, start;
+    logic [2:0]  cycle;
     logic        macro_clk, we, busy, done, fail;
     logic [3:0]  addr, code, lowest_code, shipped_code;
     logic [15:0] din, drowsy;
 
-    always #2.5 clk = ~clk;
+    assign clk = sensed[17];
 
     trim_search search (
         .clk, .rst_n, .start, .guard(4'(GUARD)),
@@ -32,12 +32,19 @@ module trim_cosim #(
     assign rows = {done, drowsy};
 
     // Reset falls from X at time 0, so that every output holds its reset value from
-    // the start. Then one start pulse, both away from the clock edges.
+    // the start.
     initial begin
         rst_n = 1'b0;
-        #11 rst_n = 1'b1;
-        #10 start = 1'b1;
-        #5 start = 1'b0;
+        start = 1'b0;
+        cycle = 3'd0;
+    end
+
+    // reset released after two tester cycles, then one start pulse, both on falling edges
+    always @(negedge clk) begin
+        if (cycle != 3'd7)
+            cycle <= cycle + 3'd1;
+        rst_n <= (cycle >= 3'd2);
+        start <= (cycle == 3'd4);
     end
 
     always @(posedge done)

@@ -75,7 +75,7 @@ The tests of the project's own measurement code run with
 and the whole sign-off, as CI runs it, with `make signoff` or `bash .ci/run`.
 
 The whole trim search through d_cosim against the transistor macro runs outside CI, one corner
-after another, at about 5 CPU hours a corner:
+after another, each for many CPU hours (a whole run has not been timed yet):
 
     make trim-cosim
 
