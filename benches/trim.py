@@ -9,7 +9,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
-from model import blocks, guard, readback, search, waveform  # noqa: E402
+from model import blocks, guard, qcrit, readback, search, waveform  # noqa: E402
 from stimulus import COLUMNS, DRIVER, ROWS, Schedule, column_node, dut, initial_state, supplies, wrap  # noqa: E402
 
 DWELL = 1e-6
@@ -17,6 +17,7 @@ WOKEN = 30e-9
 FAIL_ERRORS = 256
 TOLERANCE = 0.005
 TESTER_PERIOD = 5e-9
+QCRIT_CORNERS = ("tt",)
 
 
 def settle_allowance(source=ROOT / "rtl/trim_search.sv"):
@@ -193,6 +194,14 @@ def main():
     print(f"errors_checkerboard = {results['checkerboard'][0][0]}")
     print(f"errors_inverse = {results['inverse'][0][0]}")
     print(f"errors_at_lowest = {results['checkerboard'][-1][0] + results['inverse'][-1][0]}")
+
+    # critical charge, judged at the typical corner only
+    if os.environ.get("SIGNOFF_CORNER") in QCRIT_CORNERS:
+        shipped_charge = qcrit.at_code(folder / "qcrit", shipped, vdd)
+        lowest_charge = qcrit.at_code(folder / "qcrit", lowest, vdd)
+        print(f"qcrit_shipped_fc = {shipped_charge * 1e15:.4f}")
+        print(f"qcrit_lowest_fc = {lowest_charge * 1e15:.4f}")
+        print(f"qcrit_ratio = {qcrit.ratio(shipped_charge, lowest_charge):.3f}")
 
 
 if __name__ == "__main__":
