@@ -189,8 +189,6 @@ def parts_deck(vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata parts.txt row_current vvdd_level",
-        "let vrow_i = -i(vrow)",
-        "wrdata probe.txt vrow_i",
         ".endc",
         ".end",
     ]) + "\n"

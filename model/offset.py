@@ -159,13 +159,16 @@ def measured_offsets(folder, vdd, count=SAMPLES):
 
 
 def _sweep(folder, name, sweeps, vdd):
+    # a first firing from the operating point is not reset like the others, so it is repeated
+    # and its decision dropped
+    sweeps = [np.concatenate(([sweep[0]], sweep)) for sweep in sweeps]
     header = folder.resolve() / "mismatch_header.spice"
     header.write_text(mismatch_header(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()))
     deck = sweep_deck(sweeps, vdd, header)
     blocks.run(deck, f"offset_{name}", folder)
     waves = readback.load_wrdata(folder / "offset.txt")
     (folder / "offset.txt").rename(folder / f"offset_{name}.txt")
-    return [threshold(sweep, decisions(waves["time"], waves[f"out{index}"], len(sweep), vdd))
+    return [threshold(sweep[1:], decisions(waves["time"], waves[f"out{index}"], len(sweep), vdd)[1:])
             for index, sweep in enumerate(sweeps)]
 
 
