@@ -13,6 +13,8 @@ from stimulus import DRIVER, ROWS, Schedule, dut, initial_state, supplies, wrap 
 
 ALL_ROWS = (1 << ROWS) - 1
 HOLD = 2e-6
+# a step up at the low codes leaves the cells' high nodes behind their supply for microseconds
+LOW_CODES_HOLD = 4e-6
 STEP_CHARGE = 300e-9
 WINDOW = 200e-9
 JUDGED = ("tt",)
@@ -20,17 +22,19 @@ JUDGED = ("tt",)
 
 def macro_deck():
     """The leakage testbench's circuit with every row drowsy from the start, the code stepped up
-    from 0 to 15. Stepping up lets the pass device set each level at once, where a step down
+    from 0 to 15, each code's current averaged over the end of its hold. Stepping up lets the pass device set each level at once, where a step down
     waits for the sink and the array's own leakage, and the windows would see the row
     supplies still falling."""
     s = Schedule(code=0)
     s.set_drowsy(ALL_ROWS)
     windows = []
     for code in range(16):
+        step = s.time
         if code:
             s.set_code(code)
-        s.idle(HOLD)
-        windows.append((code, s.time - WINDOW, s.time))
+        s.idle(LOW_CODES_HOLD if code < 4 else HOLD)
+        windows.append((code, step, s.time - WINDOW, s.time))
+    s.idle(10e-9)
     probes = ["i(vvdda)", "i(vmeter)", "v(vret_arr)"] + [f"v(xdut.vv{row})" for row in (0, 15)]
     lets = [f"let probe{index} = {probe}" for index, probe in enumerate(probes)]
     deck = "\n".join([
@@ -81,9 +85,9 @@ def macro_leakage(folder):
     total = -waves["probe0"] + waves["probe1"]
     rail = waves["probe2"]
     result = {}
-    for code, start, stop in windows:
+    for code, step, start, stop in windows:
         measured = waveform.mean(time, total, start, stop)
-        capacitance, drawn = (displacement(time, total, rail, stop - HOLD, start, stop) if code
+        capacitance, drawn = (displacement(time, total, rail, step, start, stop) if code
                               else (float("nan"), 0.0))
         result[code] = (measured - drawn, measured, capacitance, waveform.mean(time, rail, start, stop))
     return result

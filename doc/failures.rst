@@ -457,31 +457,28 @@ Figures in this section are from the model bench at tt on the schematic blocks, 
 column's extracted netlist in the macro and in the column block.
 
 Block sweep of the row supply upward from 0.2 V
-   A drowsy row swept up from 0.2 V in 200 ns steps drew up to 4 nA at 0.35 V and 0.17 nA at
-   0.4 V. The cells regenerate slowly below about 0.35 V at tt, and the crowbar current of a
-   half-set cell swamped the leakage. The sweep now starts at 0.675 V, where the cells are firmly
-   set, and steps down in 1 us steps.
+   A drowsy row swept up from 0.2 V in 200 ns steps drew up to 4 nA at 0.35 V against 0.17 nA at
+   0.4 V. After a step up at low supply the cells' high nodes follow through pull-ups in weak
+   subthreshold and lag by millivolts for microseconds, which opens the opposite pull-ups and
+   swamps the leakage.
+
+Block sweep downward from 0.675 V
+   Swept down in 1 us steps, the row current instead fell to zero below 0.3 V, because the high
+   nodes now sat up to 20 mV above the supply and returned charge into the rail. A law with a
+   subtracted bit-line term fitted that knee only with a width of 10 mV, against the 27 mV that
+   the access devices would give. Each supply now has its own run from cells set exactly at it,
+   held 1 us, and the row current follows the subthreshold law within 0.5% from 0.225 to 0.675 V.
 
 Model above the macro by a factor of three at the middle codes
-   One row of 16 cells with its bit lines held at VDD, and then a column with its switch, gave
-   3.5 to 4.2 nA for the array, while the macro's windows read 1.2 to 1.4 nA. After each code step
-   up, the rail overshoots and sits 2 to 3 mV high inside the sink's dead band, and the array's
-   own capacitance (1.1 to 1.4 pF) feeds part of its leakage while the rail falls at about
-   1.5 mV/us. The macro's current is now corrected by that capacitance, which each code step
-   measures from the charge that it delivers, times the rail's slope in the window (2.9 to 3.6 nA
-   at codes 4 to 15). Stepping the code down instead left the windows at -80 nA while the sink
-   pulled the array down.
+   The macro's windows read 1.2 to 1.4 nA at the middle codes, against 3.5 to 4.2 nA from the
+   blocks. After each code step up, the rail overshoots and sits 2 to 3 mV high inside the sink's
+   dead band, and the array's own capacitance (1.1 to 1.5 pF) feeds part of its leakage while the
+   rail falls at about 1.5 mV/us. The macro's current is now corrected by that capacitance, which
+   each code step measures from the charge that it delivers, times the rail's slope in the
+   window. Stepping the code down instead left the windows at -80 nA while the sink pulled the
+   array down.
 
-Bit-line term steeper than the subthreshold law
-   Below about 0.3 V the access devices of the high nodes, whose bit lines sit near VDD, push
-   current back into the row. The access devices alone predict a fall with a width of
-   m vt / (1 + eta), about 27 mV at 25 C, but the block runs fall with a width of 10 mV, and a
-   fit with the width held at the device value missed the knee by up to 51%. The width is now a
-   fitted parameter.
-
-Macro and column block disagree below code 4 (open)
-   At codes 0 to 3 the model gives 0.13 to 3.1 nA and the macro 2.6 to 7.5 nA. The column block
-   reaches 0.25 V after 17 us of falling supply, with its cells' high nodes lifted above the row
-   supply, while the macro reaches code 0 from its initial state and steps up through codes 1 to
-   3, where its cells draw a slowly decaying crowbar current. Neither run is at its steady state
-   there, so model_leakage_agreement stays open.
+Macro current high at codes 1 and 2
+   With 2 us a code, the macro drew 4.6 and 3.8 nA at codes 1 and 2 against 2.6 nA at code 0 and
+   2.9 nA at code 3, the same lag of the high nodes after a step up. Codes 0 to 3 are now held
+   4 us.

@@ -27,7 +27,7 @@ from model import blocks, readback
 ROWS = COLUMNS = 16
 BOLTZMANN_OVER_Q = 8.617333e-5
 SWING = 0.082
-SUPPLIES = [round(0.675 - 0.025 * step, 3) for step in range(19)]
+SUPPLIES = [round(0.225 + 0.025 * step, 3) for step in range(19)]
 STEP = 1e-6
 AVERAGED = 100e-9
 
@@ -153,18 +153,16 @@ def worst(model, transistors):
     return code, found[code]
 
 
-def parts_deck(vdd):
+def parts_deck(vdd, supply):
     """A sixteenth of the array: one column (its 16 cells, precharge, write driver and the sense
     amplifier's leakage into its floating bit lines) and one row switch, every row supply at the
-    rail source. The rail is stepped down from above the highest code, so that the cells start
-    firmly set. The bit lines start at VDD, as in the macro's testbenches."""
-    points = []
-    for index, supply in enumerate(SUPPLIES):
-        start = index * STEP
-        points += [f"{start + 1e-9:.4e} {supply}" if index else f"0 {supply}", f"{start + STEP:.4e} {supply}"]
+    rail source. Each supply gets its own run from cells set exactly at it, because a cell whose
+    high node lags a step of its supply by a few millivolts changes the row's current by tens of
+    percent for microseconds below about 0.35 V. The bit lines start at VDD, as in the macro's
+    testbenches."""
     word_lines = " ".join("0" for _ in range(ROWS))
     row_supplies = " ".join("rail" for _ in range(ROWS))
-    states = [f".ic v(xcolumn.xc{row}_q)={(row % 2) * SUPPLIES[0]} v(xcolumn.xc{row}_qb)={(1 - row % 2) * SUPPLIES[0]}"
+    states = [f".ic v(xcolumn.xc{row}_q)={(row % 2) * supply} v(xcolumn.xc{row}_qb)={(1 - row % 2) * supply}"
               for row in range(ROWS)]
     return "\n".join([
         "leakage of the array's parts",
@@ -172,7 +170,7 @@ def parts_deck(vdd):
         f"vrow vrow 0 {vdd}",
         f"vsense vsense 0 {vdd}",
         f"voff off 0 {vdd}",
-        f"vretention rail 0 pwl({' '.join(points)})",
+        f"vretention rail 0 {supply}",
         "xswitch off rail rail vrow 0 drowsy_switch",
         wrap(f"xcolumn {word_lines} {row_supplies} off 0 0 0 dout vrow vsense 0 column"),
         "cdout dout 0 10f",
@@ -180,7 +178,7 @@ def parts_deck(vdd):
         f".ic v(xcolumn.bl)={vdd} v(xcolumn.blb)={vdd}",
         f".ic v(xswitch.sleepb)=0 v(xswitch.hdrg)={vdd} v(xswitch.retg)=0 v(xswitch.hdra)=0",
         f".ic v(xswitch.hdrsense)={vdd} v(xswitch.reta)={vdd} v(xswitch.retsense)=0",
-        f".tran 1n {len(SUPPLIES) * STEP:.4e} 0 5n",
+        f".tran 1n {STEP:.4e} 0 5n",
         ".control",
         "save i(vrow) i(vretention) v(rail)",
         "run",
@@ -206,22 +204,23 @@ def wrap(text, width=100):
     return "\n".join(lines)
 
 
-def read_parts(path, temperature):
+def read_part(path):
+    """Row current and supply averaged over the end of one run."""
     waves = readback.load_wrdata(path)
     time = waves["time"]
-    rows, supplies = [], []
-    for index in range(len(SUPPLIES)):
-        stop = (index + 1) * STEP
-        inside = (time > stop - AVERAGED) & (time <= stop)
-        if np.count_nonzero(inside) < 2:
-            raise ValueError(f"{path}: too few points at supply step {index}")
-        rows.append(float(np.mean(waves["row_current"][inside])))
-        supplies.append(float(np.mean(waves["vvdd_level"][inside])))
-    return Parts(np.array(supplies), np.array(rows), temperature)
+    inside = (time > STEP - AVERAGED) & (time <= STEP)
+    if np.count_nonzero(inside) < 2 or time[-1] < STEP * (1 - 1e-6):
+        raise ValueError(f"{path}: the run ends at {time[-1]:g} s, before {STEP:g} s")
+    return float(np.mean(waves["row_current"][inside])), float(np.mean(waves["vvdd_level"][inside]))
 
 
 def part_runs(folder, vdd, temperature):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    blocks.run(parts_deck(vdd), "parts", folder)
-    return read_parts(folder / "parts.txt", temperature)
+    rows, supplies = [], []
+    for supply in SUPPLIES:
+        run = pathlib.Path(folder) / f"supply{supply * 1e3:.0f}mv"
+        run.mkdir(parents=True, exist_ok=True)
+        blocks.run(parts_deck(vdd, supply), "parts", run)
+        current, level = read_part(run / "parts.txt")
+        rows.append(current)
+        supplies.append(level)
+    return Parts(np.array(supplies), np.array(rows), temperature)

@@ -64,4 +64,4 @@ def test_fit_fails_on_too_few_or_bad_points():
 
 def test_garbled_parts_file_fails():
     with pytest.raises(ValueError):
-        leakage.read_parts(CASES / "garbled_parts.txt", 25.0)
+        leakage.read_part(CASES / "garbled_parts.txt")
