@@ -17,6 +17,8 @@ HOLD = 2e-6
 LOW_CODES_HOLD = 4e-6
 STEP_CHARGE = 300e-9
 WINDOW = 200e-9
+# the window ends this long before the next code step, whose edge the last time step would average in
+GAP = 20e-9
 JUDGED = ("tt",)
 
 
@@ -33,7 +35,7 @@ def macro_deck():
         if code:
             s.set_code(code)
         s.idle(LOW_CODES_HOLD if code < 4 else HOLD)
-        windows.append((code, step, s.time - WINDOW, s.time))
+        windows.append((code, step, s.time - GAP - WINDOW, s.time - GAP))
     s.idle(10e-9)
     probes = ["i(vvdda)", "i(vmeter)", "v(vret_arr)"] + [f"v(xdut.vv{row})" for row in (0, 15)]
     lets = [f"let probe{index} = {probe}" for index, probe in enumerate(probes)]

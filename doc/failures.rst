@@ -482,3 +482,8 @@ Macro current high at codes 1 and 2
    With 2 us a code, the macro drew 4.6 and 3.8 nA at codes 1 and 2 against 2.6 nA at code 0 and
    2.9 nA at code 3, the same lag of the high nodes after a step up. Codes 0 to 3 are now held
    4 us.
+
+Next code step averaged into a window
+   The windows ended at the next code step, and with a 10 ns maximum step the last time step
+   averaged in the start of the rail's charging current (15.7 nA at code 5), which put code 5 at
+   18.3% from the model against 10% at its neighbours. The windows now end 20 ns before the step.
