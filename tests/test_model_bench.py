@@ -35,3 +35,14 @@ def test_displacement_fails_without_a_step():
     time, current, _ = step()
     with pytest.raises(ValueError):
         bench.displacement(time, current, np.full_like(time, 0.3), 1e-6, 2.8e-6, 3e-6)
+
+
+def test_windows_end_before_the_next_step(monkeypatch):
+    monkeypatch.setattr(bench.blocks, "header", lambda: "* header")
+    _, windows = bench.macro_deck()
+    assert [window[0] for window in windows] == list(range(16))
+    for (_, _, _, stop), (_, step, _, _) in zip(windows, windows[1:]):
+        assert step - stop == pytest.approx(bench.GAP)
+    for code, step, start, stop in windows:
+        assert stop - start == pytest.approx(bench.WINDOW)
+        assert stop - step == pytest.approx((bench.LOW_CODES_HOLD if code < 4 else bench.HOLD) - bench.GAP)
