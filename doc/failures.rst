@@ -487,3 +487,10 @@ Next code step averaged into a window
    The windows ended at the next code step, and with a 10 ns maximum step the last time step
    averaged in the start of the rail's charging current (15.7 nA at code 5), which put code 5 at
    18.3% from the model against 10% at its neighbours. The windows now end 20 ns before the step.
+
+Slow recovery after a strike at code 0
+   At code 0 (vvdd 0.25 V at tt) a strike near the critical charge leaves both storage nodes
+   about 0.13 V below ground, and they separate at only about 0.1 mV/ns. The flip is judged by
+   the sign of Q - QB 20 ns after the strike, and in runs of 300 ns at 0.27, 0.289 and 0.31 fC the
+   sign at 40 ns was the one at 320 ns, so the 20 ns window is kept. The bisection's last bracket
+   (1.2 aC) is the margin of that judgement.
