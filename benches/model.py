@@ -24,9 +24,9 @@ JUDGED = ("tt",)
 
 def macro_deck():
     """The leakage testbench's circuit with every row drowsy from the start, the code stepped up
-    from 0 to 15, each code's current averaged over the end of its hold. Stepping up lets the pass device set each level at once, where a step down
-    waits for the sink and the array's own leakage, and the windows would see the row
-    supplies still falling."""
+    from 0 to 15, each code's current averaged over the end of its hold. Stepping up lets the
+    pass device set each level at once, where a step down waits for the sink and the array's own
+    leakage, and the windows would see the row supplies still falling."""
     s = Schedule(code=0)
     s.set_drowsy(ALL_ROWS)
     windows = []
