@@ -117,12 +117,13 @@ def main():
             print(f"leak_model_code{code}_na = {current * 1e9:.4f}")
 
         # sense amplifier offset
-        coefficient = offset.mismatch_coefficient("nmos")
-        sigma_model = offset.pair_offset_sigma(coefficient)
-        sigma_blocks = offset.sigma(offset.measured_offsets(folder / "offset", vdd))
-        print(f"offset_sigma_model_mv = {sigma_model * 1e3:.3f}")
-        print(f"offset_sigma_blocks_mv = {sigma_blocks * 1e3:.3f}")
-        print(f"offset_error_pct = {abs(sigma_model - sigma_blocks) / sigma_blocks * 100:.2f}")
+        if corner in JUDGED:
+            coefficient = offset.mismatch_coefficient("nmos")
+            sigma_model = offset.pair_offset_sigma(coefficient)
+            sigma_blocks = offset.sigma(offset.measured_offsets(folder / "offset", vdd))
+            print(f"offset_sigma_model_mv = {sigma_model * 1e3:.3f}")
+            print(f"offset_sigma_blocks_mv = {sigma_blocks * 1e3:.3f}")
+            print(f"offset_error_pct = {abs(sigma_model - sigma_blocks) / sigma_blocks * 100:.2f}")
 
         # the model against the transistor macro
         if macro is not None:
