@@ -498,6 +498,6 @@ Slow recovery after a strike at code 0
 Offset sweep at ss and ff
    Run at ss (-20 C, 1.08 V) the fine sweep of one amplifier read 1 at every step, because a
    latch fired for 1 ns resolves small inputs too slowly there and the coarse sweep placed its
-   turn wrongly, and at ff the 40-sample sigma differed from the model by 28%. The offset is
-   specified at tt, so the mismatch run is now made at tt only (14% and 16% at sf and fs, 19.5%
+   turn wrongly, and at ff the 40-sample sigma differed from the model by 28%. The offset's row
+   judges tt alone, so the mismatch run is now made at tt only (14% and 16% at sf and fs, 19.5%
    at tt).
