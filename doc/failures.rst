@@ -487,3 +487,55 @@ Icarus ahead of ngspice in d_cosim
    the deck, sensed into the wrapper like the macro's outputs, so that Icarus only answers inputs
    at times that ngspice has reached. The 0.4 us check then ran with no reversal, and the first
    writes flipped the probed cells at 34 and 44 ns as in the 0.2 ns run.
+
+Model bench
+-----------
+
+Figures in this section are from the model bench at tt on the schematic blocks, with the drawn
+column's extracted netlist in the macro and in the column block.
+
+Block sweep of the row supply upward from 0.2 V
+   A drowsy row swept up from 0.2 V in 200 ns steps drew up to 4 nA at 0.35 V against 0.17 nA at
+   0.4 V. After a step up at low supply the cells' high nodes follow through pull-ups in weak
+   subthreshold and lag by millivolts for microseconds, which opens the opposite pull-ups and
+   swamps the leakage.
+
+Block sweep downward from 0.675 V
+   Swept down in 1 us steps, the row current instead fell to zero below 0.3 V, because the high
+   nodes now sat up to 20 mV above the supply and returned charge into the rail. A law with a
+   subtracted bit-line term fitted that knee only with a width of 10 mV, against the 27 mV that
+   the access devices would give. Each supply now has its own run from cells set exactly at it,
+   held 1 us, and the row current follows the subthreshold law within 0.5% from 0.225 to 0.675 V.
+
+Model above the macro by a factor of three at the middle codes
+   The macro's windows read 1.2 to 1.4 nA at the middle codes, against 3.5 to 4.2 nA from the
+   blocks. After each code step up, the rail overshoots and sits 2 to 3 mV high inside the sink's
+   dead band, and the array's own capacitance (1.1 to 1.5 pF) feeds part of its leakage while the
+   rail falls at about 1.5 mV/us. The macro's current is now corrected by that capacitance, which
+   each code step measures from the charge that it delivers, times the rail's slope in the
+   window. Stepping the code down instead left the windows at -80 nA while the sink pulled the
+   array down.
+
+Macro current high at codes 1 and 2
+   With 2 us a code, the macro drew 4.6 and 3.8 nA at codes 1 and 2 against 2.6 nA at code 0 and
+   2.9 nA at code 3, the same lag of the high nodes after a step up. Codes 0 to 3 are now held
+   4 us.
+
+Next code step averaged into a window
+   The windows ended at the next code step, and with a 10 ns maximum step the last time step
+   averaged in the start of the rail's charging current (15.7 nA at code 5), which put code 5 at
+   18.3% from the model against 10% at its neighbours. The windows now end 20 ns before the step.
+
+Slow recovery after a strike at code 0
+   At code 0 (vvdd 0.25 V at tt) a strike near the critical charge leaves both storage nodes
+   about 0.13 V below ground, and they separate at only about 0.1 mV/ns. The flip is judged by
+   the sign of Q - QB 20 ns after the strike, and in runs of 300 ns at 0.27, 0.289 and 0.31 fC the
+   sign at 40 ns was the one at 320 ns, so the 20 ns window is kept. The bisection's last bracket
+   (1.2 aC) is the margin of that judgement.
+
+Offset sweep at ss and ff
+   Run at ss (-20 C, 1.08 V) the fine sweep of one amplifier read 1 at every step, because a
+   latch fired for 1 ns resolves small inputs too slowly there and the coarse sweep placed its
+   turn wrongly, and at ff the 40-sample sigma differed from the model by 28%. The offset's row
+   judges tt alone, so the mismatch run is now made at tt only (14% and 16% at sf and fs, 19.5%
+   at tt).
