@@ -8,7 +8,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
-from model import blocks, leakage, offset, readback, waveform  # noqa: E402
+from model import aging, blocks, butterfly, guard, leakage, offset, readback, waveform  # noqa: E402
 from stimulus import DRIVER, ROWS, Schedule, dut, initial_state, supplies, wrap  # noqa: E402
 
 ALL_ROWS = (1 << ROWS) - 1
@@ -20,6 +20,7 @@ WINDOW = 200e-9
 # the window ends this long before the next code step, whose edge the last time step would average in
 GAP = 20e-9
 JUDGED = ("tt",)
+LIFETIMES_YEARS = (1, 3, 10, 20)
 
 
 def macro_deck():
@@ -95,6 +96,35 @@ def macro_leakage(folder):
     return result
 
 
+def guard_band(folder, vdd, corner):
+    """The guard band's three parts at this corner against the band that every die gets, the
+    nominal cell's hold SNM at every code fresh and after the lifetime, and the band at other
+    lifetimes."""
+    parts = guard.live_parts(folder, vdd, corner)
+    programmed = guard.codes()
+    for name in ("lowest", "mismatch", "aging", "tester", "band"):
+        print(f"guard_{name}_codes = {parts[name]}")
+    print(f"guard_programmed_codes = {programmed}")
+    print(f"guard_shortfall_codes = {parts['band'] - programmed}")
+    print(f"guard_overflow = {int(parts['lowest'] + programmed > 15)}")
+
+    vvdd = parts["vvdd"]
+    for part in ["aged", *(f"years{years}" for years in LIFETIMES_YEARS)]:
+        (folder / part).mkdir(parents=True, exist_ok=True)
+    cases = [(vvdd[code], *aging.cell_shifts(vvdd[code], corner, aging.LIFETIME, guard.STRESS_VDD,
+                                             guard.STRESS_TEMP)) for code in blocks.CODES]
+    curves = blocks.aged_butterflies(folder / "aged", cases, vdd=vdd)
+    for code, (vin, q, qb) in zip(blocks.CODES, curves):
+        print(f"snm_fresh_code{code}_mv = {parts['fresh'][code] * 1e3:.2f}")
+        print(f"snm_aged_code{code}_mv = {min(butterfly.lobes(vin, q, vin, qb)) * 1e3:.2f}")
+
+    lobes = {code: (value, value) for code, value in parts["fresh"].items()}
+    for years in LIFETIMES_YEARS:
+        codes, _ = guard.aging_part(folder / f"years{years}", vdd, corner, vvdd, lobes, parts["start"],
+                                    years * aging.YEAR)
+        print(f"guard_years{years}_codes = {parts['mismatch'] + codes + parts['tester']}")
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     for part in ("levels", "parts", "offset"):
@@ -124,6 +154,9 @@ def main():
             print(f"offset_sigma_model_mv = {sigma_model * 1e3:.3f}")
             print(f"offset_sigma_blocks_mv = {sigma_blocks * 1e3:.3f}")
             print(f"offset_error_pct = {abs(sigma_model - sigma_blocks) / sigma_blocks * 100:.2f}")
+
+        # guard band
+        guard_band(folder / "guard", vdd, corner)
 
         # the model against the transistor macro
         if macro is not None:

@@ -4,6 +4,13 @@ niadrowsy datasheet
 niadrowsy is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv
 devices on one supply (VDD, 1.08 to 1.32 V, -20 to 85 C). Each row can be held in a drowsy
 state from a retention rail VRET, which a 4-bit trim code sets to 0.250 + 0.025 x code volts.
+The code that a die ships with is found on the tester: the lowest code that retains a
+checkerboard and its inverse, plus a guard band of 9 codes that keeps the worst cell's hold
+margin at 60 mV after ten years of BTI across the supply and temperature ranges.
+
+Every figure in this datasheet comes from ngspice on the kit's sg13_lv models, with the drawn
+column's extracted netlist in the macro and every other block as its schematic, unless it says
+that it comes from the model.
 
 Ports
 -----
@@ -49,6 +56,103 @@ Ports
 In the SPICE view (``cells/niadrowsy.sp``) the buses are flat: ``a0..a3``, ``d0..d15``,
 ``dr0..dr15``, ``c0..c3`` and ``q0..q15``.
 
+Pin timing
+----------
+
+Times are at 50% of VDD at the macro's pins, with inputs driven through an inverter of
+2/1 um with 100 ps edges and every data output loaded with 10 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 36
+
+   * - parameter
+     - min
+     - max
+     - measured worst (run)
+   * - clk period
+     - 10 ns
+     -
+     - every testbench runs at 10 ns
+   * - clk high, clk low
+     - 5 ns
+     -
+     - as above
+   * - addr, din, we set-up to clk rising
+     - 0.2 ns
+     -
+     - -0.09 ns at ff, 1.32 V, -20 C (1)
+   * - addr, din, we hold after clk rising
+     - 0.6 ns
+     -
+     - 0.37 ns at ss, 1.08 V, -20 C (1)
+   * - drowsy[r] rising, to block the access of that cycle
+     - 0 ns before clk rising
+     -
+     - (2)
+   * - drowsy[r] hold after clk rising
+     - 0.6 ns
+     -
+     - 0.36 ns at ss (2)
+   * - clk rising to dout valid (access)
+     -
+     - 5.0 ns
+     - 3.33 ns at ss, -20 C (results)
+   * - drowsy[r] falling to dout valid of the first read (wake)
+     -
+     - 8.0 ns
+     - 7.14 ns at ss (results)
+   * - code change to a row entering drowsy
+     - 2 us
+     -
+     - row supplies settle within 5 mV in at most 0.88 us (trim testbench)
+   * - VDD ramp to VRET within 5 mV of its level
+     -
+     - 20 us
+     - 12.55 us at ss (results)
+
+(1) ``signoff sim char/characterize.toml input_register --corner tt,ss,ff_cold``, the control
+block with the timer, the decoder and the detectors, in 25 ps steps of the input's edge. The
+register takes its input between 0.09 ns (ff, -20 C) and 0.37 ns (ss) after the clock edge at
+the pin, because the clock reaches the registers through two buffer stages. At tt the window
+is 0.19 to 0.22 ns after the edge.
+
+(2) ``signoff sim char/characterize.toml row_latch`` (section Operation).
+
+Timing diagram
+--------------
+
+A write of row 3, a read of row 3, row 3 entering drowsy while clk is low with the other rows
+awake, its wake, and a read of it. dout changes only on a read. The clock may stop low while
+rows sit drowsy.
+
+::
+
+                 write        read          drowsy entry          wake          read
+               _____        _____                                              _____
+   clk   _____|     |______|     |____________________________________________|     |____
+         __ ______________ ___________________________________________________________
+   addr  __X_____3________X_____3_____________________________________________________
+         __ ______________
+   din   __X_____D________X__________________________________________________________
+            ______________
+   we    __|              |__________________________________________________________
+                                         ________________________
+   drowsy[3] ___________________________|                        |____________________
+                                 __________________________________________________ __
+   dout  _______________________X_____D____________________________________________X_D
+         _________________________________                          __________________
+   vvdd[3]                                \______ VRET ____________/
+         ________________________________________________________       ______________
+   wake_ready                                                    |_____|
+
+                               |<-access->|                      |<--- wake time --->|
+
+wake_ready ignores a drowsy row. It falls when a row's bit falls and rises again when that row
+is back at VDD and the bit lines have been precharged, so a read issued on the first clock edge
+after wake_ready rises returns the stored word. The wake time runs from the bit's fall to that
+read's valid dout. With every row drowsy, wake_ready is low.
+
 Operation
 ---------
 
@@ -74,7 +178,8 @@ the first row wakes with clk low, and wake_ready rises once every awake row is r
 lines have had a full precharge delay. A read of a drowsy row returns no defined data and leaves
 the row unchanged.
 
-The code must not change while a row sits drowsy near its retention limit.
+The code may change only while every row is awake. The trim search changes it at least 2 us
+before the rows enter drowsy.
 
 Retention rail
 --------------
@@ -87,31 +192,22 @@ VRET carries 12 pF of MIM decoupling. The rail draws 7.8 uA at tt, code 15, and 
 phase margin is at least 76.6 degrees at every corner and crossing, with and without the
 array's leakage (``rail_ac``, schematic).
 
-Trim
-----
+Trim and guard band
+-------------------
 
-The trim search (``rtl/trim_search.sv``) runs on the tester. It writes the checkerboard
-(0x5555 on even rows, 0xAAAA on odd rows), sets every drowsy bit, and steps the code down from
-15. At each code it holds the checkerboard and then its inverse in drowsy for a dwell of 1 us
-after a settling time of 2 us (400 cycles of the 5 ns tester clock), wakes the array, waits for
-wake_ready and reads all 16 words. In the trim testbench (extracted column, commit 314c5aa) the
-row supplies came within 5 mV of their level at most 825 ns after entry at ss and 159 ns at
-tt, so the wait covers both. The first
-code at which a word reads back wrong ends the search, and the lowest retaining code is the one
-above it. The shipped code is the lowest retaining code plus a guard band. The FSM raises ``fail`` when code 15 does not retain, when the
-lowest retaining code plus the guard band exceeds 15, or when wake_ready does not rise within
-64 tester cycles.
+The trim search (``rtl/trim_search.sv``) runs on the tester, which is described in the tester
+procedure. It writes the checkerboard (0x5555 on even rows, 0xAAAA on odd rows), sets every
+drowsy bit, and steps the code down from 15. At each code it holds the checkerboard and then its
+inverse in drowsy for a dwell of 1 us after a settling time of 2 us (400 cycles of the 5 ns
+tester clock), wakes the array, waits for wake_ready and reads all 16 words. The first code at
+which a word reads back wrong ends the search, and the lowest retaining code is the one above
+it. The shipped code is the lowest retaining code plus the guard band. The FSM raises ``fail``
+when code 15 does not retain, when the lowest retaining code plus the guard band exceeds 15, or
+when wake_ready does not rise within 64 tester cycles.
 
-Tester procedure:
-
-#. Power the part at the trim condition, drive vref at 0.25 V and start the tester clock
-   (5 ns, twice the macro clock).
-#. Apply the guard band on ``guard`` and pulse ``start``.
-#. Wait for ``done``. If ``fail`` is 1, reject the part.
-#. Otherwise program ``shipped_code`` into the part's code fuses.
-
-The guard band is 9 codes, the worst over the corners of the sum of three parts. The tester
-programs the same band into every die.
+The guard band is 9 codes, the worst over the corners of the sum of three parts, and the tester
+programs the same band into every die. The model bench prints the parts at each corner and the
+row guard_band_covers holds the band that every die gets against them.
 
 .. list-table:: Guard band parts in codes (model, schematic cells)
    :header-rows: 1
@@ -176,8 +272,16 @@ fs moves, from code 1 to code 2 at 1.32 V and either temperature.
 The aging and tester parts come from
 ``signoff sim scripts/guard_parts.toml guard_parts --corner tt,ss,ff,sf,fs -j 3``.
 
-Trim logic implementation
-~~~~~~~~~~~~~~~~~~~~~~~~~
+The trim is made at the tester's condition, 1.20 V and 25 C. In the trim testbench the code
+that the search picks there is held, checkerboard and inverse for 1 us each, on the transistor
+macro at the supply and temperature of the range at which the model retains worst for that
+process (row trim_shift). At fs this is 1.32 V and 85 C, at the other corners the corner's own
+condition.
+
+.. image:: plots/guard_vs_lifetime.png
+
+Trim logic
+~~~~~~~~~~
 
 The search goes through the kit's stock OpenROAD flow on sg13g2_stdcell (``flow/``, run by
 ``flow/run.py``) with a 5 ns clock, the tester's. Inputs and outputs are given a fifth of the
@@ -211,10 +315,78 @@ entry into drowsy, took 16.1 CPU minutes with the operating point (schematic mac
 extracted column), and the drowsy span ran at about 5.5 time points a nanosecond, so a whole
 search of up to 118 us takes many CPU hours a corner. No whole search has been run yet.
 
-Figures
--------
+Results per corner
+------------------
 
-See the results table in the README. Every figure there names the run that made it and says
-whether it comes from the schematic or the extracted column. Only the column is drawn
-(``layout/column.py``, 1190.8 um\ :sup:`2` a column, periphery not yet at the bitcell pitch),
-so the macro's area is not reported.
+The rows of the specification and of the project, with their limits and the worst figure at
+each corner, are in the results table (Results per corner, ``doc/results.rst``), typed out by
+``scripts/results_table.py`` from a sign-off run's values.
+
+Drowsy current and leakage against code
+---------------------------------------
+
+The drowsy array current rises with the code, because vvdd rises. The model's current, fitted
+to block runs of one column and one row switch at the same corner, is compared with the
+transistor macro at every code at tt (row model_leakage_agreement). The ratio of the drowsy to
+the active array current at ff, 85 C is the leakage testbench's figure for each code.
+
+.. image:: plots/leakage_vs_code.png
+
+The whole macro draws 7.8 uA in drowsy at tt with every row drowsy at code 15 and the clock
+stopped (row drowsy_supply_current, limit 12 uA), most of it the rail generator's own
+current.
+
+Hold SNM against code
+---------------------
+
+The nominal cell's hold SNM at each code's vvdd, fresh and after ten years of BTI at 1.32 V
+and 85 C (model, from the half-cell butterflies with the threshold shifts applied as gate
+offsets). The hold_snm row judges 40 mismatch samples at ss and ff at the shipped code.
+
+.. image:: plots/snm_vs_code.png
+
+Access time against corner
+--------------------------
+
+.. image:: plots/access_vs_corner.png
+
+Sense amplifier offset
+----------------------
+
+The offset of the latch-type sense amplifier is 7.1 mV rms from the kit's mismatch coefficient
+(A\ :sub:`VT` of 3.9 mV um for the NMOS pair) and the input pair's size, against 8.8 mV rms over
+40 amplifiers with their own mismatch draw at tt (model bench, row sense_offset_model). The
+model leaves out the latch's PMOS pair. The bit-line split at the sense instant is at least
+366 mV (column bench at ss), forty times the measured offset.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - area
+     - basis
+   * - column (16 bitcells, precharge, write driver, sense amplifier, output latch)
+     - 1191 um\ :sup:`2`
+     - drawn, signoff's column.area_um2 (12.23 x 97.37 um)
+   * - 16 columns
+     - 19,050 um\ :sup:`2`
+     - 16 drawn columns side by side
+   * - row strip (decoder, word-line drivers, row latches, switches, detectors)
+     - 1,110 um\ :sup:`2`
+     - estimate, 24 um beside the 46.2 um array
+   * - control corner and rail generator (OTA, bias, ladder, tap multiplexer)
+     - 2,800 um\ :sup:`2`
+     - estimate, 24 x 51 um below the row strip and 40 x 40 um for the rail's devices
+   * - decoupling of VRET, 12 pF MIM
+     - none of its own
+     - placed over the columns between Metal5 and TopMetal1, which the column does not use
+   * - macro
+     - about 23,000 um\ :sup:`2` (0.023 mm\ :sup:`2`)
+     - estimate from the rows above
+
+Only the column is drawn. Its periphery is 12.2 um wide against a bitcell pitch of 2.8 um, so
+the estimate uses the drawn column's width. A periphery at the bitcell pitch would bring the
+columns to about 16 x 2.8 um wide for the array and a shared periphery below it.

@@ -223,9 +223,10 @@ Review of the first landed macro
    * - RV11
      - ``make trim-cosim`` passed silently.
      - moderate
-     - The target exits 1 until the search through d_cosim is written; it stands in
-       ``signoff/pending``.
-     - ``signoff/pending`` row ``trim_cosim``
+     - The target runs the search through d_cosim against the transistor macro and prints the
+       codes it picks; a run cut short by ``STOP_US`` prints no code. The whole search has not
+       been run at any corner, and it stands in ``signoff/pending``.
+     - ``make trim-cosim``, ``signoff/pending`` row ``trim_cosim``
    * - RV12
      - CI took 94 minutes and the slow corner did not finish.
      - serious
