@@ -44,3 +44,10 @@ def test_garbled_table_fails():
 def test_missing_table_fails():
     with pytest.raises(FileNotFoundError):
         results_table.values(CASES / "absent.csv")
+
+
+def test_markdown_row_matches_the_table():
+    measured = results_table.values(CASES / "values.csv")
+    rows = [{"name": "access_time", "figure": "access.access_ns", "max": 5.0, "unit": "ns"}]
+    assert results_table.markdown(rows, measured)[2] == (
+        "| access_time | at most 5 | ns |  | 3.4 |  |  |  | macro, extracted column |")
