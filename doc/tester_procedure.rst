@@ -29,8 +29,8 @@ Conditions
      - 5 ns (200 MHz)
      - the macro clock is half of it, 10 ns
    * - guard band
-     - the value in the datasheet (section Trim), one for every die
-     - applied on the FSM's ``guard`` input
+     - 9 codes, one for every die
+     - applied on the FSM's ``guard`` input (datasheet, section Trim and guard band)
 
 Steps
 -----
@@ -56,14 +56,14 @@ The die passes when ``fail`` is 0. ``fail`` is raised, and the die is rejected, 
 * the lowest retaining code plus the guard band exceeds 15, or
 * wake_ready does not rise within 64 tester cycles of a wake.
 
-A die that passes with a lowest retaining code above the datasheet's typical range (its
-distribution in section Trim) is kept, but the code is logged for yield tracking.
+With the 9-code band a die passes only with a lowest retaining code of 6 or less. The trim
+testbench found 0 at tt, ss, ff and sf and 1 at fs.
 
 What is programmed
 ------------------
 
-``shipped_code`` (4 bits) is burnt into the die's code fuses, which drive ``code[3:0]`` in the
-chip. ``lowest_code`` is logged with the die's identity and is not programmed.
+``shipped_code`` (4 bits) is programmed into the chip's fuses that drive ``code[3:0]``.
+``lowest_code`` is logged with the die's identity and is not programmed.
 
 Test time
 ---------
