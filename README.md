@@ -82,11 +82,16 @@ after another, each for many CPU hours (a whole run has not been timed yet):
 `COSIM_CORNERS=tt` limits it to some corners, and `STOP_US=0.4` ends each run at that simulated
 time, which is enough to see the first writes reach the cells.
 
+The datasheet's plots are drawn from a sign-off run and the access runs of `char/macro.toml` with
+`make plots SPEC=... CHAR=... RUN="..." CHAR_RUN="..."`.
+
 The project needs `signoff`, the sign-off command installed on this machine, which supplies the
 kit's models per corner, runs every testbench and judges every figure against the
-specification's limits in `signoff/niadrowsy.limits.toml`. It also needs ngspice, Icarus
-Verilog, the IHP SG13G2 PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest
-(`make setup` installs them in `.venv`).
+specification's limits in `signoff/niadrowsy.limits.toml`. The last line of `signoff run` is
+its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
+listed in `signoff/pending`. The project also needs ngspice, Icarus Verilog, the IHP SG13G2 PDK
+under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, and
+Python 3.11 with numpy, pytest and matplotlib (`make setup` installs them in `.venv`).
 
 ## Layout of the repository
 
