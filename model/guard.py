@@ -12,6 +12,8 @@ MISMATCH = {"tt": 4, "ss": 3, "ff": 5, "sf": 0, "fs": 6}
 
 # Aging and tester condition: live_parts at each corner, from
 #   signoff sim scripts/guard_parts.toml guard_parts --corner tt,ss,ff,sf,fs -j 3 --out build/sim-guard
+# The model bench recomputes them at every corner in CI, and row guard_band_covers fails when the
+# programmed band falls short of their sum.
 AGING = {"tt": 2, "ss": 2, "ff": 2, "sf": 2, "fs": 2}
 TESTER = {"tt": 0, "ss": 0, "ff": 0, "sf": 0, "fs": 1}
 
