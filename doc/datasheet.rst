@@ -209,7 +209,7 @@ The guard band is 9 codes, the worst over the corners of the sum of three parts,
 programs the same band into every die. The model bench prints the parts at each corner and the
 row guard_band_covers holds the band that every die gets against them.
 
-.. list-table:: Guard band parts in codes (model, schematic cells)
+.. list-table:: Guard band parts in codes (model bench on schematic blocks, CI run of commit a409fa2)
    :header-rows: 1
 
    * - corner
@@ -269,14 +269,22 @@ of the other half by 17 to 18 mV, which costs 15 to 20 mV of hold SNM, 2 codes a
 The tester part is the rise of the model's lowest retaining code from the tester's condition
 (1.20 V, 25 C) to the worst of 1.08 V and 1.32 V at -20 C and 85 C, for the same process. Only
 fs moves, from code 1 to code 2 at 1.32 V and either temperature.
-The aging and tester parts come from
-``signoff sim scripts/guard_parts.toml guard_parts --corner tt,ss,ff,sf,fs -j 3``.
+The model bench recomputes the aging and tester parts at every corner in CI, from block runs at
+that corner, and gave the table above in the CI run of commit a409fa2. The shifts quoted here
+come from ``signoff sim scripts/guard_parts.toml guard_parts --corner tt,ss,ff,sf,fs -j 3``,
+which prints the figures behind the parts.
 
 The trim is made at the tester's condition, 1.20 V and 25 C. In the trim testbench the code
 that the search picks there is held, checkerboard and inverse for 1 us each, on the transistor
 macro at the supply and temperature of the range at which the model retains worst for that
 process (row trim_shift). At fs this is 1.32 V and 85 C, at the other corners the corner's own
-condition.
+condition. In the CI run of commit a409fa2 the search picked code 9 at tt, ss, ff and sf and
+code 10 at fs, at the tester's condition and at the corner's own alike, and both patterns held
+with no error at that code, at the worst condition and at the lowest retaining code (0, and 1
+at fs).
+
+The band falls by one code at some corners for a lifetime under ten years, because the aging
+part grows as t\ :sup:`1/6` (model bench, CI run of commit a409fa2).
 
 .. image:: plots/guard_vs_lifetime.png
 
@@ -320,15 +328,18 @@ Results per corner
 
 The rows of the specification and of the project, with their limits and the worst figure at
 each corner, are in the results table (Results per corner, ``doc/results.rst``), typed out by
-``scripts/results_table.py`` from a sign-off run's values.
+``scripts/results_table.py`` from the values of the clean-clone CI run of commit a409fa2, which
+ended SIGNOFF PASS for the macro and for the drawn column.
 
 Drowsy current and leakage against code
 ---------------------------------------
 
 The drowsy array current rises with the code, because vvdd rises. The model's current, fitted
 to block runs of one column and one row switch at the same corner, is compared with the
-transistor macro at every code at tt (row model_leakage_agreement). The ratio of the drowsy to
-the active array current at ff, 85 C is the leakage testbench's figure for each code.
+transistor macro at every code at tt (row model_leakage_agreement): 2.93 to 4.22 nA against
+2.76 to 3.92 nA, 11.5% apart at worst (code 4). The ratio of the drowsy to the active array
+current at ff, 85 C is the leakage testbench's figure for each code, 36.4% at worst (code 15).
+Both are from the CI run of commit a409fa2.
 
 .. image:: plots/leakage_vs_code.png
 
@@ -341,12 +352,27 @@ Hold SNM against code
 
 The nominal cell's hold SNM at each code's vvdd, fresh and after ten years of BTI at 1.32 V
 and 85 C (model, from the half-cell butterflies with the threshold shifts applied as gate
-offsets). The hold_snm row judges 40 mismatch samples at ss and ff at the shipped code.
+offsets, CI run of commit a409fa2). At the shipped code 9 the nominal cell keeps 129.6 mV fresh
+and 110.6 mV aged at fs, the lowest of the five corners. The hold_snm row judges 40 mismatch
+samples at ss and ff at the shipped code: the worst cell held 149.2 mV at ss and 119.8 mV at
+ff, fresh.
+
+Critical charge
+---------------
+
+A double-exponential current pulse (20 ps rise, 200 ps fall) drawn from the high node of a cell
+in a row held by its switch and the rail generator flips the cell at 1.000 fC at the shipped
+code 9 and at 0.289 fC at the lowest retaining code 0, a ratio of 3.47 (trim testbench at tt,
+schematic row, CI run of commit a409fa2).
 
 .. image:: plots/snm_vs_code.png
 
 Access time against corner
 --------------------------
+
+The slow corner's figures (3.33 ns at -20 C, 3.31 ns at 85 C) are from the CI run of commit
+a409fa2. The others are from ``signoff sim char/macro.toml access --corner tt,ff,sf,fs``
+(commit 6486257): 1.93 ns at tt, 1.33 ns at ff, 2.53 ns at sf and 2.48 ns at fs.
 
 .. image:: plots/access_vs_corner.png
 

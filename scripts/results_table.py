@@ -19,6 +19,17 @@ NETLISTS = {
     "model": "model against the macro", "logic": "RTL in Icarus", "flow": "routed trim logic",
 }
 
+# rows whose bench simulates more than one kind of netlist
+ROW_NETLISTS = {
+    "qcrit_ratio": "schematic row of cells, switch and rail",
+    "guard_band_covers": "model from schematic block runs",
+    "sense_offset_model": "model against schematic block runs",
+}
+
+
+def netlist(row):
+    return ROW_NETLISTS.get(row["name"], NETLISTS.get(row["figure"].split(".")[0], ""))
+
 
 def rows(config):
     """Every [[spec]] row of the configuration and of the file that it includes, in order."""
@@ -62,7 +73,6 @@ def table(spec_rows, measured):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit", "     - unit",
              *(f"     - {corner}" for corner in CORNERS), "     - netlist"]
     for row in spec_rows:
-        bench = row["figure"].split(".")[0]
         cells = []
         for corner in CORNERS:
             found = measured.get(row["name"], {}).get(corner)
@@ -71,7 +81,7 @@ def table(spec_rows, measured):
             cells = ["not run"] + [""] * (len(CORNERS) - 1)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {name}", f"     - {limit(row)}", f"     - {row.get('unit', '')}",
-                  *(f"     - {cell}" for cell in cells), f"     - {NETLISTS.get(bench, bench)}"]
+                  *(f"     - {cell}" for cell in cells), f"     - {netlist(row)}"]
     return lines
 
 
@@ -80,7 +90,6 @@ def markdown(spec_rows, measured):
     lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | netlist |",
              "|---" * (len(CORNERS) + 4) + "|"]
     for row in spec_rows:
-        bench = row["figure"].split(".")[0]
         cells = []
         for corner in CORNERS:
             found = measured.get(row["name"], {}).get(corner)
@@ -89,7 +98,7 @@ def markdown(spec_rows, measured):
             cells = ["not run"] + [""] * (len(CORNERS) - 1)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {NETLISTS.get(bench, bench)} |")
+                     + f" | {netlist(row)} |")
     return lines
 
 

@@ -25,40 +25,62 @@ data but the lowest that keeps hold margin after ten years of BTI.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 12e48aa (`bash .ci/run`, 2383 s on
-8 cores, ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the column) unless the run column
-says otherwise. The macro's testbenches simulate the drawn column from its extracted netlist;
-every other block is its schematic.
+Every figure below is from the clean-clone CI run of commit a409fa2 (`bash .ci/run`, 2858 s on
+8 cores), which ended SIGNOFF PASS for the macro (`signoff/niadrowsy.toml`) and for the drawn
+column (`signoff/column.toml`). Each row gives its worst figure at each corner it is run at.
+hold_snm is the worst of 40 mismatch samples, access_time the worse of -20 and 85 C. The
+macro's testbenches simulate the drawn column from its extracted netlist and every other block
+from its schematic. The table is typed out by `scripts/results_table.py`, as is
+`doc/results.rst`.
 
-| row | limit | value | corner | netlist | run |
-|---|---|---|---|---|---|
-| function_tt, function (bits in error) | 0 | 0 at every corner | all | extracted column | CI |
-| access_time (ns) | 5.0 | 3.33 (-20 C), 3.31 (85 C) | ss | extracted column | CI |
-| wake_time (ns) | 8.0 | 4.45 at tt, 7.14 at ss, 3.28 at ff, 5.42 at sf, 5.84 at fs | all | extracted column | CI |
-| wake_vvdd_at_ready (%) | 90 | 100 | all | extracted column | CI |
-| retention_checkerboard, retention_inverse (bits) | 0 | 0 at every corner, at the shipped code (5; 6 at fs) | all | extracted column | CI |
-| trim_errors_at_lowest (bits) | 0 | 0 at every corner, at the lowest retaining code (0; 1 at fs) | all | extracted column | CI |
-| hold_snm (mV, 40 samples) | 60 | 119.8 worst of ss and ff at code 9 (149.2 at ss) | ff, ss | schematic | `signoff sim signoff/niadrowsy.toml hold_snm --corner ss,ff` |
-| drowsy_leakage_ratio (%) | 45 | 36.4 | ff | extracted column | CI |
-| drowsy_supply_current (uA) | 12 | 7.83 | tt | extracted column | CI |
-| rail_phase_margin (deg) | 50 | 76.9 worst (ff) | all | schematic | CI |
-| rail_startup (us) | 20 | 12.55 worst | ss | schematic | CI |
-| rail_entry_settle (ns) | 100 | 81.4 worst | ff | schematic | CI |
-| rail_entry_dip (mV) | 10 | 4.15 worst | tt | schematic | CI |
-| switch_drop (mV) | 10 | 0.21 | ss, fs | schematic | CI |
-| modes (bits) | 0 | 0 at every corner, drowsy edges at the 0.6 ns hold time | all | extracted column | CI |
-| bitline_split (mV, column alone) | 100 | 366 | ss | extracted | CI, `signoff/column.toml` |
-| logic_bench, logic_reset | 0 | 0, 0 | (none) | RTL in Icarus | CI |
-| flow_setup_slow, flow_hold_slow (ns) | 0 | 1.426, 0.428 | slow (1.08 V, 125 C) | routed trim logic | `signoff sim signoff/niadrowsy.toml flow`, commit 75e9c30 |
-| flow_setup_fast, flow_hold_fast (ns) | 0 | 2.988, 0.179 | fast (1.32 V, -40 C) | routed trim logic | same run |
-| flow_routing (violations) | 0 | 0 | | routed trim logic | same run |
-| qcrit_ratio (stretch), model_leakage_agreement | | not built | | | |
+| row | limit | unit | tt | ss | ff | sf | fs | netlist |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | at most 0 | bits | 0 |  |  |  |  | macro, extracted column |
+| function | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
+| access_time | at most 5 | ns |  | 3.329 |  |  |  | macro, extracted column |
+| wake_time | at most 8 | ns | 4.449 | 7.139 | 3.276 | 5.42 | 5.841 | macro, extracted column |
+| retention_checkerboard | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
+| retention_inverse | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
+| hold_snm | at least 60 | mV |  | 149.2 | 119.8 |  |  | schematic |
+| drowsy_leakage_ratio | at most 45 | % |  |  | 36.41 |  |  | macro, extracted column |
+| drowsy_supply_current | at most 12 | uA | 7.833 |  |  |  |  | macro, extracted column |
+| qcrit_ratio (stretch) | at least 1.5 |  | 3.465 |  |  |  |  | schematic row of cells, switch and rail |
+| rail_phase_margin | at least 50 | deg | 79.45 | 80.72 | 76.88 | 79.91 | 78.27 | schematic |
+| rail_startup | at most 20 | us | 11.71 | 12.55 | 10.97 | 11.87 | 11.33 | schematic |
+| model_leakage_agreement | at most 25 | % | 11.47 |  |  |  |  | model against the macro |
+| logic_bench | at most 0 |  | 0 |  |  |  |  | RTL in Icarus |
+| logic_reset | at most 0 |  | 0 |  |  |  |  | RTL in Icarus |
+| flow_setup_slow | at least 0 | ns | 1.426 |  |  |  |  | routed trim logic |
+| flow_hold_slow | at least 0 | ns | 0.4281 |  |  |  |  | routed trim logic |
+| flow_setup_fast | at least 0 | ns | 2.988 |  |  |  |  | routed trim logic |
+| flow_hold_fast | at least 0 | ns | 0.1791 |  |  |  |  | routed trim logic |
+| flow_routing | at most 0 |  | 0 |  |  |  |  | routed trim logic |
+| modes | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
+| rail_entry_settle | at most 100 | ns | 74.22 | 75.12 | 81.44 | 79.35 | 61.69 | schematic |
+| rail_entry_dip | at most 10 | mV | 4.15 | 3.963 | 3.766 | 3.747 | 3.839 | schematic |
+| wake_vvdd_at_ready | at least 90 | % | 100 | 100 | 100 | 100 | 100 | macro, extracted column |
+| trim_errors_at_lowest | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
+| trim_shift | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
+| guard_band_covers | at most 0 | codes | -3 | -4 | -2 | -7 | 0 | model from schematic block runs |
+| sense_offset_model | at most 25 | % | 19.49 |  |  |  |  | model against schematic block runs |
+| switch_drop | at most 10 | mV |  | 0.206 |  |  | 0.1214 | schematic |
 
-The crossings of the supply, temperature and process ranges are in `doc/crossings.rst`, and the
-cost of each run in `doc/run_cost.rst`.
+The drawn column alone (`signoff/column.toml`, extracted) gave DRC 0, an LVS match and a
+bit-line split of 366 mV at ss (row bitline_split, at least 100 mV) in the same run, and all
+four planted faults were caught: the Miller capacitor past the nulling resistor
+(rail_phase_margin), the pull-down's drain area without its unit (hold_snm at ff), the lowest
+retaining code off by one in the search (logic_bench) and the missing well tie in the layout
+(the column's LVS).
 
-Rows that are not met at every corner, and the parts not built yet, are listed with their
-reasons in `signoff/pending`.
+The shipped code is the lowest retaining code plus a guard band of 9 codes: code 9 at tt, ss,
+ff and sf and 10 at fs in that run. The datasheet (`doc/datasheet.rst`) gives the pin timing,
+the guard band and its parts, and the curves against code and corner. The tester procedure is
+in `doc/tester_procedure.rst`. The crossings of the supply, temperature and process ranges are
+in `doc/crossings.rst`, and the cost of each run in `doc/run_cost.rst`.
+
+What is not done is listed with its reason in `signoff/pending`: the whole trim search through
+d_cosim has not been run at any corner, the drawn column's periphery is wider than the bitcell
+pitch, and CI takes about 48 minutes on 8 cores against an aim of 30.
 
 ## Use
 
