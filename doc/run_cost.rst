@@ -102,12 +102,21 @@ bench at the cost of the measured corners, and the slowest where a corner was no
      - 17
      - access_ns 3.329 and 3.313
    * - trim
+     - fs
+     - 5
+     - 12.3 (tt; ss 10.7, commit 314c5aa)
+     - 20.2 (fs, with the hold at the tester's code at 1.32 V and 85 C in runs of its own, commit
+       868ec44); tt 11.4 with Qcrit
+     - 68
+     - code 10, errors 0, 0, 0 at lowest code 1 and 0 at the tester's code
+   * - model
      - tt
      - 5
-     - 20.9 (ss, with reads)
-     - 12.3 (ss 10.7, commit 314c5aa)
-     - 60
-     - code 5, errors 0, 0 and 0 at lowest code 0
+     - not run
+     - 11.0 (tt, with the macro's leakage at 16 codes, the offset run and the guard band, commit
+       a409fa2); about 3 at the other corners
+     - 23
+     - leak_error_pct 11.47, offset_error_pct 19.49, guard_shortfall_codes -3
    * - leakage
      - ff
      - 1
@@ -208,7 +217,13 @@ macro's testbenches took 2151 s, against the aim of 30 minutes; the run before t
 their time limits. A second clean-clone run, of commit a942879 (documents and the pending list
 changed since 12e48aa), took 2148 s (35.8 minutes), also over the aim. The longest single run, function at ss (about 25 CPU minutes alone), fits
 within either. The planted pull-down drain-area fault adds a second hold_snm run at ss and ff, about
-12 CPU minutes, so the total is now about 332 CPU minutes. The item stands in ``signoff/pending`` as ``run_cost``.
+12 CPU minutes, so the total was then about 332 CPU minutes.
+
+The model bench, the hold at the tester's code and the flow bring the total to about 370 CPU
+minutes. The clean-clone CI run of commit a409fa2 took 2858 s (47.6 minutes) on 8 cores: the
+macro's rows 2434 s and the three planted faults 384 s. With about 370 CPU minutes on 8 cores
+the run is bound by the sum of its CPU time, not by its longest testbench. The item stands in
+``signoff/pending`` as ``run_cost``.
 
 The remaining cost is in clock cycles and operating points: 24 macro runs pay about 80 CPU
 minutes of operating point together, and the function testbench's 45 cycles cost about 15 CPU
