@@ -192,16 +192,10 @@ def parts_deck(vdd, supply):
     ]) + "\n"
 
 
-def wrap(text, width=100):
-    lines, line = [], ""
-    for word in text.split(" "):
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+ " + word
-        else:
-            line = f"{line} {word}" if line else word
-    lines.append(line)
-    return "\n".join(lines)
+def wrap(text, words=12):
+    """A netlist line continued every so many words."""
+    fields = text.split()
+    return "\n+ ".join(" ".join(fields[index:index + words]) for index in range(0, len(fields), words))
 
 
 def read_part(path):

@@ -69,19 +69,24 @@ def number(value):
     return f"{value:.4g}"
 
 
+def entries(row, measured):
+    """The row's name, limit, unit, its worst figure at each corner and its netlist."""
+    cells = []
+    for corner in CORNERS:
+        found = measured.get(row["name"], {}).get(corner)
+        cells.append(number(worst(row, found)) if found else "")
+    if not any(cells):
+        cells = ["not run"] + [""] * (len(CORNERS) - 1)
+    name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+    return [name, limit(row), row.get("unit", ""), *cells, netlist(row)]
+
+
 def table(spec_rows, measured):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit", "     - unit",
              *(f"     - {corner}" for corner in CORNERS), "     - netlist"]
     for row in spec_rows:
-        cells = []
-        for corner in CORNERS:
-            found = measured.get(row["name"], {}).get(corner)
-            cells.append(number(worst(row, found)) if found else "")
-        if not any(cells):
-            cells = ["not run"] + [""] * (len(CORNERS) - 1)
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines += [f"   * - {name}", f"     - {limit(row)}", f"     - {row.get('unit', '')}",
-                  *(f"     - {cell}" for cell in cells), f"     - {netlist(row)}"]
+        first, *rest = entries(row, measured)
+        lines += [f"   * - {first}", *(f"     - {entry}" for entry in rest)]
     return lines
 
 
@@ -90,15 +95,7 @@ def markdown(spec_rows, measured):
     lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | netlist |",
              "|---" * (len(CORNERS) + 4) + "|"]
     for row in spec_rows:
-        cells = []
-        for corner in CORNERS:
-            found = measured.get(row["name"], {}).get(corner)
-            cells.append(number(worst(row, found)) if found else "")
-        if not any(cells):
-            cells = ["not run"] + [""] * (len(CORNERS) - 1)
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {netlist(row)} |")
+        lines.append("| " + " | ".join(entries(row, measured)) + " |")
     return lines
 
 
