@@ -106,8 +106,9 @@ closes between the last offset that blocks the access and the first that lets it
 Input registers
 ---------------
 
-``signoff sim char/characterize.toml input_register --corner tt``, ``--corner ss`` and
-``--corner ff_cold`` (ff, 1.32 V, -20 C, the fastest logic), commit 6486257, on the same blocks
+``signoff sim char/characterize.toml input_register --corner tt``, ``--corner ss``,
+``--corner ss_hot`` and ``--corner ff_cold`` (ff, 1.32 V, -20 C, the fastest logic), commit
+6486257, on the same blocks
 as the row latch. Each cycle moves a0, d0 and we together at an offset from the clock edge, on a
 25 ps grid from -0.5 to 0.5 ns, and the register's output shows which level it took. The three
 inputs gave the same figures at every corner. A negative set-up means that the input may still
@@ -128,6 +129,10 @@ move after the edge at the pin.
    * - ss
      - -0.290
      - 0.368
+     - within both
+   * - ss_hot
+     - -0.288
+     - 0.369
      - within both
    * - ff_cold
      - -0.089

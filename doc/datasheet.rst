@@ -85,7 +85,7 @@ Times are at 50% of VDD at the macro's pins, with inputs driven through an inver
    * - addr, din, we hold after clk rising
      - 0.6 ns
      -
-     - 0.37 ns at ss, 1.08 V, -20 C (1)
+     - 0.37 ns at ss, 1.08 V, -20 C and 85 C (1)
    * - drowsy[r] rising, to block the access of that cycle
      - 0 ns before clk rising
      -
@@ -111,7 +111,7 @@ Times are at 50% of VDD at the macro's pins, with inputs driven through an inver
      - 20 us
      - 12.55 us at ss (results)
 
-(1) ``signoff sim char/characterize.toml input_register --corner tt,ss,ff_cold``, the control
+(1) ``signoff sim char/characterize.toml input_register --corner tt,ss,ss_hot,ff_cold``, the control
 block with the timer, the decoder and the detectors, in 25 ps steps of the input's edge. The
 register takes its input between 0.09 ns (ff, -20 C) and 0.37 ns (ss) after the clock edge at
 the pin, because the clock reaches the registers through two buffer stages. At tt the window
