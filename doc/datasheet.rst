@@ -318,10 +318,16 @@ retaining code from 0 to 15, a weak bit in either state, a failure at code 15, a
 overflows, a wake time-out, words that read back X or Z, and a reset in the middle of a search.
 
 The whole search can also run through d_cosim against the transistor macro (``make
-trim-cosim``), outside CI. Its first 0.4 us at tt, the 16 writes of the checkerboard and the
-entry into drowsy, took 16.1 CPU minutes with the operating point (schematic macro with the
-extracted column), and the drowsy span ran at about 5.5 time points a nanosecond, so a whole
-search of up to 118 us takes many CPU hours a corner. No whole search has been run yet.
+trim-cosim``), outside CI. Two runs at tt have been made, both cut short by ``STOP_US`` (schematic
+macro with the extracted column, guard band 9). The first 0.4 us, the 16 writes of the
+checkerboard and the entry into drowsy, took 16.1 CPU minutes with the operating point. The first
+3.5 us (``make trim-cosim COSIM_CORNERS=tt STOP_US=3.5``) took 61.6 CPU minutes. In that time the
+search wrote the checkerboard, held it in drowsy at code 15 for the settling time and the dwell,
+woke the array, read all 16 words back and went on to write the inverse, which it does only when
+every word read back right. The cells of rows 0 and 1 held the inverse at 3.5 us, as the search
+had just written it. A whole search at tt, 32 holds to code 0 or about 107 us, would take about
+30 CPU hours at that rate, so no whole search has been run and no picked code can yet be set
+beside the trim testbench's.
 
 Results per corner
 ------------------

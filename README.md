@@ -97,7 +97,7 @@ The tests of the project's own measurement code run with
 and the whole sign-off, as CI runs it, with `make signoff` or `bash .ci/run`.
 
 The whole trim search through d_cosim against the transistor macro runs outside CI, one corner
-after another, each for many CPU hours (a whole run has not been timed yet):
+after another, each for about 30 CPU hours (its first 3.5 us at tt took 61.6 CPU minutes):
 
     make trim-cosim
 
