@@ -14,10 +14,10 @@ from stimulus import COLUMNS, DRIVER, PINS, ROWS, column_node, dut, initial_stat
 SOURCES = ["rtl/trim_search.sv", "rtl/sim/trim_cosim.sv"]
 TESTER_PERIOD = 5e-9
 EDGE = 100e-12
-# The tester clock's edges hold every step under 2.5 ns. The long quiet spans are the drowsy
-# settle and dwell, where nothing is read, so the output latches' hazard under long steps
-# does not arise.
-MAX_STEP = 10e-9
+# The tester clock is a smooth waveform with no breakpoints, sampled wherever ngspice steps, so a
+# quiet span costs four time points a tester cycle. The step must stay under a quarter period so
+# that no half cycle goes unsampled; an edge then reaches the search up to one step late.
+MAX_STEP = 1.25e-9
 
 # d_cosim vectors, most significant bit first, as trim_cosim packs them
 SENSED = ["tester", "wake_ready"] + [f"q{bit}" for bit in reversed(range(COLUMNS))]
@@ -72,8 +72,11 @@ def deck(stop, vdd, step=MAX_STEP):
         f".include {ROOT}/cells/niadrowsy.sp",
         DRIVER, supplies(core=False), dut(core=False),
         "",
-        "* tester clock and macro outputs, sensed at 40 and 60% of the supply",
-        wrap(f"asense [{' '.join(SENSED)}] [{' '.join(f'g_{pin}' for pin in SENSED)}] sense"),
+        "* A sample of the clock inside an unknown band would reach the search as 0-X-1, two rising",
+        "* edges, so its bridge has none. The outputs keep a band, so that a word read as X is wrong.",
+        "atester_sense tester g_tester clock_sense",
+        f".model clock_sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=10p fall_delay=10p",
+        wrap(f"asense [{' '.join(SENSED[1:])}] [{' '.join(f'g_{pin}' for pin in SENSED[1:])}] sense"),
         f".model sense adc_bridge in_low={low:.4f} in_high={high:.4f} rise_delay=10p fall_delay=10p",
         "",
         "* the search; the pins leave it inverted, for the drivers that invert them back",
@@ -89,8 +92,9 @@ def deck(stop, vdd, step=MAX_STEP):
         *[f"xd_{pin} s_{pin} {pin} vdd 0 bench_driver" for pin in PINS],
         "rdone done 0 1meg",
         "",
-        "* tester clock, whose edges are breakpoints",
-        f"vtester tester 0 pulse(0 {vdd:.4f} {TESTER_PERIOD / 2:g} 50p 50p {TESTER_PERIOD / 2 - 50e-12:g} {TESTER_PERIOD:g})",
+        "* tester clock, low for its first half period, with edges of about 0.1 ns",
+        f"btester tester 0 v={vdd:.4f} * (0.5 - 0.5 * tanh(20 * sin(2 * pi * time / {TESTER_PERIOD:g})))",
+        "rtester tester 0 1meg",
         "",
         "* The code pins sit at 0 in the operating point, since the bridges start from 0, and",
         "* rise within the first 0.3 ns while every row is awake.",

@@ -488,6 +488,22 @@ Icarus ahead of ngspice in d_cosim
    at times that ngspice has reached. The 0.4 us check then ran with no reversal, and the first
    writes flipped the probed cells at 34 and 44 ns as in the 0.2 ns run.
 
+Tester clock edges as breakpoints
+   The pulse source of the tester clock set two breakpoints an edge, and ngspice restarts its
+   step small after each, so a quiet tester cycle cost 26 time points. Over the first 3.5 us at
+   tt that was half of all time points. The clock is now a smooth waveform of the deck with no
+   breakpoint and a 1.25 ns maximum step, four points a quiet cycle. A digital clock from a
+   ``d_source`` cost nothing in the quiet spans but brought back the time reversals above.
+
+Unknown clock samples counted as two edges
+   With the smooth clock the first 0.6 us at tt lost two macro clock edges. Where ngspice stepped
+   finely, during an access, a sample of the clock fell inside the bridge's unknown band, and the
+   search saw 0, X and 1 as two rising edges, so it advanced twice on one tester edge. The pulse
+   clock was exposed to the same hazard but its steps after a breakpoint happened to miss the band.
+   The clock's bridge now has no unknown band (both thresholds at half the supply). The outputs
+   keep theirs, so that a word read as X still counts as wrong. A deck with the search alone and a
+   5 ps maximum step then toggled the macro clock every 5 ns, where before it never did.
+
 Model bench
 -----------
 

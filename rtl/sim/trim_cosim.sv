@@ -47,6 +47,16 @@ module trim_cosim #(
         start <= (cycle == 3'd4);
     end
 
+    // every step of the search, flushed as it happens, so that a long run shows how far it got
+    integer progress;
+    initial progress = $fopen("progress.txt", "w");
+
+    always @(search.state or search.code or search.inverse) begin
+        $fdisplay(progress, "%0t ns state %0s code %0d inverse %0d", $time, search.state.name(), search.code,
+                  search.inverse);
+        $fflush(progress);
+    end
+
     always @(posedge done)
         $display("search_done lowest_code = %0d code = %0d fail = %0d at %0t ns", lowest_code, shipped_code, fail,
                  $time);
