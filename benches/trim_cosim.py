@@ -74,7 +74,7 @@ def deck(stop, vdd, step=MAX_STEP):
         "",
         "* A sample of the clock inside an unknown band would reach the search as 0-X-1, two rising",
         "* edges, so its bridge has none. The outputs keep a band, so that a word read as X is wrong.",
-        "atester_sense tester g_tester clock_sense",
+        "atester_sense [tester] [g_tester] clock_sense",
         f".model clock_sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=10p fall_delay=10p",
         wrap(f"asense [{' '.join(SENSED[1:])}] [{' '.join(f'g_{pin}' for pin in SENSED[1:])}] sense"),
         f".model sense adc_bridge in_low={low:.4f} in_high={high:.4f} rise_delay=10p fall_delay=10p",
