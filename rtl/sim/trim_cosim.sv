@@ -52,7 +52,7 @@ module trim_cosim #(
     initial progress = $fopen("progress.txt", "w");
 
     always @(search.state or search.code or search.inverse) begin
-        $fdisplay(progress, "%0t ns state %0s code %0d inverse %0d", $time, search.state.name(), search.code,
+        $fdisplay(progress, "%0d ns state %0s code %0d inverse %0d", $time, search.state.name(), search.code,
                   search.inverse);
         $fflush(progress);
     end
