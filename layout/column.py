@@ -30,16 +30,21 @@ SUPPLY_Y = 2675
 BIT_X = 255
 BITB_X = 2545
 
-# tie strip beside the array
-PTAP_VIA_X = 3140
-NTAP_VIA_X = 3660
+# strap beside the column: ties, supply straps and the spines of the shared nets
+STRAP_LEFT = CELL_WIDTH
+STRAP_RIGHT = 4110
 TIE_LEFT = 3000
 TIE_RIGHT = 3800
-STRIP_RIGHT = 4110
+NTAP_OFFSET = 700
+VSS_X = 3370
+VDDA_X = 3780
+CONTROL_X = 2960
+TIE_X = 3450
 
 # periphery rows in nm
-DEVICE_PITCH = 1350
 TRACK_PITCH = 410
+TRACK_SPACE = 210
+EDGE_SPACE = 105
 
 
 class Drawing:
@@ -138,29 +143,35 @@ def contact_rows(height):
     return count
 
 
-class Row:
-    """Devices mirrored about the column centre, with a channel of Metal3 tracks below.
+# stub positions (outer, gate, inner) of the two device slots, mirrored about the centre
+CENTER_X = CELL_WIDTH // 2
+SLOTS = {"left": (260, 680, 1100), "right": (2540, 2120, 1700)}
 
-    left and right list (slot, device) pairs, slot 1 being next to the centre lanes; a device is
-    (drain, gate, source, width, length) in nm, drain towards the centre. tracks lists the nets
-    from the row downwards; nets joined by | share a track, and a net named a second time is a
-    shield tied to its spine.
+
+class Row:
+    """At most one device on each side of the centre, with a channel of Metal3 tracks below.
+
+    A device is (inner, gate, outer, width, length) in nm, inner being the terminal next to the
+    centre.
     """
 
-    def __init__(self, kind, well, tie, left, right, tracks):
+    def __init__(self, name, kind, well, left=None, right=None):
+        self.name = name
         self.kind = kind
         self.well = well
-        self.tie = tie
-        self.left = left
-        self.right = right
-        self.tracks = tracks
+        self.sides = [(side, device) for side, device in (("left", left), ("right", right)) if device]
         self.center = 0
+        self.tracks = []
 
-    def devices(self):
-        return [device for _, device in self.left + self.right]
+    def terminals(self):
+        for side, (inner, gate, outer, _, _) in self.sides:
+            outer_x, gate_x, inner_x = SLOTS[side]
+            yield outer, outer_x
+            yield gate, gate_x
+            yield inner, inner_x
 
     def half_height(self):
-        return max(max(device[3], 300) // 2 for device in self.devices())
+        return max(max(device[3], 300) // 2 for _, device in self.sides)
 
     def gate_contact_y(self):
         return self.center - self.half_height() - 220
@@ -220,131 +231,116 @@ def draw_tie(draw, x, yc, gate_y, kind):
 
 def periphery_rows():
     # precharge and write driver; the equaliser is split so that each bit line sees one finger per side
-    precharge = Row("p", "vdda", ("left", 3), [
-        (1, ("blb", "preb", "bl", 150, 180)),
-        (2, ("bl", "preb", "vdda", 500, 180)),
-    ], [
-        (1, ("bl", "preb", "blb", 150, 180)),
-        (2, ("blb", "preb", "vdda", 500, 180)),
-        (3, ("db", "din", "vdda", 300, 130)),
-    ], ["vdda", "bl", "preb", "blb", "din", "db"])
-    write = Row("n", "vss", ("left", 3), [
-        (1, ("nt", "wen", "bl", 1000, 130)),
-        (2, ("nt", "db", "vss", 1000, 130)),
-    ], [
-        (1, ("nb", "wen", "blb", 1000, 130)),
-        (2, ("nb", "din", "vss", 1000, 130)),
-        (3, ("db", "din", "vss", 150, 130)),
-    ], ["vss", "nt|nb", "bl", "wen", "blb", "din", "db"])
+    rows = [
+        Row("precharge", "p", "vdda", ("vdda", "preb", "bl", 500, 180), ("vdda", "preb", "blb", 500, 180)),
+        Row("equaliser", "p", "vdda", ("blb", "preb", "bl", 150, 180), ("bl", "preb", "blb", 150, 180)),
+        Row("data p", "p", "vdda", ("db", "din", "vdda", 300, 130)),
+        Row("write enable", "n", "vss", ("nt", "wen", "bl", 1000, 130), ("nb", "wen", "blb", 1000, 130)),
+        Row("write data", "n", "vss", ("nt", "db", "vss", 1000, 130), ("nb", "din", "vss", 1000, 130)),
+        Row("data n", "n", "vss", ("db", "din", "vss", 150, 130)),
+        Row("isolation", "p", "vdd", ("sl", "sae", "bl", 500, 130), ("slb", "sae", "blb", 500, 130)),
 
-    # isolation devices on their own row, so that no row holds more than four slots a side
-    isolation = Row("p", "vdd", ("left", 2), [
-        (1, ("sl", "sae", "bl", 500, 130)),
-    ], [
-        (1, ("slb", "sae", "blb", 500, 130)),
-    ], ["bl|blb", "sl|slb", "vdd", "sae"])
+        # sense latch: header and enable inverter, then each pair as a 2 x 2 common centroid
+        Row("header", "p", "vdd", ("head", "saeb", "vdd", 600, 250), ("saeb", "sae", "vdd", 300, 130)),
+        Row("latch p 1", "p", "vdd", ("sl", "slb", "head", 300, 400), ("slb", "sl", "head", 300, 400)),
+        Row("latch p 2", "p", "vdd", ("slb", "sl", "head", 300, 400), ("sl", "slb", "head", 300, 400)),
+        Row("latch n 1", "n", "vss", ("sl", "slb", "foot", 750, 400), ("slb", "sl", "foot", 750, 400)),
+        Row("latch n 2", "n", "vss", ("slb", "sl", "foot", 750, 400), ("sl", "slb", "foot", 750, 400)),
+        Row("foot", "n", "vss", ("foot", "sae", "vss", 1000, 130), ("saeb", "sae", "vss", 600, 130)),
 
-    # sense latch: the header and the enable inverter sit at the centre, next to the saeb spine,
-    # then the pairs a b b a about the centre with shorted dummies outside them
-    sense_p = Row("p", "vdd", ("left", 5), [
-        (1, ("head", "saeb", "vdd", 600, 250)),
-        (2, ("slb", "sl", "head", 300, 400)),
-        (3, ("sl", "slb", "head", 300, 400)),
-        (4, ("vdd", "vdd", "vdd", 300, 400)),
-    ], [
-        (1, ("saeb", "sae", "vdd", 300, 130)),
-        (2, ("slb", "sl", "head", 300, 400)),
-        (3, ("sl", "slb", "head", 300, 400)),
-        (4, ("vdd", "vdd", "vdd", 300, 400)),
-    ], ["saeb", "sae", "vdd", "sl", "head", "slb", "vdd"])
-    sense_n = Row("n", "vss", ("left", 5), [
-        (1, ("foot", "sae", "vss", 1000, 130)),
-        (2, ("slb", "sl", "foot", 750, 400)),
-        (3, ("sl", "slb", "foot", 750, 400)),
-        (4, ("vss", "vss", "vss", 750, 400)),
-    ], [
-        (1, ("saeb", "sae", "vss", 600, 130)),
-        (2, ("slb", "sl", "foot", 750, 400)),
-        (3, ("sl", "slb", "foot", 750, 400)),
-        (4, ("vss", "vss", "vss", 750, 400)),
-    ], ["saeb", "sae", "vss", "sl", "foot", "slb", "vss"])
+        # output stage
+        Row("output p 1", "p", "vdd", ("om", "saeb", "vdd", 1200, 130), ("obm", "saeb", "vdd", 1200, 130)),
+        Row("output p 2", "p", "vdd", ("om", "slb", "sout", 1200, 130), ("obm", "sl", "soutb", 1200, 130)),
+        Row("output n 1", "n", "vss", ("vss", "saeb", "sout", 1200, 130), ("vss", "saeb", "soutb", 1200, 130)),
+        Row("output n 2", "n", "vss", ("vss", "slb", "sout", 1200, 130), ("vss", "sl", "soutb", 1200, 130)),
 
-    # output stage
-    output_p = Row("p", "vdd", ("left", 3), [
-        (1, ("om", "saeb", "vdd", 1200, 130)),
-        (2, ("sout", "slb", "om", 1200, 130)),
-    ], [
-        (1, ("obm", "saeb", "vdd", 1200, 130)),
-        (2, ("soutb", "sl", "obm", 1200, 130)),
-    ], ["saeb", "vdd", "sl", "om|obm", "slb", "vdd", "sout|soutb"])
-    output_n = Row("n", "vss", ("left", 3), [
-        (1, ("sout", "saeb", "vss", 1200, 130)),
-        (2, ("sout", "slb", "vss", 1200, 130)),
-    ], [
-        (1, ("soutb", "saeb", "vss", 1200, 130)),
-        (2, ("soutb", "sl", "vss", 1200, 130)),
-    ], ["saeb", "vss", "sl", "sout|soutb", "slb", "vss"])
-
-    # nor latch at the centre, so that q and qb stay short
-    latch_p = Row("p", "vdd", ("left", 3), [
-        (1, ("qb", "q", "n1", 1600, 130)),
-        (2, ("n1", "sout", "vdd", 1600, 130)),
-    ], [
-        (1, ("q", "qb", "n2", 1600, 130)),
-        (2, ("n2", "soutb", "vdd", 1600, 130)),
-    ], ["vdd", "n1|n2", "sout|soutb", "q", "qb"])
-    latch_n = Row("n", "vss", ("left", 3), [
-        (1, ("qb", "q", "vss", 800, 130)),
-        (2, ("qb", "sout", "vss", 800, 130)),
-    ], [
-        (1, ("q", "qb", "vss", 1000, 130)),
-        (2, ("q", "soutb", "vss", 800, 130)),
-    ], ["vss", "sout|soutb", "q", "qb"])
-
-    # output driver for the 10 fF load, gated by qb
-    driver_p = Row("p", "vdd", ("left", 2), [], [
-        (1, ("dout", "qb", "vdd", 1000, 130)),
-        (2, ("dout", "qb", "vdd", 1000, 130)),
-    ], ["vdd", "qb", "dout"])
-    driver_n = Row("n", "vss", ("left", 2), [], [
-        (1, ("dout", "qb", "vss", 1000, 130)),
-    ], ["vss", "qb", "dout"])
-    return [precharge, write, isolation, sense_p, sense_n, output_p, output_n, latch_p, latch_n,
-            driver_p, driver_n]
+        # nor latch and the output driver
+        Row("nor p 1", "p", "vdd", ("n1", "sout", "vdd", 1600, 130), ("n2", "soutb", "vdd", 1600, 130)),
+        Row("nor p 2", "p", "vdd", ("n1", "q", "qb", 1600, 130), ("n2", "qb", "q", 1600, 130)),
+        Row("nor n 1", "n", "vss", ("vss", "sout", "qb", 800, 130), ("vss", "soutb", "q", 800, 130)),
+        Row("nor n 2", "n", "vss", ("vss", "q", "qb", 800, 130), ("vss", "qb", "q", 1000, 130)),
+        Row("driver p", "p", "vdd", ("dout", "qb", "vdd", 1000, 130), ("dout", "qb", "vdd", 1000, 130)),
+        Row("driver n", "n", "vss", ("dout", "qb", "vss", 1000, 130)),
+    ]
+    return rows
 
 
-# Metal4 spines over the rows, x in nm; the latch and output nets pair up about the centre, and
-# spines in different rows may share an x
-SPINE_X = {
-    "bl": BIT_X, "blb": BITB_X,
-    "sl": 990, "saeb": 1400, "slb": 1810,
-    "sout": BIT_X - TRACK_PITCH, "soutb": BITB_X + TRACK_PITCH,
-    "qb": 990, "q": 1810, "dout": BITB_X,
-    "vss": 3365, "vdda": 3775, "vdd": 4185, "din": 4595, "db": 5005,
-    "sae": -565,
+# nets shared with the other columns run on full-width tracks and join on Metal4 in the strap;
+# wen is used in one row and needs no spine
+SHARED = {"vss": VSS_X, "vdda": VDDA_X, "vdd": VDDA_X, "preb": CONTROL_X, "sae": CONTROL_X, "wen": None}
+
+# Metal4 lanes of the column's own nets, x in nm; nets whose rows do not overlap share a lane
+LANE = {
+    "bl": 255, "head": 255, "foot": 255, "sout": 255,
+    "sl": 785, "qb": 785,
+    "db": 1195, "saeb": 1195, "dout": 1195,
+    "din": 1605,
+    "slb": 2015, "q": 2015,
+    "blb": 2545, "soutb": 2545,
 }
-PORTS = ["din", "sae", "dout", "vdd", "vss", "vdda"]
-CENTER_X = CELL_WIDTH // 2
-INNER_STUB = 300
+
+# nets between two rows only, joined by Metal2 straight down from one contact to the other
+DROPS = {"nt", "nb", "om", "obm", "n1", "n2"}
+
+# column nets that leave at the bottom edge
+BOTTOM_PORTS = {"din", "dout"}
+PORTS = ["sae", "vdd", "vss", "vdda"]
+
+# Metal3 pieces keep this far from the tile's edges, so that abutting tiles keep the space
+PIECE_LOW = EDGE_SPACE + 145
+PIECE_HIGH = CELL_WIDTH - EDGE_SPACE - 145
 
 
-def slot_x(side, slot):
-    """Stub positions (outer, gate, inner) of a device slot."""
-    if side == "left":
-        inner = CENTER_X - INNER_STUB - DEVICE_PITCH * (slot - 1)
-        return inner - 840, inner - 420, inner
-    inner = CENTER_X + INNER_STUB + DEVICE_PITCH * (slot - 1)
-    return inner + 840, inner + 420, inner
+def piece_span(xs):
+    """x range of a track piece, grown to the Metal3 minimum area away from the centre."""
+    low, high = min(xs), max(xs)
+    if high - low < 430:
+        if low + high < 2 * CENTER_X:
+            low = max(high - 430, PIECE_LOW)
+            high = max(high, low + 430)
+        else:
+            high = min(low + 430, PIECE_HIGH)
+            low = min(low, high - 430)
+    assert PIECE_LOW <= low and high <= PIECE_HIGH, xs
+    return low, high
 
 
-def build(layout):
-    top = layout.create_cell("column")
-    bitcell = layout.create_cell("column_bitcell")
-    draw = Drawing(layout, top)
-    draw_bitcell(Drawing(layout, bitcell))
+def plan_tracks(row, spined):
+    """Assign the row's nets to tracks: shared nets on their own, the others packed first fit."""
+    stubs = {}
+    for net, x in row.terminals():
+        if net not in DROPS:
+            stubs.setdefault(net, []).append(x)
+    stubs.setdefault(row.well, [])
+
+    shared = [net for net in stubs if net in SHARED]
+    local = []
+    for net, xs in stubs.items():
+        if net in SHARED:
+            continue
+        if net in spined:
+            xs = xs + [LANE[net]]
+        local.append((piece_span(xs), net))
+    local.sort()
+
+    tracks = []
+    for (low, high), net in local:
+        for track in tracks:
+            if all(low - other_high >= 2 * 145 + TRACK_SPACE or other_low - high >= 2 * 145 + TRACK_SPACE
+                   for (other_low, other_high), _ in track):
+                track.append(((low, high), net))
+                break
+        else:
+            tracks.append([((low, high), net)])
+    tracks += [[((145, STRAP_RIGHT - 145), net)] for net in shared]
+    return stubs, tracks
+
+
+def draw_array(draw, top, bitcell):
     box = draw.box
 
-    # array: even rows upright, odd rows mirrored, so pairs share the well and vss rails
+    # array: even rows upright, odd rows mirrored, so pairs share the well and vss rails; word
+    # lines and row supplies run to both edges so that they join the next tile and cross the strap
     for row in range(ROWS):
         if row % 2 == 0:
             trans = kdb.Trans(0, False, 0, row * CELL_HEIGHT)
@@ -356,144 +352,160 @@ def build(layout):
             supply_y = (row + 1) * CELL_HEIGHT - SUPPLY_Y
         top.insert(kdb.CellInstArray(bitcell.cell_index(), trans))
 
-        box(METAL2, 0, word_y - 100, 2700, word_y + 100)
+        box(METAL2, 0, word_y - 100, STRAP_RIGHT, word_y + 100)
         draw.label(METAL2, f"wl{row}", 100, word_y)
-        box(METAL1, 0, supply_y - 120, 2750, supply_y + 120)
+        box(METAL1, 0, supply_y - 120, STRAP_RIGHT, supply_y + 120)
         draw.label(METAL1, f"vv{row}", 100, supply_y)
 
-    # vss rails with substrate ties, wells with n-well ties
+    # substrate ties under the vss rails, with a via stack up to the vss strap
     for pair in range(ROWS // 2 + 1):
         y = 2 * pair * CELL_HEIGHT
-        box(METAL1, 0, y - 120, TIE_RIGHT, y + 120)
+        box(METAL1, 0, y - 120, STRAP_RIGHT, y + 120)
         box(ACTIV, TIE_LEFT, y - 150, TIE_RIGHT, y + 150)
         box(PSD, TIE_LEFT - 100, y - 250, TIE_RIGHT + 100, y + 250)
         for x in (TIE_LEFT + 150, TIE_RIGHT - 150):
             draw.square(CONT, x, y, 80)
-        draw.square(VIA1, PTAP_VIA_X, y, 95)
+        via_stack(draw, VSS_X, y)
+
+    # n-well ties below the middle of each band, clear of the two row supplies that cross it
     for pair in range(ROWS // 2):
         y = (2 * pair + 1) * CELL_HEIGHT
-        box(NWELL, CELL_WIDTH, y - CELL_HEIGHT + 1635, STRIP_RIGHT, y + CELL_HEIGHT - 1635)
-        box(ACTIV, TIE_LEFT, y - 150, TIE_RIGHT, y + 150)
-        box(METAL1, TIE_LEFT, y - 150, TIE_RIGHT, y + 150)
+        tie_y = y - NTAP_OFFSET
+        box(NWELL, STRAP_LEFT, y - CELL_HEIGHT + 1635, STRAP_RIGHT, y + CELL_HEIGHT - 1635)
+        box(ACTIV, TIE_LEFT, tie_y - 150, TIE_RIGHT, tie_y + 150)
+        box(METAL1, TIE_LEFT, tie_y - 150, TIE_RIGHT + 100, tie_y + 150)
         for x in (TIE_LEFT + 150, TIE_RIGHT - 150):
-            draw.square(CONT, x, y, 80)
-        draw.square(VIA1, NTAP_VIA_X, y, 95)
+            draw.square(CONT, x, tie_y, 80)
+        via_stack(draw, VDDA_X, tie_y)
 
-    # every stub position, which the shield tracks span
-    rows = periphery_rows()
-    stub_xs = []
-    for row in rows:
-        for side, slots in (("left", row.left), ("right", row.right)):
-            for slot, _ in slots:
-                stub_xs += slot_x(side, slot)
-        stub_xs.append(slot_x(*row.tie)[1])
-    spine_x = SPINE_X
+
+def via_stack(draw, x, y):
+    # the Metal2 pad is long enough for the minimum area and ends inside the strap
+    draw.square(VIA1, x, y, 95)
+    draw.box(METAL2, min(x - 145, STRAP_RIGHT - 145 - 720), y - 100, min(x + 575, STRAP_RIGHT - 145), y + 100)
+    draw.square(VIA2, x, y, 95)
+
+
+def build(layout):
+    top = layout.create_cell("column")
+    bitcell = layout.create_cell("column_bitcell")
+    draw = Drawing(layout, top)
+    draw_bitcell(Drawing(layout, bitcell))
+    box = draw.box
+    draw_array(draw, top, bitcell)
+
     spine_span = {}
 
     def reach(net, y):
         low, high = spine_span.get(net, (y, y))
         spine_span[net] = (min(low, y), max(high, y))
 
-    # bit lines and array supplies step up to their spines below the array
+    def spine_x(net):
+        return SHARED[net] if net in SHARED else LANE[net]
+
+    # bit lines step up to their spines below the array; the supply straps run on Metal3 over
+    # the strap, where Metal2 carries the word lines across
     array_top = ROWS * CELL_HEIGHT
     entry_y = -700
     for net, x in (("bl", BIT_X), ("blb", BITB_X)):
         box(METAL3, x - 100, entry_y - 145, x + 100, array_top - NMOS_Y + 145)
         draw.square(VIA3, x, entry_y, 95)
         reach(net, entry_y)
-    for index, (net, x) in enumerate((("vss", PTAP_VIA_X), ("vdda", NTAP_VIA_X))):
+    # the two straps step down at different heights: Magic merges vias up to 220 nm apart
+    for index, (net, x) in enumerate((("vss", VSS_X), ("vdda", VDDA_X))):
         y = entry_y - TRACK_PITCH * index
-        box(METAL2, x - 140, y - 145, x + 140, array_top + 145)
-        draw.square(VIA2, x, y, 95)
-        box(METAL3, x - 145, y - 100, max(spine_x[net] + 145, x + 575), y + 100)
-        draw.square(VIA3, spine_x[net], y, 95)
+        box(METAL3, x - 100, y - 145, x + 100, array_top + 145)
+        draw.square(VIA3, x, y, 95)
         reach(net, y)
+
+    # nets in more than one row get a spine
+    rows = periphery_rows()
+    seen = {}
+    for index, row in enumerate(rows):
+        for net, _ in row.terminals():
+            seen.setdefault(net, set()).add(index)
+    spined = {net for net, where in seen.items()
+              if net not in DROPS and net not in SHARED and (len(where) > 1 or net in BOTTOM_PORTS)}
+    spined |= {"bl", "blb"}
+    for net in DROPS:
+        where = sorted(seen[net])
+        assert len(where) == 2 and where[1] == where[0] + 1, (net, where)
+
+    plans = []
+    for row in rows:
+        stubs, row.tracks = plan_tracks(row, spined)
+        plans.append(stubs)
 
     # periphery rows, top down
     top_y = entry_y - 1000
     for row in rows:
         row.center = top_y - (row.top() - row.center)
         top_y = row.bottom() - 500
+    bottom_y = top_y + 500 - 100
 
-    for row in rows:
+    drop_x = {}
+    for row, stubs in zip(rows, plans):
         gate_y = row.gate_contact_y()
-        first_track = {}
-        shields = []
-        for index, entry in enumerate(row.tracks):
-            for net in entry.split("|"):
-                if net in first_track:
-                    shields.append((net, row.track_y(index)))
-                else:
-                    first_track[net] = row.track_y(index)
-        stubs = {net: [] for net in first_track}
-        pieces = {}
+        draw_tie(draw, TIE_X, row.center, gate_y, "n" if row.kind == "p" else "p")
+        stubs[row.well].append(TIE_X)
 
-        tie_x = slot_x(*row.tie)[1]
-        draw_tie(draw, tie_x, row.center, gate_y, "n" if row.kind == "p" else "p")
-        stubs[row.well].append(tie_x)
         activ_left = activ_right = None
-        for side, slots in (("left", row.left), ("right", row.right)):
-            for slot, (drain, gate, source, width, length) in slots:
-                outer, middle, inner = slot_x(side, slot)
-                x0 = min(outer, inner)
-                draw_device(draw, x0, row.center, gate_y, width, length)
-                stubs[source].append(outer)
-                stubs[gate].append(middle)
-                stubs[drain].append(inner)
-                activ_left = x0 - 150 if activ_left is None else min(activ_left, x0 - 150)
-                activ_right = x0 + 990 if activ_right is None else max(activ_right, x0 + 990)
+        for side, (inner, gate, outer, width, length) in row.sides:
+            outer_x, _, inner_x = SLOTS[side]
+            x0 = min(outer_x, inner_x)
+            draw_device(draw, x0, row.center, gate_y, width, length)
+            activ_left = x0 - 150 if activ_left is None else min(activ_left, x0 - 150)
+            activ_right = x0 + 990 if activ_right is None else max(activ_right, x0 + 990)
 
-        # well and implant
+        # drops: Metal2 from this row's contact down to the next row's
+        for net, x in row.terminals():
+            if net in DROPS:
+                if net in drop_x:
+                    upper_y, upper_x = drop_x.pop(net)
+                    assert upper_x == x, (net, upper_x, x)
+                    box(METAL2, x - 100, gate_y - 145, x + 100, upper_y + 145)
+                else:
+                    drop_x[net] = (gate_y, x)
+
+        # well and implant; the well reaches the tie in the strap and both overhang the tile's
+        # edges, where the neighbouring tile draws the same band
         half = row.half_height()
         if row.kind == "p":
             box(PSD, activ_left - 300, row.center - half - 300, activ_right + 300, row.center + half + 300)
-            well_left = min(activ_left, tie_x - 150) - 310
-            well_right = max(activ_right, tie_x + 150) + 310
             reach_y = max(half, 400) + 310
-            box(NWELL, well_left, row.center - reach_y, well_right, row.center + reach_y)
+            box(NWELL, activ_left - 310, row.center - reach_y, TIE_X + 150 + 310, row.center + reach_y)
 
         # stubs down to their tracks, tracks out to the spines
-        for net, xs in stubs.items():
-            y = first_track[net]
-            for x in xs:
-                box(METAL2, x - 100, y - 145, x + 100, gate_y + 145)
-                draw.square(VIA2, x, y, 95)
-            if net in spine_x:
-                xs = xs + [spine_x[net]]
-                draw.square(VIA3, spine_x[net], y, 95)
-                reach(net, y)
-            # short pieces grow away from the centre to reach the Metal3 minimum area, so that the
-            # two halves of a shared track keep apart
-            x_low, x_high = min(xs), max(xs)
-            if x_high - x_low < 430:
-                if x_low + x_high < 2 * CENTER_X:
-                    x_low = x_high - 430
-                else:
-                    x_high = x_low + 430
-            pieces.setdefault(y, []).append((x_low - 145, x_high + 145))
-            box(METAL3, x_low - 145, y - 100, x_high + 145, y + 100)
-            if net in ("preb", "wen"):
-                draw.label(METAL3, net, x_low, y)
-        for y, spans in pieces.items():
-            spans.sort()
-            assert all(second[0] - first[1] >= 210 for first, second in zip(spans, spans[1:])), (y, spans)
+        for index, track in enumerate(row.tracks):
+            y = row.track_y(index)
+            for (low, high), net in track:
+                for x in stubs[net]:
+                    box(METAL2, x - 100, y - 145, x + 100, gate_y + 145)
+                    draw.square(VIA2, x, y, 95)
+                if net in spined or (net in SHARED and SHARED[net] is not None):
+                    draw.square(VIA3, spine_x(net), y, 95)
+                    reach(net, y)
+                box(METAL3, low - 145, y - 100, high + 145, y + 100)
+                if net in ("preb", "wen"):
+                    draw.label(METAL3, net, 100, y)
+    assert not drop_x, drop_x
 
-        for net, y in shields:
-            reach(net, y)
-            draw.square(VIA3, spine_x[net], y, 95)
-            x_low = min(min(stub_xs), spine_x[net])
-            x_high = max(max(stub_xs), spine_x[net])
-            box(METAL3, x_low - 145, y - 100, x_high + 145, y + 100)
+    for net in BOTTOM_PORTS:
+        reach(net, bottom_y + 100)
 
     # spines closer than the track pitch would merge into one line that DRC passes
     for net, (low, high) in spine_span.items():
         for other, (other_low, other_high) in spine_span.items():
-            if other != net and abs(spine_x[other] - spine_x[net]) < TRACK_PITCH:
+            if other != net and abs(spine_x(other) - spine_x(net)) < TRACK_PITCH:
                 assert low - other_high >= 500 or other_low - high >= 500, (net, other)
 
     for net, (low, high) in spine_span.items():
-        x = spine_x[net]
-        box(METAL4, x - 100, low - 145, x + 100, high + 145)
+        x = spine_x(net)
+        if net in BOTTOM_PORTS:
+            box(METAL4, x - 100, bottom_y, x + 100, high + 145)
+            draw.label(METAL4, net, x, bottom_y + 100)
+        else:
+            box(METAL4, x - 100, low - 145, x + 100, high + 145)
         if net in PORTS:
             draw.label(METAL4, net, x, high)
 
