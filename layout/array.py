@@ -1,4 +1,4 @@
-"""Abut copies of the drawn column at the bitcell pitch, with one strap at the right, for a DRC run."""
+"""Abut copies of the drawn column at the bitcell pitch, with a strap at each end and after every group."""
 
 import argparse
 import sys
@@ -13,7 +13,7 @@ from column import CELL_WIDTH, STRAP_RIGHT  # noqa: E402
 REACH = 10000
 
 
-def build(source, columns):
+def build(source, columns, group):
     layout = kdb.Layout()
     layout.read(str(source))
     column = layout.top_cell()
@@ -26,19 +26,28 @@ def build(source, columns):
     height = column.bbox().height() + 2 * REACH
     tile_box = kdb.Box(-REACH, bottom, CELL_WIDTH, bottom + height)
     strap_box = kdb.Box(CELL_WIDTH, bottom, STRAP_RIGHT + REACH, bottom + height)
+    strap_width = STRAP_RIGHT - CELL_WIDTH
 
     # the tile keeps what overhangs its left edge, where the neighbour draws the same bands
+    places = []
+    x = 0
+    for position in range(columns):
+        if position % group == 0:
+            places.append(("strap", x - CELL_WIDTH))
+            x += strap_width
+        places.append(("tile", x))
+        x += CELL_WIDTH
+    places.append(("strap", x - CELL_WIDTH))
+
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if info.datatype != 0:
             continue
         shapes = kdb.Region(column.shapes(index))
+        pieces = {"tile": shapes & kdb.Region(tile_box), "strap": shapes & kdb.Region(strap_box)}
         target = top.shapes(array.layer(info))
-        tile = shapes & kdb.Region(tile_box)
-        for position in range(columns):
-            target.insert(tile.moved(position * CELL_WIDTH, 0))
-        strap = shapes & kdb.Region(strap_box)
-        target.insert(strap.moved((columns - 1) * CELL_WIDTH, 0))
+        for kind, offset in places:
+            target.insert(pieces[kind].moved(offset, 0))
     for index in array.layer_indexes():
         region = kdb.Region(top.shapes(index)).merged()
         top.shapes(index).clear()
@@ -51,11 +60,12 @@ def main(argv=None):
     parser.add_argument("gds", help="the built column")
     parser.add_argument("target")
     parser.add_argument("--columns", type=int, default=4)
+    parser.add_argument("--group", type=int, default=8, help="columns between two straps")
     args = parser.parse_args(argv)
     if not Path(args.gds).is_file():
         print(f"error: {args.gds}: no such file", file=sys.stderr)
         return 2
-    build(args.gds, args.columns).write(args.target)
+    build(args.gds, args.columns, args.group).write(args.target)
     return 0
 
 

@@ -241,12 +241,12 @@ def periphery_rows():
         Row("isolation", "p", "vdd", ("sl", "sae", "bl", 500, 130), ("slb", "sae", "blb", 500, 130)),
 
         # sense latch: header and enable inverter, then each pair as a 2 x 2 common centroid
-        Row("header", "p", "vdd", ("head", "saeb", "vdd", 600, 250), ("saeb", "sae", "vdd", 300, 130)),
+        Row("header", "p", "vdd", ("vdd", "saeb", "head", 600, 250), ("saeb", "sae", "vdd", 300, 130)),
         Row("latch p 1", "p", "vdd", ("sl", "slb", "head", 300, 400), ("slb", "sl", "head", 300, 400)),
         Row("latch p 2", "p", "vdd", ("slb", "sl", "head", 300, 400), ("sl", "slb", "head", 300, 400)),
         Row("latch n 1", "n", "vss", ("sl", "slb", "foot", 750, 400), ("slb", "sl", "foot", 750, 400)),
         Row("latch n 2", "n", "vss", ("slb", "sl", "foot", 750, 400), ("sl", "slb", "foot", 750, 400)),
-        Row("foot", "n", "vss", ("foot", "sae", "vss", 1000, 130), ("saeb", "sae", "vss", 600, 130)),
+        Row("foot", "n", "vss", ("vss", "sae", "foot", 1000, 130), ("saeb", "sae", "vss", 600, 130)),
 
         # output stage
         Row("output p 1", "p", "vdd", ("om", "saeb", "vdd", 1200, 130), ("obm", "saeb", "vdd", 1200, 130)),
@@ -269,18 +269,17 @@ def periphery_rows():
 # wen is used in one row and needs no spine
 SHARED = {"vss": VSS_X, "vdda": VDDA_X, "vdd": VDDA_X, "preb": CONTROL_X, "sae": CONTROL_X, "wen": None}
 
-# Metal4 lanes of the column's own nets, x in nm; nets whose rows do not overlap share a lane
+# Metal4 lanes of the column's own nets, x in nm, symmetric about the centre; nets whose rows do
+# not overlap share a lane
+# sl and slb have din between them and saeb outside both, which runs twice so that its fall
+# couples into both alike
 LANE = {
-    "bl": 255, "head": 255, "foot": 255, "sout": 255,
-    "sl": 785, "qb": 785,
-    "db": 1195, "saeb": 1195, "dout": 1195,
-    "din": 1605,
-    "slb": 2015, "q": 2015,
-    "blb": 2545, "soutb": 2545,
+    "bl": (580,), "saeb": (580, 2220), "sout": (580,), "dout": (580,),
+    "db": (990,), "sl": (990,), "qb": (990,),
+    "din": (1400,),
+    "slb": (1810,), "q": (1810,),
+    "blb": (2220,), "soutb": (2220,),
 }
-
-# nets between two rows only, joined by Metal2 straight down from one contact to the other
-DROPS = {"nt", "nb", "om", "obm", "n1", "n2"}
 
 # column nets that leave at the bottom edge
 BOTTOM_PORTS = {"din", "dout"}
@@ -305,22 +304,19 @@ def piece_span(xs):
     return low, high
 
 
-def plan_tracks(row, spined):
+def plan_tracks(row, needs):
     """Assign the row's nets to tracks: shared nets on their own, the others packed first fit."""
     stubs = {}
     for net, x in row.terminals():
-        if net not in DROPS:
+        if net in SHARED or net in needs:
             stubs.setdefault(net, []).append(x)
     stubs.setdefault(row.well, [])
 
     shared = [net for net in stubs if net in SHARED]
     local = []
     for net, xs in stubs.items():
-        if net in SHARED:
-            continue
-        if net in spined:
-            xs = xs + [LANE[net]]
-        local.append((piece_span(xs), net))
+        if net not in SHARED:
+            local.append((piece_span(xs + list(LANE.get(net, ()))), net))
     local.sort()
 
     tracks = []
@@ -334,6 +330,51 @@ def plan_tracks(row, spined):
             tracks.append([((low, high), net)])
     tracks += [[((145, STRAP_RIGHT - 145), net)] for net in shared]
     return stubs, tracks
+
+
+def plan_wiring(rows):
+    """Drops join a net's contacts at one x in consecutive rows on Metal2; the rest take tracks.
+
+    Returns the drops as (net, x, upper row, lower row) and, for each row, the nets that take a
+    track there: every net with two contacts in the row, and one row of each group of dropped
+    contacts of a net that runs on a spine.
+    """
+    places = {}
+    for index, row in enumerate(rows):
+        for net, x in row.terminals():
+            if net not in SHARED:
+                places.setdefault(net, set()).add((index, x))
+
+    drops = []
+    needs = [set() for _ in rows]
+    for net, where in places.items():
+        parent = {place: place for place in where}
+
+        def find(place):
+            while parent[place] != place:
+                place = parent[place]
+            return place
+
+        for index, x in sorted(where):
+            in_row = [place for place in where if place[0] == index]
+            if len(in_row) > 1:
+                needs[index].add(net)
+                for place in in_row:
+                    parent[find(place)] = find((index, x))
+            if (index - 1, x) in where:
+                drops.append((net, x, index - 1, index))
+                parent[find((index - 1, x))] = find((index, x))
+
+        groups = {}
+        for place in where:
+            groups.setdefault(find(place), set()).add(place[0])
+        if net in LANE:
+            for members in groups.values():
+                if not any(net in needs[index] for index in members):
+                    needs[max(members)].add(net)
+        else:
+            assert len(groups) == 1, (net, groups)
+    return drops, needs
 
 
 def draw_array(draw, top, bitcell):
@@ -400,16 +441,20 @@ def build(layout):
         low, high = spine_span.get(net, (y, y))
         spine_span[net] = (min(low, y), max(high, y))
 
-    def spine_x(net):
-        return SHARED[net] if net in SHARED else LANE[net]
+    def lanes(net):
+        if net in SHARED:
+            return () if SHARED[net] is None else (SHARED[net],)
+        return LANE.get(net, ())
 
-    # bit lines step up to their spines below the array; the supply straps run on Metal3 over
+    # bit lines step over to their spines below the array; the supply straps run on Metal3 over
     # the strap, where Metal2 carries the word lines across
     array_top = ROWS * CELL_HEIGHT
     entry_y = -700
     for net, x in (("bl", BIT_X), ("blb", BITB_X)):
-        box(METAL3, x - 100, entry_y - 145, x + 100, array_top - NMOS_Y + 145)
-        draw.square(VIA3, x, entry_y, 95)
+        lane = LANE[net][0]
+        box(METAL3, x - 100, entry_y - 100, x + 100, array_top - NMOS_Y + 145)
+        box(METAL3, min(x, lane) - 145, entry_y - 100, max(x, lane) + 145, entry_y + 100)
+        draw.square(VIA3, lane, entry_y, 95)
         reach(net, entry_y)
     # the two straps step down at different heights: Magic merges vias up to 220 nm apart
     for index, (net, x) in enumerate((("vss", VSS_X), ("vdda", VDDA_X))):
@@ -418,22 +463,11 @@ def build(layout):
         draw.square(VIA3, x, y, 95)
         reach(net, y)
 
-    # nets in more than one row get a spine
     rows = periphery_rows()
-    seen = {}
-    for index, row in enumerate(rows):
-        for net, _ in row.terminals():
-            seen.setdefault(net, set()).add(index)
-    spined = {net for net, where in seen.items()
-              if net not in DROPS and net not in SHARED and (len(where) > 1 or net in BOTTOM_PORTS)}
-    spined |= {"bl", "blb"}
-    for net in DROPS:
-        where = sorted(seen[net])
-        assert len(where) == 2 and where[1] == where[0] + 1, (net, where)
-
+    drops, needs = plan_wiring(rows)
     plans = []
-    for row in rows:
-        stubs, row.tracks = plan_tracks(row, spined)
+    for row, row_needs in zip(rows, needs):
+        stubs, row.tracks = plan_tracks(row, row_needs)
         plans.append(stubs)
 
     # periphery rows, top down
@@ -443,7 +477,9 @@ def build(layout):
         top_y = row.bottom() - 500
     bottom_y = top_y + 500 - 100
 
-    drop_x = {}
+    for net, x, upper, lower in drops:
+        box(METAL2, x - 100, rows[lower].gate_contact_y() - 145, x + 100, rows[upper].gate_contact_y() + 145)
+
     for row, stubs in zip(rows, plans):
         gate_y = row.gate_contact_y()
         draw_tie(draw, TIE_X, row.center, gate_y, "n" if row.kind == "p" else "p")
@@ -456,16 +492,6 @@ def build(layout):
             draw_device(draw, x0, row.center, gate_y, width, length)
             activ_left = x0 - 150 if activ_left is None else min(activ_left, x0 - 150)
             activ_right = x0 + 990 if activ_right is None else max(activ_right, x0 + 990)
-
-        # drops: Metal2 from this row's contact down to the next row's
-        for net, x in row.terminals():
-            if net in DROPS:
-                if net in drop_x:
-                    upper_y, upper_x = drop_x.pop(net)
-                    assert upper_x == x, (net, upper_x, x)
-                    box(METAL2, x - 100, gate_y - 145, x + 100, upper_y + 145)
-                else:
-                    drop_x[net] = (gate_y, x)
 
         # well and implant; the well reaches the tie in the strap and both overhang the tile's
         # edges, where the neighbouring tile draws the same band
@@ -482,25 +508,24 @@ def build(layout):
                 for x in stubs[net]:
                     box(METAL2, x - 100, y - 145, x + 100, gate_y + 145)
                     draw.square(VIA2, x, y, 95)
-                if net in spined or (net in SHARED and SHARED[net] is not None):
-                    draw.square(VIA3, spine_x(net), y, 95)
+                for x in lanes(net):
+                    draw.square(VIA3, x, y, 95)
                     reach(net, y)
                 box(METAL3, low - 145, y - 100, high + 145, y + 100)
                 if net in ("preb", "wen"):
                     draw.label(METAL3, net, 100, y)
-    assert not drop_x, drop_x
 
     for net in BOTTOM_PORTS:
         reach(net, bottom_y + 100)
 
     # spines closer than the track pitch would merge into one line that DRC passes
-    for net, (low, high) in spine_span.items():
-        for other, (other_low, other_high) in spine_span.items():
-            if other != net and abs(spine_x(other) - spine_x(net)) < TRACK_PITCH:
+    spines = [(net, x, span) for net, span in spine_span.items() for x in lanes(net)]
+    for net, x, (low, high) in spines:
+        for other, other_x, (other_low, other_high) in spines:
+            if other != net and abs(other_x - x) < TRACK_PITCH:
                 assert low - other_high >= 500 or other_low - high >= 500, (net, other)
 
-    for net, (low, high) in spine_span.items():
-        x = spine_x(net)
+    for net, x, (low, high) in spines:
         if net in BOTTOM_PORTS:
             box(METAL4, x - 100, bottom_y, x + 100, high + 145)
             draw.label(METAL4, net, x, bottom_y + 100)
