@@ -413,9 +413,9 @@ def draw_array(draw, top, bitcell):
         y = (2 * pair + 1) * CELL_HEIGHT
         tie_y = y - NTAP_OFFSET
         box(NWELL, STRAP_LEFT, y - CELL_HEIGHT + 1635, STRAP_RIGHT, y + CELL_HEIGHT - 1635)
-        box(ACTIV, TIE_LEFT, tie_y - 150, TIE_RIGHT, tie_y + 150)
-        box(METAL1, TIE_LEFT, tie_y - 150, TIE_RIGHT + 100, tie_y + 150)
-        for x in (TIE_LEFT + 150, TIE_RIGHT - 150):
+        box(ACTIV, TIE_LEFT + 50, tie_y - 150, TIE_RIGHT, tie_y + 150)
+        box(METAL1, TIE_LEFT + 50, tie_y - 150, TIE_RIGHT + 100, tie_y + 150)
+        for x in (TIE_LEFT + 200, TIE_RIGHT - 150):
             draw.square(CONT, x, tie_y, 80)
         via_stack(draw, VDDA_X, tie_y)
 
