@@ -32,8 +32,8 @@ build/gds/column.gds: layout/column.py
 	$(PYTHON_EXE) layout/column.py $@
 
 # four columns with a strap at each end and between the pairs, so that every kind of junction is drawn
-build/gds/column_array.gds: build/gds/column.gds layout/array.py
-	$(PYTHON_EXE) layout/array.py $< $@ --columns 4 --group 2
+build/gds/column_array.gds: build/gds/column.gds layout/abut.py
+	$(PYTHON_EXE) layout/abut.py $< $@ --columns 4 --group 2
 
 # The whole search through d_cosim against the transistor macro, a corner at a time, each for
 # many CPU hours. STOP_US ends each run early at that simulated time, for a check that it runs.

@@ -389,7 +389,7 @@ The offset of the latch-type sense amplifier is 7.1 mV rms from the kit's mismat
 (A\ :sub:`VT` of 3.9 mV um for the NMOS pair) and the input pair's size, against 8.8 mV rms over
 40 amplifiers with their own mismatch draw at tt (model bench, row sense_offset_model). The
 model leaves out the latch's PMOS pair. The bit-line split at the sense instant is at least
-366 mV (column bench at ss), forty times the measured offset.
+351 mV (column bench at ss, extracted column), about forty times the measured offset.
 
 Area
 ----
@@ -400,25 +400,29 @@ Area
    * - item
      - area
      - basis
-   * - column (16 bitcells, precharge, write driver, sense amplifier, output latch)
-     - 1191 um\ :sup:`2`
-     - drawn, signoff's column.area_um2 (12.23 x 97.37 um)
+   * - column (16 bitcells, precharge, write driver, sense amplifier, output latch) with its strap
+     - 549 um\ :sup:`2`
+     - drawn, signoff's column.area_um2 (4.31 x 127.46 um: a 2.8 um tile, a 1.31 um strap and
+       0.2 um of well that overlaps the next tile)
    * - 16 columns
-     - 19,050 um\ :sup:`2`
-     - 16 drawn columns side by side
+     - 6,210 um\ :sup:`2`
+     - 16 drawn tiles at the bitcell pitch with a strap at each end and one in the middle
+       (48.7 x 127.5 um)
    * - row strip (decoder, word-line drivers, row latches, switches, detectors)
      - 1,110 um\ :sup:`2`
      - estimate, 24 um beside the 46.2 um array
    * - control corner and rail generator (OTA, bias, ladder, tap multiplexer)
-     - 2,800 um\ :sup:`2`
-     - estimate, 24 x 51 um below the row strip and 40 x 40 um for the rail's devices
+     - 3,500 um\ :sup:`2`
+     - estimate, 24 x 81 um beside the periphery and 40 x 40 um for the rail's devices
    * - decoupling of VRET, 12 pF MIM
      - none of its own
-     - placed over the columns between Metal5 and TopMetal1, which the column does not use
+     - 8,000 um\ :sup:`2` at 1.5 fF/um\ :sup:`2`, between Metal5 and TopMetal1, which the column
+       does not use: over the 16 columns and the row strip, and 700 um\ :sup:`2` of the control
+       corner
    * - macro
-     - about 23,000 um\ :sup:`2` (0.023 mm\ :sup:`2`)
+     - about 10,900 um\ :sup:`2` (0.011 mm\ :sup:`2`)
      - estimate from the rows above
 
-Only the column is drawn. Its periphery is 12.2 um wide against a bitcell pitch of 2.8 um, so
-the estimate uses the drawn column's width. A periphery at the bitcell pitch would bring the
-columns to about 16 x 2.8 um wide for the array and a shared periphery below it.
+Only the column is drawn. Its tile is 2.8 um wide, the bitcell pitch, and the columns abut
+without a gap, with a strap of ties and shared-net spines at each end of the array and after
+the eighth column (Column layout, section Abutment).

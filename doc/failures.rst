@@ -113,6 +113,40 @@ Sense window too short in the column testbench
    0.7 ns at ss, so dout never rose, while the schematic (with no wire) resolved in time. The
    macro keeps sae high until the clock falls, and the testbench now does the same.
 
+Column at the bitcell pitch
+---------------------------
+
+Figures in this section are from the drawn column and the four-column array: DRC and LVS
+through signoff, capacitance from the column's extraction, and split from the column testbench
+on the extracted netlist.
+
+Supply straps shorted by merged vias
+   The vss and vdda straps stepped down to their spines at the same height on adjacent lanes,
+   410 nm apart, which left 220 nm between the two Via3 squares. The extractor merged them, and
+   LVS found vdda and vss on one net with the substrate. The vdda strap now steps down one track
+   lower.
+
+Strap ties too small or too close to the well edge
+   The via stacks that take the ties up to the Metal3 straps had 0.29 x 0.2 um Metal2 pads
+   (M2.d), the vss strap ended 5 nm past its last Via2 (M3.c1), and the n-well ties reached to
+   0.21 um from the strap's right edge (NW.e). The pads are now 0.72 um long and end inside the
+   strap, the strap ends 0.145 um past the via, and the ties stop 0.31 um from the edge.
+
+Sense nodes coupled unequally
+   The first lane plan put saeb on the lane beside sl and din on the lane beside slb. saeb
+   coupled 7.3 fF into sl and almost nothing into slb, so its fall at the sense instant pulled
+   one side of the latch alone. The column still read correctly at every corner (341 mV split
+   at ss). The lanes are now symmetric about the centre: din runs between sl and slb, and saeb
+   runs on both outer lanes. saeb couples 7.1 fF into each and din 8.7 fF into each. The header
+   and foot, which had needed a lane, now reach the latch rows by Metal2 straight down.
+
+Array end cut from the column
+   The first four-column array failed pSD.a and pSD.k at its left end and NW.e at every n-well
+   tie there. A strap with no tile on its left kept 0.19 um slivers of the tile's implant
+   overhang, and its n-well ties stood 0.2 um from the well edge, which a tile on the left
+   otherwise extends. ``layout/abut.py`` now drops the slivers at such a strap, and the ties
+   start 0.25 um into the strap.
+
 Integration
 -----------
 
