@@ -38,7 +38,8 @@ TIE_RIGHT = 3800
 NTAP_OFFSET = 700
 VSS_X = 3370
 VDDA_X = 3780
-CONTROL_X = 2960
+VSS_SPINE_X = 2960
+CONTROL_X = 3370
 TIE_X = 3450
 
 # periphery rows in nm
@@ -267,14 +268,16 @@ def periphery_rows():
 
 # nets shared with the other columns run on full-width tracks and join on Metal4 in the strap;
 # wen is used in one row and needs no spine
-SHARED = {"vss": VSS_X, "vdda": VDDA_X, "vdd": VDDA_X, "preb": CONTROL_X, "sae": CONTROL_X, "wen": None}
+SHARED = {"vss": VSS_SPINE_X, "vdda": VDDA_X, "vdd": VDDA_X, "preb": CONTROL_X, "sae": CONTROL_X, "wen": None}
 
 # Metal4 lanes of the column's own nets, x in nm, symmetric about the centre; nets whose rows do
-# not overlap share a lane
-# sl and slb have din between them and saeb outside both, which runs twice so that its fall
-# couples into both alike
+# not overlap share a lane, and the outermost lanes only pass nets whose rows overlap no net of
+# the lanes next to them
+# sl and slb have din between them and saeb on both outermost lanes, so that its fall at the
+# sense instant couples into both alike and little into either
 LANE = {
-    "bl": (580,), "saeb": (580, 2220), "sout": (580,), "dout": (580,),
+    "saeb": (255, 2545),
+    "bl": (580,), "sout": (580,), "dout": (580,),
     "db": (990,), "sl": (990,), "qb": (990,),
     "din": (1400,),
     "slb": (1810,), "q": (1810,),
@@ -453,7 +456,7 @@ def build(layout):
     for net, x in (("bl", BIT_X), ("blb", BITB_X)):
         lane = LANE[net][0]
         box(METAL3, x - 100, entry_y - 100, x + 100, array_top - NMOS_Y + 145)
-        box(METAL3, min(x, lane) - 145, entry_y - 100, max(x, lane) + 145, entry_y + 100)
+        box(METAL3, min(x - 100, lane - 145), entry_y - 100, max(x + 100, lane + 145), entry_y + 100)
         draw.square(VIA3, lane, entry_y, 95)
         reach(net, entry_y)
     # the two straps step down at different heights: Magic merges vias up to 220 nm apart
@@ -462,6 +465,9 @@ def build(layout):
         box(METAL3, x - 100, y - 145, x + 100, array_top + 145)
         draw.square(VIA3, x, y, 95)
         reach(net, y)
+
+    # the vss spine runs on the strap's lane next to the tile, where it shields saeb from sae
+    box(METAL4, VSS_SPINE_X - 100, entry_y - 145, VSS_X + 100, entry_y + 145)
 
     rows = periphery_rows()
     drops, needs = plan_wiring(rows)
