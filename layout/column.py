@@ -36,10 +36,9 @@ STRAP_RIGHT = 4110
 TIE_LEFT = 3000
 TIE_RIGHT = 3800
 NTAP_OFFSET = 700
-VSS_X = 3370
-VDDA_X = 3780
-VSS_SPINE_X = 2960
-CONTROL_X = 3370
+VDD_X = 2960
+VDDA_X = 3370
+VSS_X = 3780
 TIE_X = 3450
 
 # periphery rows in nm
@@ -267,21 +266,23 @@ def periphery_rows():
 
 
 # nets shared with the other columns run on full-width tracks and join on Metal4 in the strap;
-# wen is used in one row and needs no spine
-SHARED = {"vss": VSS_SPINE_X, "vdda": VDDA_X, "vdd": VDDA_X, "preb": CONTROL_X, "sae": CONTROL_X, "wen": None}
+# preb drops between its two rows and wen is used in one row, so neither needs a spine
+# vdd takes the strap's lane next to the tile, where it keeps sae away from saeb, and the lane is
+# empty beside blb above the isolation row
+SHARED = {"vss": VSS_X, "vdda": VDDA_X, "vdd": VDD_X, "sae": VDDA_X, "preb": None, "wen": None}
 
 # Metal4 lanes of the column's own nets, x in nm, symmetric about the centre; nets whose rows do
-# not overlap share a lane, and the outermost lanes only pass nets whose rows overlap no net of
-# the lanes next to them
-# sl and slb have din between them and saeb on both outermost lanes, so that its fall at the
-# sense instant couples into both alike and little into either
+# not overlap share a lane
+# din changes at every clock edge, just after the precharge ends and leaves the bit lines and the
+# latch floating, so it runs alone on the centre lane, two lanes from sl and slb; saeb runs on both
+# outermost lanes so that its fall at the sense instant couples into sl and slb alike
 LANE = {
-    "saeb": (255, 2545),
-    "bl": (580,), "sout": (580,), "dout": (580,),
-    "db": (990,), "sl": (990,), "qb": (990,),
+    "bl": (255,), "saeb": (255, 2545), "sout": (255,), "dout": (255,),
+    "sl": (785,), "qb": (785,),
+    "db": (990,),
     "din": (1400,),
-    "slb": (1810,), "q": (1810,),
-    "blb": (2220,), "soutb": (2220,),
+    "slb": (2015,), "q": (2015,),
+    "blb": (2545,), "soutb": (2545,),
 }
 
 # column nets that leave at the bottom edge
@@ -345,7 +346,7 @@ def plan_wiring(rows):
     places = {}
     for index, row in enumerate(rows):
         for net, x in row.terminals():
-            if net not in SHARED:
+            if net not in SHARED or SHARED[net] is None:
                 places.setdefault(net, set()).add((index, x))
 
     drops = []
@@ -371,6 +372,8 @@ def plan_wiring(rows):
         groups = {}
         for place in where:
             groups.setdefault(find(place), set()).add(place[0])
+        if net in SHARED:
+            continue
         if net in LANE:
             for members in groups.values():
                 if not any(net in needs[index] for index in members):
@@ -466,8 +469,6 @@ def build(layout):
         draw.square(VIA3, x, y, 95)
         reach(net, y)
 
-    # the vss spine runs on the strap's lane next to the tile, where it shields saeb from sae
-    box(METAL4, VSS_SPINE_X - 100, entry_y - 145, VSS_X + 100, entry_y + 145)
 
     rows = periphery_rows()
     drops, needs = plan_wiring(rows)
