@@ -34,15 +34,18 @@ across the strap.
 
 In the strap, a substrate tie sits under every vss rail and an n-well tie in every band, 0.7 um
 below the band's centre so that the two row supplies of the band pass above it on Metal1. Each
-tie is stacked up to a vertical Metal3 strap (vss at x = 3.37 um, vdda at 3.78 um), because
-Metal2 is taken by the word lines crossing the strap.
+tie is stacked up to a vertical Metal3 strap (vdda at x = 3.37 um, vss at 3.78 um), because
+Metal2 is taken by the word lines crossing the strap. Below the array the strap carries three
+Metal4 spines: vdd at 2.96 um, from the isolation row down, vdda and then sae at 3.37 um, and vss
+at 3.78 um. The vdd lane, next to the tile, is empty beside blb above the isolation row and lies
+between saeb and sae below it.
 
 The periphery is 23 device rows, each with a channel of Metal3 tracks below it. A row holds at
 most one device on each side of the column centre (x = 1.4 um), so every device has its own
 diffusion between x = 0.11 and 1.25 um or 1.55 and 2.69 um. Source, gate and drain each drop on
 a Metal2 stub to a track. Where the same net has a contact at the same x in the next row, Metal2
 runs straight down from one contact to the other over the diffusion, and the net needs no track
-there. Nets that join rows further apart run on vertical Metal4 spines in five lanes that are
+there. Nets that join rows further apart run on vertical Metal4 spines in lanes that are
 symmetric about the centre.
 
 .. list-table::
@@ -50,21 +53,29 @@ symmetric about the centre.
 
    * - lane x (um)
      - nets, top to bottom
-   * - 0.58
+   * - 0.255
      - bl, saeb, sout, dout
+   * - 0.785
+     - sl, qb
    * - 0.99
-     - db, sl, qb
+     - db
    * - 1.40
      - din
-   * - 1.81
+   * - 2.015
      - slb, q
-   * - 2.22
+   * - 2.545
      - blb, saeb, soutb
 
-sl and slb have din (quiet during a read) between them and saeb outside both, which runs on two
-spines so that its fall at the sense instant couples into both alike. The latch pairs form a
-2 x 2 common centroid in each of their two rows (a b over b a). The column's own mirror twin and
-the same device of the neighbouring column flank every latch finger, so no dummy is drawn.
+din changes at every clock edge, just after the precharge has ended and left the bit lines and
+the latch floating, so it runs alone on the centre lane, 0.615 um from sl and slb on each side.
+saeb runs on both outermost lanes, so that its fall at the sense instant couples into sl and slb
+alike. preb needs no spine: its gate contacts in the precharge and equaliser rows stand one
+above the other and are joined by Metal2.
+
+Each latch pair is a 2 x 2 common centroid over two rows (a b over b a), with every device split
+into two fingers as in the 12.2 um periphery. Along the channel, every latch finger has the
+mirror twin of its own column on one side and the same finger of the neighbouring column on the
+other, so no dummy is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +132,8 @@ at least 0.105 um from the edges. din and dout leave at the bottom edge on their
 A strap sits at each end of the array and after every eighth column, so a 16-column macro is
 strap, 8 tiles, strap, 8 tiles, strap: 16 x 2.8 + 3 x 1.31 = 48.7 um. No N+ diffusion is then
 more than about 12 um from a substrate tie (LU.b allows 20 um). The strap joins the shared nets'
-tracks of all rows on its Metal4 spines (vss, vdd or vdda, and preb or sae), and its ties hold
-the wells and the substrate of the columns on both sides.
+tracks of all rows on its Metal4 spines (vss, vdd, and vdda or sae), and its ties hold the
+wells and the substrate of the columns on both sides.
 
 ``layout/abut.py`` cuts the drawn column into its tile and strap and abuts four columns with a
 strap at each end and between the pairs (``build/gds/column_array.gds``, built by ``make
@@ -173,13 +184,13 @@ Shared nets are counted over one column with its strap.
    * - bl
      - 8.9
      - 14.2
-     - 49.9
+     - 49.5
      - 22.7
      - Metal3 over the array (46.2 um), Metal4 spine through the top seven rows
    * - blb
      - 8.9
      - 15.5
-     - 49.9
+     - 49.5
      - 23.1
      - as bl
    * - wl0 to wl15
@@ -196,10 +207,10 @@ Shared nets are counted over one column with its strap.
      - Metal1 rail over the pull-ups of the row, across the tile and the strap
    * - preb
      - 1.7
-     - 5.2
+     - 11.2
      - 8.2
-     - 3.8
      -
+     - two tracks joined by Metal2 at the gates
    * - wen
      - 0.9
      - 2.6
@@ -272,7 +283,7 @@ SIGNOFF PASS.
    * - LVS of the array against cells/column_array.sp
      - match, 578 devices
    * - extraction (capacitance only)
-     - column.wiring_fF = 223.8 fF
+     - column.wiring_fF = 204.9 fF
    * - LU.b and wide-line spacing, ``layout/rules.py``
      - violations = 0 on the column and on the array (no line is wide enough for the wide-line
        rules)
@@ -289,22 +300,25 @@ models):
      - total (fF)
      - largest parts (fF)
    * - bl
-     - 13.4
-     - vss 3.7, blb 1.8
+     - 12.0
+     - vss 3.8, blb 1.7, preb 1.4
    * - blb
-     - 15.4
-     - vss 5.8, bl 1.8
+     - 15.3
+     - vdda 4.6, vss 2.4, preb 1.9, bl 1.7
    * - sl
-     - 29.4
-     - din 8.7, saeb 7.1, slb 5.7
+     - 23.1
+     - slb 6.2, saeb 4.5, din 4.5
    * - slb
-     - 28.4
-     - din 8.7, saeb 7.1, sl 5.7
+     - 22.2
+     - sl 6.2, saeb 4.6, din 4.5
    * - saeb
-     - 24.7
-     - slb 7.1, sl 7.1, vss 3.4
+     - 24.8
+     - vdd 9.5, slb 4.6, sl 4.5, vss 3.0, sae 1.3
+   * - din
+     - 20.1
+     - slb 4.5, sl 4.5, db 3.3
    * - sout, soutb
-     - 6.0, 6.5
+     - 5.5, 8.1
      -
 
 The project's row is the bit-line split at the 50% point of sae, on the extracted column, from
@@ -322,25 +336,29 @@ after each read (dout0, dout1).
      - split (mV, limit 100)
      - dout after the reads of 0 and 1
    * - tt
-     - 666
+     - 718
      - 0, 1.20 V
    * - ss (-20 C)
-     - 351
-     - 0, 1.08 V
-   * - ff
-     - 885
-     - 0, 1.32 V
-   * - sf
      - 383
      - 0, 1.08 V
+   * - ss at 85 C
+     - 373
+     - 0, 1.08 V
+   * - ff
+     - 929
+     - 0, 1.32 V
+   * - sf
+     - 419
+     - 0, 1.08 V
    * - fs
-     - 530
+     - 570
      - 0, 1.08 V
 
-All lines are from ``signoff run signoff/column.toml`` on the netlist that the run extracts.
-The 12.2 um wide periphery that this one replaced gave 699, 366, 918, 404 and 551 mV; the bit
-lines now carry 1.9 and 1.7 fF more wire, because their spines run down to the isolation row
-through the precharge and write rows.
+All lines are from ``signoff run char/column.toml``, which adds the crossings of the ranges to
+the column's configuration (the ss 85 C line is its ss_hot corner), on the netlist that the run
+extracts. The sign-off run of ``signoff/column.toml`` gave the same figures at the five corners.
+The 12.2 um wide periphery that this one replaced gave 699, 366, 357, 918, 404 and 551 mV,
+although the bit lines now carry 0.5 and 1.6 fF more wire.
 
 The macro with this extracted column (``signoff sim signoff/niadrowsy.toml BENCH --corner ss``):
 
@@ -354,14 +372,17 @@ The macro with this extracted column (``signoff sim signoff/niadrowsy.toml BENCH
    * - access_time, ss at -20 and 85 C (worse)
      - 5.0 ns
      - 3.329 ns
-     - ACCESS_NEW
+     - 3.460 ns (3.434 ns at 85 C)
    * - wake_time, ss
      - 8.0 ns
      - 7.139 ns
-     - WAKE_NEW
+     - 7.406 ns
 
 The figures for the wider periphery are from the results per corner (clean-clone CI run of
-commit a409fa2).
+commit a409fa2), and a run of the same wake command on that column gave 7.139 ns again. The
+macro's other blocks are schematics. The cold wake's read is still the slowest: its falling dout
+comes 3.59 ns after the clock edge against 3.46 ns in the later wakes, because din still couples
+4.5 fF into each of sl and slb.
 
 Schematic changes for the layout
 --------------------------------
@@ -381,3 +402,7 @@ tile's left edge.
 
 The latch fingers of a column next to a strap face the strap's tie on that side rather than
 another column's finger.
+
+At ss the macro with this column wakes in 7.41 ns and reads in 3.46 ns, 0.27 and 0.13 ns slower
+than with the 12.2 um periphery, mostly because din still reaches sl and slb. A Metal4 shield
+does not fit between them: a lane there would stand 0.2 um from both din and the sense node.

@@ -389,7 +389,7 @@ The offset of the latch-type sense amplifier is 7.1 mV rms from the kit's mismat
 (A\ :sub:`VT` of 3.9 mV um for the NMOS pair) and the input pair's size, against 8.8 mV rms over
 40 amplifiers with their own mismatch draw at tt (model bench, row sense_offset_model). The
 model leaves out the latch's PMOS pair. The bit-line split at the sense instant is at least
-351 mV (column bench at ss, extracted column), about forty times the measured offset.
+383 mV (column bench at ss, extracted column), forty times the measured offset.
 
 Area
 ----

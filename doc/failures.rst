@@ -147,6 +147,26 @@ Array end cut from the column
    otherwise extends. ``layout/abut.py`` now drops the slivers at such a strap, and the ties
    start 0.25 um into the strap.
 
+Cold wake slowed by din
+   With the first symmetric lanes (din on the centre lane between sl and slb, 410 nm from each)
+   the macro woke in 7.62 ns at ss against 7.14 ns with the 12.2 um periphery (limit 8.0 ns), and
+   read in 3.44 ns at ss -20 C against 3.33 ns (``signoff sim signoff/niadrowsy.toml wake`` and
+   ``access --corner ss``). Moving saeb to the outermost lanes changed neither (7.62 and 3.48 ns).
+   The wake deck, cut to 45 ns and run by hand with the column's inner nodes saved, showed the
+   cause in the cold wake. din falls 0.2 to 0.6 ns after the precharge has ended, while the bit
+   lines and the latch float, and it coupled 8.7 fF into each of sl and slb, which reach the bit
+   lines through the open isolation devices. Both bit lines fell from 1.12 to 0.92 V before the
+   word line rose, and the falling dout came 3.81 ns after the clock edge against 3.36 ns with the
+   wider periphery. din now runs alone on the centre lane with sl and slb two lanes away, and
+   couples 4.5 fF into each. The macro now wakes in 7.41 ns and reads in 3.46 ns at ss -20 C,
+   and the column's split at ss rose from 351 to 383 mV.
+
+Bit line loaded by the vss strap
+   Moving the vss strap to the strap's lane next to the tile, to shield saeb, put it 0.215 um from
+   blb over the whole array and raised blb from 15.4 to 23.0 fF against 13.4 fF on bl. The Metal3
+   straps stay at 3.37 and 3.78 um over the array, and the strap's lane next to the tile carries
+   only vdd, from the isolation row down.
+
 Integration
 -----------
 
