@@ -113,6 +113,60 @@ Sense window too short in the column testbench
    0.7 ns at ss, so dout never rose, while the schematic (with no wire) resolved in time. The
    macro keeps sae high until the clock falls, and the testbench now does the same.
 
+Column at the bitcell pitch
+---------------------------
+
+Figures in this section are from the drawn column and the four-column array: DRC and LVS
+through signoff, capacitance from the column's extraction, and split from the column testbench
+on the extracted netlist.
+
+Supply straps shorted by merged vias
+   The vss and vdda straps stepped down to their spines at the same height on adjacent lanes,
+   410 nm apart, which left 220 nm between the two Via3 squares. The extractor merged them, and
+   LVS found vdda and vss on one net with the substrate. The vdda strap now steps down one track
+   lower.
+
+Strap ties too small or too close to the well edge
+   The via stacks that take the ties up to the Metal3 straps had 0.29 x 0.2 um Metal2 pads
+   (M2.d), the vss strap ended 5 nm past its last Via2 (M3.c1), and the n-well ties reached to
+   0.21 um from the strap's right edge (NW.e). The pads are now 0.72 um long and end inside the
+   strap, the strap ends 0.145 um past the via, and the ties stop 0.31 um from the edge.
+
+Sense nodes coupled unequally
+   The first lane plan put saeb on the lane beside sl and din on the lane beside slb. saeb
+   coupled 7.3 fF into sl and almost nothing into slb, so its fall at the sense instant pulled
+   one side of the latch alone. The column still read correctly at every corner (341 mV split
+   at ss). The lanes are now symmetric about the centre: din runs between sl and slb, and saeb
+   runs on both outer lanes. saeb couples 7.1 fF into each and din 8.7 fF into each. The header
+   and foot, which had needed a lane, now reach the latch rows by Metal2 straight down.
+
+Array end cut from the column
+   The first four-column array failed pSD.a and pSD.k at its left end and NW.e at every n-well
+   tie there. A strap with no tile on its left kept 0.19 um slivers of the tile's implant
+   overhang, and its n-well ties stood 0.2 um from the well edge, which a tile on the left
+   otherwise extends. ``layout/abut.py`` now drops the slivers at such a strap, and the ties
+   start 0.25 um into the strap.
+
+Cold wake slowed by din
+   With the first symmetric lanes (din on the centre lane between sl and slb, 410 nm from each)
+   the macro woke in 7.62 ns at ss against 7.14 ns with the 12.2 um periphery (limit 8.0 ns), and
+   read in 3.44 ns at ss -20 C against 3.33 ns (``signoff sim signoff/niadrowsy.toml wake`` and
+   ``access --corner ss``). Moving saeb to the outermost lanes changed neither (7.62 and 3.48 ns).
+   The wake deck, cut to 45 ns and run by hand with the column's inner nodes saved, showed the
+   cause in the cold wake. din falls 0.2 to 0.6 ns after the precharge has ended, while the bit
+   lines and the latch float, and it coupled 8.7 fF into each of sl and slb, which reach the bit
+   lines through the open isolation devices. Both bit lines fell from 1.12 to 0.92 V before the
+   word line rose, and the falling dout came 3.81 ns after the clock edge against 3.36 ns with the
+   wider periphery. din now runs alone on the centre lane with sl and slb two lanes away, and
+   couples 4.5 fF into each. The macro now wakes in 7.41 ns and reads in 3.46 ns at ss -20 C,
+   and the column's split at ss rose from 351 to 383 mV.
+
+Bit line loaded by the vss strap
+   Moving the vss strap to the strap's lane next to the tile, to shield saeb, put it 0.215 um from
+   blb over the whole array and raised blb from 15.4 to 23.0 fF against 13.4 fF on bl. The Metal3
+   straps stay at 3.37 and 3.78 um over the array, and the strap's lane next to the tile carries
+   only vdd, from the isolation row down.
+
 Integration
 -----------
 
