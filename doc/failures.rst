@@ -329,6 +329,36 @@ Operating point in gmin stepping
    reports a failed source stepping or a transient operating point, so that no figure comes from
    such a run.
 
+   The cause was then traced on the function deck of commit 9ca3a4d at tt, with the extracted
+   column, whose operating point took 567 iterations and 182 CPU seconds (0.32 s an iteration)
+   in an op-only copy of the deck. The sg13_lv PSP model is compiled from Verilog-A that has no
+   voltage limiting (no ``$limit``), so plain Newton iterations take unbounded steps. After
+   about 20 of them a device returns values that are not finite, and KLU reports the matrix
+   singular at the first node it meets. The noise node of ``xcontrol.xnwe2`` is only where this
+   shows: with a local copy of the models set to ``swign=0``, which gives every noise node a
+   fixed conductance, the same message came after 21 iterations. Dynamic gmin stepping gets
+   past it because it restarts from 0 V with a conductance on every node. Six more attempts on
+   that deck failed:
+
+   - ``rshunt=1e12`` with ``itl1=1000`` and no gmin or source stepping did not converge in 1018
+     iterations, and the transient operating point that followed ended with NaN on every node.
+   - A ``.nodeset`` of 0 or VDD on the 1829 nodes that the converged solution puts within
+     20 mV of a rail, and the same values given as ``.ic``, left plain Newton failing within its
+     100 iterations. The logic is therefore not what stops it.
+   - A ``.nodeset`` of the rail generator's 137 nodes at their converged values failed likewise.
+     The remaining nodes are the stack nodes between off devices and the devices' own internal
+     nodes, whose tiny conductances turn a small current error into a step of volts.
+   - ``itl2=200`` made dynamic gmin stepping slower (stopped after 300 s).
+   - ``gminfactor=100`` made it slower too (stopped after 250 s).
+   - ngspice's fixed gmin stepping (``gminsteps=9``) starts from the failed Newton state rather
+     than from 0 V, met the singular matrix again at its first step and fell back to source
+     stepping.
+
+   Plain Newton iterations converge on this macro only from a guess close to the answer on
+   every node, such as a full ``.nodeset`` from the same deck and corner. A lasting fix needs
+   voltage limiting in the compiled MOS model or in the simulator, and neither belongs to the
+   project, so the operating point stays in dynamic gmin stepping.
+
 Start-up ramp stopped at ss
    With the repaired rail the code 15 ramp of the ``startup`` testbench stopped at 8.5 us at ss
    with 'timestep too small' at the vref node, while VRET, the pass gate and the OTA's nodes
