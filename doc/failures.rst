@@ -333,12 +333,13 @@ Operating point in gmin stepping
    column, whose operating point took 567 iterations and 182 CPU seconds (0.32 s an iteration)
    in an op-only copy of the deck. The sg13_lv PSP model is compiled from Verilog-A that has no
    voltage limiting (no ``$limit``), so plain Newton iterations take unbounded steps. After
-   about 20 of them a device returns values that are not finite, and KLU reports the matrix
-   singular at the first node it meets. The noise node of ``xcontrol.xnwe2`` is only where this
-   shows: with a local copy of the models set to ``swign=0``, which gives every noise node a
-   fixed conductance, the same message came after 21 iterations. Dynamic gmin stepping gets
-   past it because it restarts from 0 V with a conductance on every node. Six more attempts on
-   that deck failed:
+   about 20 of them KLU reports the matrix singular at the first node it meets. The noise node
+   of ``xcontrol.xnwe2`` is only where this shows: with a local copy of the models set to
+   ``swign=0``, which gives every noise node a fixed conductance, the same message came after
+   21 iterations. A lone sg13_lv NMOS converges from 0 V with any terminal at up to 100 V, so
+   the model is sound on its own, and the trouble is the macro's many nodes moving together.
+   Dynamic gmin stepping gets past it because it restarts from 0 V with a conductance on every
+   node. Six more attempts on that deck failed:
 
    - ``rshunt=1e12`` with ``itl1=1000`` and no gmin or source stepping did not converge in 1018
      iterations, and the transient operating point that followed ended with NaN on every node.
@@ -351,8 +352,8 @@ Operating point in gmin stepping
    - ``itl2=200`` made dynamic gmin stepping slower (stopped after 300 s).
    - ``gminfactor=100`` made it slower too (stopped after 250 s).
    - ngspice's fixed gmin stepping (``gminsteps=9``) starts from the failed Newton state rather
-     than from 0 V, met the singular matrix again at its first step and fell back to source
-     stepping.
+     than from 0 V. It met the singular matrix again at its first step, with 1 mS on every node,
+     and fell back to source stepping.
 
    Plain Newton iterations converge on this macro only from a guess close to the answer on
    every node, such as a full ``.nodeset`` from the same deck and corner. A lasting fix needs
