@@ -355,6 +355,13 @@ Operating point in gmin stepping
      than from 0 V. It met the singular matrix again at its first step, with 1 mS on every node,
      and fell back to source stepping.
 
+   One run showed what a close guess buys. A ``.nodeset`` of every node from tt, with the logic
+   levels written as 0 or VDD, did not let plain Newton converge at ss either, but ngspice's
+   transient operating point, which follows by default, then finished from that state and the
+   operating point cost 61 CPU seconds against 274 s by gmin stepping. Every state held, yet
+   VRET was 1 mV and the compensation node 7 mV short of the gmin-stepped solution, and the
+   guess is again a stored solution for one deck.
+
    Plain Newton iterations converge on this macro only from a guess close to the answer on
    every node, such as a full ``.nodeset`` from the same deck and corner. A lasting fix needs
    voltage limiting in the compiled MOS model or in the simulator, and neither belongs to the

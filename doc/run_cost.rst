@@ -230,5 +230,13 @@ minutes of operating point together, and the function testbench's 45 cycles cost
 minutes a corner. Cutting further needs an operating point that ngspice finds without gmin
 stepping, or fewer corners for the long testbenches, which the specification's rows set.
 
+The operating point was examined again at commit 9ca3a4d (Design failures, section
+Testbenches, Operating point in gmin stepping). No setting of ngspice or of the decks found it
+without gmin stepping on the whole macro, so no testbench changed and the table stands. The
+runs of that commit, with the same command and the drawn column extracted, took 1118 CPU
+seconds for function at tt and 1349 s at ss (errors 0 and modes_errors 0 at both), and 662 s
+for wake at ss (wake_ns 7.139). The operating point of the function testbench at tt took 567
+iterations and 182 CPU seconds of these.
+
 Each testbench's ``minutes`` in ``signoff/niadrowsy.toml`` is two to four times its single run
 time, because the run beside seven others on 8 cores takes about twice as long as alone.
