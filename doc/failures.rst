@@ -339,7 +339,7 @@ Operating point in gmin stepping
    21 iterations. A lone sg13_lv NMOS converges from 0 V with any terminal at up to 100 V, so
    the model is sound on its own, and the trouble is the macro's many nodes moving together.
    Dynamic gmin stepping gets past it because it restarts from 0 V with a conductance on every
-   node. Six more attempts on that deck failed:
+   node. Seven more attempts on that deck failed:
 
    - ``rshunt=1e12`` with ``itl1=1000`` and no gmin or source stepping did not converge in 1018
      iterations, and the transient operating point that followed ended with NaN on every node.
@@ -354,6 +354,10 @@ Operating point in gmin stepping
    - ngspice's fixed gmin stepping (``gminsteps=9``) starts from the failed Newton state rather
      than from 0 V. It met the singular matrix again at its first step, with 1 mS on every node,
      and fell back to source stepping.
+   - ngspice's transient operating point straight from the set initial conditions, with the
+     steps it uses by default (``optran 0 0 0 100n 10u 0``), stopped within 117 iterations
+     with a singular matrix at ``xdetect2.chg``, as every transient operating point from a
+     state far from the answer did in these runs.
 
    One run showed what a close guess buys. A ``.nodeset`` of every node from tt, with the logic
    levels written as 0 or VDD, did not let plain Newton converge at ss either, but ngspice's
