@@ -345,7 +345,8 @@ Operating point in gmin stepping
      iterations, and the transient operating point that followed ended with NaN on every node.
    - A ``.nodeset`` of 0 or VDD on the 1829 nodes that the converged solution puts within
      20 mV of a rail, and the same values given as ``.ic``, left plain Newton failing within its
-     100 iterations. The logic is therefore not what stops it.
+     100 iterations. The logic is therefore not what stops it. Held by ``.ic`` through gmin
+     stepping, the same nodes cut it only from 567 to 510 iterations.
    - A ``.nodeset`` of the rail generator's 137 nodes at their converged values failed likewise.
      The remaining nodes are the stack nodes between off devices and the devices' own internal
      nodes, whose tiny conductances turn a small current error into a step of volts.
