@@ -336,10 +336,10 @@ Operating point in gmin stepping
    about 20 of them KLU reports the matrix singular at the first node it meets. The noise node
    of ``xcontrol.xnwe2`` is only where this shows: with a local copy of the models set to
    ``swign=0``, which gives every noise node a fixed conductance, the same message came after
-   21 iterations. A lone sg13_lv NMOS converges from 0 V with any terminal at up to 100 V, so
-   the model is sound on its own, and the trouble is the macro's many nodes moving together.
-   Dynamic gmin stepping gets past it because it restarts from 0 V with a conductance on every
-   node. Seven more attempts on that deck failed:
+   21 iterations. A lone sg13_lv NMOS converges from 0 V with its gate and drain at up to
+   100 V, so the model is sound on its own, and the trouble is the macro's many nodes moving
+   together. Dynamic gmin stepping gets past it because it restarts from 0 V with a conductance
+   on every node. The attempts that followed on that deck all failed:
 
    - ``rshunt=1e12`` with ``itl1=1000`` and no gmin or source stepping did not converge in 1018
      iterations, and the transient operating point that followed ended with NaN on every node.
@@ -350,15 +350,15 @@ Operating point in gmin stepping
    - A ``.nodeset`` of the rail generator's 137 nodes at their converged values failed likewise.
      The remaining nodes are the stack nodes between off devices and the devices' own internal
      nodes, whose tiny conductances turn a small current error into a step of volts.
-   - ``itl2=200`` made dynamic gmin stepping slower (stopped after 300 s).
-   - ``gminfactor=100`` made it slower too (stopped after 250 s).
+   - ``itl2=200`` and ``gminfactor=100`` had not finished dynamic gmin stepping after 300 s and
+     250 s, against 194 s for the default. The machine was shared, so neither figure is exact.
    - ngspice's fixed gmin stepping (``gminsteps=9``) starts from the failed Newton state rather
      than from 0 V. It met the singular matrix again at its first step, with 1 mS on every node,
      and fell back to source stepping.
    - ngspice's transient operating point straight from the set initial conditions, with the
      steps it uses by default (``optran 0 0 0 100n 10u 0``), stopped within 117 iterations
-     with a singular matrix at ``xdetect2.chg``, as every transient operating point from a
-     state far from the answer did in these runs.
+     with a singular matrix at ``xdetect2.chg``. Started from the 1829 logic nodes as a
+     ``.nodeset`` as well, it ran on but had not finished after 8 CPU minutes.
 
    One run showed what a close guess buys. A ``.nodeset`` of every node from tt, with the logic
    levels written as 0 or VDD, did not let plain Newton converge at ss either, but ngspice's
