@@ -45,7 +45,7 @@ def macro_deck():
         blocks.header(),
         f".include {ROOT}/cells/niadrowsy_core.sp",
         DRIVER, supplies(core=True), dut(core=True), s.sources(),
-        initial_state("xdut", drowsy=ALL_ROWS, code=0, pins=s.first_levels()),
+        initial_state("xdut", drowsy=ALL_ROWS, code=0),
         f".tran 20p {s.time:.4e} 0 10n",
         ".control",
         wrap("save " + " ".join(probes)),

@@ -65,7 +65,7 @@ def retention_deck(codes, inverse, settle, vdd=None, temp=None):
         f".include {ROOT}/cells/niadrowsy_core.sp",
         f".include {ROOT}/cells/niadrowsy.sp",
         DRIVER, supplies(core=False), dut(core=False), s.sources(),
-        initial_state(words=words, code=codes[0], pins=s.first_levels()),
+        initial_state(words=words, code=codes[0]),
         f".tran 20p {s.time:.4e} 0 10n",
         ".control",
         wrap("save " + " ".join(probes)),

@@ -94,7 +94,7 @@ def deck(stop, vdd, step=MAX_STEP):
         "",
         "* The code pins sit at 0 in the operating point, since the bridges start from 0, and",
         "* rise within the first 0.3 ns while every row is awake.",
-        initial_state(pins={pin: 0 for pin in PINS}),
+        initial_state(),
         f".tran 20p {stop:.4e} 0 {step:g}",
         ".control",
         "set num_threads=1",

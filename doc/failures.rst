@@ -372,6 +372,18 @@ Operating point in gmin stepping
    voltage limiting in the compiled MOS model or in the simulator, and neither belongs to the
    project, so the operating point stays in dynamic gmin stepping.
 
+   Most of each iteration, though, was spent on the initial conditions themselves. ngspice pins
+   every ``.ic`` node by a pass over all nodes of the circuit (16,096 equations with the devices'
+   internal nodes) in every operating-point iteration, and the decks held 945 nodes: both sides
+   of every loop, the logic around them and the pins. An iteration took 0.32 s with them and
+   0.04 s with none (539 iterations and 23 s, but with every cell and output latch then at its
+   metastable point). Holding the same 1829 logic nodes in addition made it 0.72 s. The decks
+   now hold one node of each storage loop (the cells' q, the output latches' q, the registers'
+   master and slave, the row latches) and the bit lines only where they float, 346 nodes on the
+   function testbench. The rest has a single answer once the loops are set. The op-only copy
+   of the function deck at tt then took 557 iterations and 90 CPU seconds, against 567 and
+   182 s, with every node within 0.001 mV of the earlier solution (Run cost, section Settings).
+
 Start-up ramp stopped at ss
    With the repaired rail the code 15 ramp of the ``startup`` testbench stopped at 8.5 us at ss
    with 'timestep too small' at the vref node, while VRET, the pass gate and the OTA's nodes

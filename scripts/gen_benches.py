@@ -105,7 +105,7 @@ def function_bench():
 
     probes = [f"v(xdut.xcore.vv{row})" for row in (0, 8)] + ["v(xdut.xcore.vv1)", "v(xdut.xcore.vv2)",
                                                            "v(xdut.xcore.wl1)", "v(xdut.xcore.wl2)"]
-    state = initial_state(pins=s.first_levels())
+    state = initial_state()
     write("function", deck("function testbench", s, s.time, probes, state), s, probes=probes)
 
 
@@ -118,7 +118,7 @@ def access_bench():
         s.read(row, expect=words[row])
     s.idle(10e-9)
     probes = ["v(clk)"]
-    state = initial_state(words=words, pins=s.first_levels())
+    state = initial_state(words=words)
     write("access", deck("access testbench", s, s.time, probes, state, tmax="50p"), s, probes=probes)
 
 
@@ -173,8 +173,7 @@ def wake_bench():
     ])
     probes = ["v(clk)", "v(dr5)", "v(wake_ready)"] + [f"v(xdut.xcore.vv{row})" for row in range(ROWS)]
     words = {5: word, 6: other}
-    state = initial_state(words=words, drowsy=ALL_ROWS, code=0, dout=other, bit_lines="0",
-                          pins=s.first_levels())
+    state = initial_state(words=words, drowsy=ALL_ROWS, code=0, dout=other, bit_lines="0")
     text = deck("wake testbench", s, s.time, probes, state, tester=tester)
     text = text.replace("xd_clk s_clk clk vdd 0 bench_driver", "xd_clk s_clk_tester clk vdd 0 bench_driver")
     write("wake", text, s, row=5, word=word, probes=probes)
@@ -193,7 +192,7 @@ def leakage_bench():
         s.idle(300e-9)
         windows.append({"code": code, "start": s.time - 100e-9, "stop": s.time})
     probes = ["i(vvdda)", "i(vmeter)"]
-    state = initial_state("xdut", pins=s.first_levels())
+    state = initial_state("xdut")
     write("leakage", deck("leakage testbench", s, s.time, probes, state, core=True), s,
           probes=probes, active={"start": 200e-9, "stop": 300e-9}, windows=windows)
 
@@ -208,7 +207,7 @@ def drowsy_current_bench():
     s.idle(1.0e-6)
     windows.append({"code": 0, "start": s.time - 200e-9, "stop": s.time})
     probes = ["i(vvdd)", "i(vvdda)"]
-    state = initial_state("xdut", pins=s.first_levels())
+    state = initial_state("xdut")
     write("drowsy_current", deck("drowsy supply current testbench", s, s.time, probes, state, core=True), s,
           probes=probes, windows=windows)
 

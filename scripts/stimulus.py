@@ -60,9 +60,6 @@ class Schedule:
         step and a held node must not see a long one."""
         self.paced.append((self.time, self.time + seconds, step))
 
-    def first_levels(self):
-        return {pin: points[0][1] for pin, points in self.levels.items()}
-
     def cycle(self, row, word=None, write=False, expect=None):
         """One access: inputs change at the start, clk rises half a period later."""
         self.set_bus("a", 4, row)
@@ -159,62 +156,42 @@ def column_node(prefix, column, path):
     return f"{prefix}.xcol{column}.{path.replace('.', '_')}"
 
 
-def initial_state(prefix="xdut.xcore", words=None, drowsy=0, code=15, dout=0, bit_lines="{vdd}",
-                  pins=None):
-    """Initial conditions that hold every storage loop of the macro and the logic around it
-    at a set state through the operating point, so that its Newton iterations start near the
-    answer and no latch rests metastable. The rail and the row supplies are left to the
-    operating point.
+def initial_state(prefix="xdut.xcore", words=None, drowsy=0, code=15, dout=0, bit_lines="{vdd}"):
+    """Initial conditions that hold one node of every storage loop that holds at time 0 (clk
+    low) at a set state through the operating point, so that no latch rests metastable. The
+    open latches follow their inputs, and every other net, the rail and the row supplies
+    included, is left to the operating point, which has a single answer once the loops are set.
 
     words maps a row to its stored word (other rows hold a checkerboard), drowsy is the mask of
-    rows that start from the rail, pins the logic levels of the input pins at time 0.
+    rows that start from the rail. bit_lines other than VDD hold the bit lines, which float
+    while every row is drowsy.
     """
     words = {row: default_word(row) for row in range(ROWS)} | dict(words or {})
     vret = f"{level(code):.4f}"
     high, low = "{vdd}", "0"
 
-    def pair(first, second, one, value=high):
-        return f"v({first})={value if one else low} v({second})={low if one else value}"
-
+    # ngspice pins each .ic node by a pass over every node of the circuit in every
+    # operating-point iteration, so the complement of each loop is left free. With 945 held
+    # nodes an iteration on the whole macro took 0.32 s, against 0.04 s with none.
     lines = ["* initial state"]
     for row in range(ROWS):
         asleep = (drowsy >> row) & 1
         supply = vret if asleep else high
 
-        # switch: header on and VRET switch off while awake
-        switch = f"{prefix}.xswitch{row}"
-        lines.append(f".ic v({switch}.sleepb)={low if asleep else high} "
-                     + pair(f"{switch}.hdrg", f"{switch}.retg", asleep))
-        lines.append(".ic " + pair(f"{switch}.hdra", f"{switch}.hdrsense", not asleep) + " "
-                     + pair(f"{switch}.reta", f"{switch}.retsense", asleep))
-
-        # detector, the row's sleep and enable latches, its word line
-        detect = f"{prefix}.xdetect{row}"
-        control = f"{prefix}.xcontrol"
-        lines.append(".ic " + pair(f"{detect}.low", f"{detect}.rc", asleep))
-        lines.append(".ic " + pair(f"{control}.xls{row}.l", f"{control}.xls{row}.lb", asleep) + " "
-                     + pair(f"{control}.xle{row}.l", f"{control}.xle{row}.lb", not asleep))
-        lines.append(f".ic v({prefix}.xdecoder.xrow{row}.sel)={high} v({prefix}.wl{row})=0")
-
         # cells
         for column in range(COLUMNS):
-            lines.append(".ic " + pair(column_node(prefix, column, f"xc{row}.q"),
-                                       column_node(prefix, column, f"xc{row}.qb"), (words[row] >> column) & 1, supply))
+            one = (words[row] >> column) & 1
+            lines.append(f".ic v({column_node(prefix, column, f'xc{row}.q')})={supply if one else low}")
 
-    # bit lines and output latches
+    # output latches, and the bit lines where they float
     for column in range(COLUMNS):
         node = f"{prefix}.xcol{column}"
-        lines.append(f".ic v({node}.bl)={bit_lines} v({node}.blb)={bit_lines} "
-                     + pair(column_node(prefix, column, "xol.q"), column_node(prefix, column, "xol.qb"),
-                            (dout >> column) & 1))
+        held = f"v({column_node(prefix, column, 'xol.q')})={high if (dout >> column) & 1 else low}"
+        if bit_lines != high:
+            held += f" v({node}.bl)={bit_lines} v({node}.blb)={bit_lines}"
+        lines.append(".ic " + held)
 
-    # input registers: master open with its input at 0, slave holding 0
+    # input registers: the slave holds 0 while clk is low, the open master follows its pin
     registers = [f"xra{bit}" for bit in range(4)] + [f"xrd{bit}" for bit in range(COLUMNS)] + ["xrwe"]
-    for register in registers:
-        node = f"{prefix}.xcontrol.{register}"
-        lines.append(".ic " + pair(f"{node}.m", f"{node}.mb", 0) + " " + pair(f"{node}.s", f"{node}.sb", 0))
-
-    # input pins at their first level
-    if pins:
-        lines.append(wrap(".ic " + " ".join(f"v({pin})={high if value else low}" for pin, value in pins.items())))
+    lines.append(wrap(".ic " + " ".join(f"v({prefix}.xcontrol.{register}.s)={low}" for register in registers)))
     return "\n".join(lines)
