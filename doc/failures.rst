@@ -378,11 +378,25 @@ Operating point in gmin stepping
    of every loop, the logic around them and the pins. An iteration took 0.32 s with them and
    0.04 s with none (539 iterations and 23 s, but with every cell and output latch then at its
    metastable point). Holding the same 1829 logic nodes in addition made it 0.72 s. The decks
-   now hold one node of each storage loop (the cells' q, the output latches' q, the registers'
-   master and slave, the row latches) and the bit lines only where they float, 346 nodes on the
-   function testbench. The rest has a single answer once the loops are set. The op-only copy
-   of the function deck at tt then took 557 iterations and 90 CPU seconds, against 567 and
-   182 s, with every node within 0.001 mV of the earlier solution (Run cost, section Settings).
+   now hold one node of each loop that holds at time 0, while clk is low (the cells' q, the
+   output latches' q and the registers' slaves), and the bit lines only where they float, 275
+   nodes on the function testbench. The open latches follow their inputs, and the rest has a
+   single answer once the loops are set. The op-only copy of the function deck at tt then took
+   539 iterations and 65 CPU seconds, against 567 and 182 s, with every node within
+   0.001 mV of the earlier solution (Run cost, section Settings).
+
+   A first cut that still held the registers' masters and the row latches, at the values the
+   old decks gave them, pulled the address pins a0 and a2 of the wake testbench to 0.96 V at
+   time 0: the masters are open while clk is low and their pins start at 1 there, so the held
+   0 fought the pin's driver once the pins were no longer held as well. The old decks had the
+   same conflict between two held nodes, hidden at time 0, so open latches are now not held at
+   all. The wake testbench's operating point at ss now differs from the old one in those two
+   masters and in the complements of the 128 high cells of drowsy rows, which the old deck held
+   at 250.0 mV and which settle at 249.1 mV. The read after the first wake moved from 7.139 to
+   7.145 ns, while the wakes at codes 0 and 15, wake_ready and the row supplies moved by 0.1 ps
+   or less. With those complements held at 250.0 mV again, the read matched the old run
+   within 0.08 ps, so the move comes from the cells' start. The settled 249.1 mV is the state
+   that a long full drowsy leaves, and it is kept.
 
 Start-up ramp stopped at ss
    With the repaired rail the code 15 ramp of the ``startup`` testbench stopped at 8.5 us at ss

@@ -3,12 +3,12 @@ Run cost
 
 The whole macro holds about 2,600 sg13_lv transistors, PSP models loaded through OSDI, and the
 drawn column's extracted capacitors. ngspice spends nearly all of its time evaluating the
-transistors. A transient iteration costs about 38 ms of CPU with KLU, because devices whose
-terminals did not move are bypassed, and an operating-point iteration about 0.38 s. A clock cycle
-of the function testbench takes about 110 accepted time points, 4.4 iterations each, or about
-20 CPU seconds, and every macro run first pays an operating point of 2 to 5 CPU minutes, which
-ngspice reaches only by gmin stepping (Design failures, section Testbenches). A quiet interval
-costs almost nothing once the maximum step is long.
+transistors. A transient iteration costs about 38 ms of CPU with KLU, and an operating-point
+iteration about 0.12 s, most of it spent pinning the nodes held by initial conditions. A clock
+cycle of the function testbench takes about 110 accepted time points, 4.4 iterations each, or
+about 20 CPU seconds, and every macro run first pays an operating point of one to two CPU
+minutes, which ngspice reaches only by gmin stepping (Design failures, section Testbenches). A
+quiet interval costs almost nothing once the maximum step is long.
 
 Settings
 --------
@@ -39,6 +39,11 @@ Settings
      - every macro deck
      - operating point at tt from 816 to 251 iterations on the schematic column; no node moves
        at the first time point
+   * - one node held of each loop that holds at time 0, the rest left to the operating point
+     - every macro deck
+     - an operating-point iteration from 0.32 to 0.12 s, since ngspice pins each held node by
+       a pass over all 16,096 equations; the function testbench's operating point at tt from
+       567 iterations and 182 CPU s to 539 and 65 s, every node within 0.001 mV
    * - data and drowsy states by initial conditions
      - access, wake, trim holds, leakage, drowsy_current
      - access_ns and drowsy_current unchanged; the leakage ratio moved because the earlier state
@@ -225,18 +230,49 @@ macro's rows 2434 s and the three planted faults 384 s. With about 370 CPU minut
 the run is bound by the sum of its CPU time, not by its longest testbench. The item stands in
 ``signoff/pending`` as ``run_cost``.
 
-The remaining cost is in clock cycles and operating points: 24 macro runs pay about 80 CPU
-minutes of operating point together, and the function testbench's 45 cycles cost about 15 CPU
-minutes a corner. Cutting further needs an operating point that ngspice finds without gmin
-stepping, or fewer corners for the long testbenches, which the specification's rows set.
+The remaining cost is in clock cycles and operating points: 24 macro runs paid about 80 CPU
+minutes of operating point together while both sides of every loop were held, about a third of
+that now, and the function testbench's 45 cycles cost about 15 CPU minutes a corner. Cutting
+further needs an operating point that ngspice finds without gmin stepping, or fewer corners for
+the long testbenches, which the specification's rows set.
 
 The operating point was examined again at commit 9ca3a4d (Design failures, section
 Testbenches, Operating point in gmin stepping). No setting of ngspice or of the decks found it
-without gmin stepping on the whole macro, so no testbench changed and the table stands. The
-runs of that commit, with the same command and the drawn column extracted, took 1118 CPU
-seconds for function at tt and 1349 s at ss (errors 0 and modes_errors 0 at both), and 662 s
-for wake at ss (wake_ns 7.139). The operating point of the function testbench at tt took 567
-iterations and 182 CPU seconds of these.
+without gmin stepping, but most of its time was the pinning of held nodes, and the decks now
+hold fewer. The runs below use the same command with the drawn column extracted. Before is
+commit 9ca3a4d, after is this change. The machine was shared with other simulations, which
+moves CPU times by 10% or more between runs of the same deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - testbench and corner
+     - before (CPU s)
+     - after (CPU s)
+     - figures, before and after
+   * - function, tt
+     - 1118
+     - 918
+     - errors 0 and modes_errors 0; every dout and probe waveform unchanged (0.000 ps, 0.000 mV)
+   * - function, ss
+     - 1349
+     - 1031
+     - errors 0 and modes_errors 0; every node of the operating point within 0.05 mV, every
+       waveform edge within 0.001 ps
+   * - wake, ss
+     - 662
+     - 438
+     - wake_ns 7.139 before and 7.145 after, the read after the first wake, whose drowsy cells
+       now start at their settled level (Design failures, section Testbenches); the wakes at
+       codes 0 and 15 within 0.1 ps, wake_ready within 0.03 ps, every row supply's edge within
+       0.01 ps
+   * - leakage, ff
+     - 335
+     - 189 (with 346 held nodes, before the open latches were freed)
+     - ratio_pct 36.41 and every code's ratio unchanged
+
+The earlier table stands for the other testbenches until they are run again.
 
 Each testbench's ``minutes`` in ``signoff/niadrowsy.toml`` is two to four times its single run
 time, because the run beside seven others on 8 cores takes about twice as long as alone.
