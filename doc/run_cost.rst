@@ -269,8 +269,12 @@ moves CPU times by 10% or more between runs of the same deck.
        0.01 ps
    * - leakage, ff
      - 335
-     - 189 (with 346 held nodes, before the open latches were freed)
+     - 171
      - ratio_pct 36.41 and every code's ratio unchanged
+   * - drowsy_current, tt
+     - not run
+     - 110
+     - idd_ua 7.833, as in the clean-clone CI run of commit a409fa2
 
 The earlier table stands for the other testbenches until they are run again.
 
