@@ -275,6 +275,10 @@ moves CPU times by 10% or more between runs of the same deck.
      - not run
      - 110
      - idd_ua 7.833, as in the clean-clone CI run of commit a409fa2
+   * - access, ss at -20 and 85 C
+     - not run
+     - 648 (both temperatures, run side by side)
+     - access_ns 3.3285 and 3.3126, as 3.329 and 3.313 in the earlier table
 
 The earlier table stands for the other testbenches until they are run again.
 
