@@ -383,6 +383,75 @@ Operating point in gmin stepping
    reports a failed source stepping or a transient operating point, so that no figure comes from
    such a run.
 
+   The cause was then traced on the function deck of commit 9ca3a4d at tt, with the extracted
+   column, whose operating point took 567 iterations and 182 CPU seconds (0.32 s an iteration)
+   in an op-only copy of the deck. The sg13_lv PSP model is compiled from Verilog-A that has no
+   voltage limiting (no ``$limit``), so plain Newton iterations take unbounded steps. After
+   about 20 of them KLU reports the matrix singular at the first node it meets. The noise node
+   of ``xcontrol.xnwe2`` is only where this shows: with a local copy of the models set to
+   ``swign=0``, which gives every noise node a fixed conductance, the same message came after
+   21 iterations. A lone sg13_lv NMOS converges from 0 V with its gate and drain at up to
+   100 V, so the model is sound on its own, and the trouble is the macro's many nodes moving
+   together. Dynamic gmin stepping gets past it because it restarts from 0 V with a conductance
+   on every node. The attempts that followed on that deck all failed:
+
+   - ``rshunt=1e12`` with ``itl1=1000`` and no gmin or source stepping did not converge in 1018
+     iterations, and the transient operating point that followed ended with NaN on every node.
+   - A ``.nodeset`` of 0 or VDD on the 1829 nodes that the converged solution puts within
+     20 mV of a rail, and the same values given as ``.ic``, left plain Newton failing within its
+     100 iterations. The logic is therefore not what stops it. Held by ``.ic`` through gmin
+     stepping, the same nodes cut it only from 567 to 510 iterations.
+   - A ``.nodeset`` of the rail generator's 137 nodes at their converged values failed likewise.
+     The remaining nodes are the stack nodes between off devices and the devices' own internal
+     nodes, whose tiny conductances turn a small current error into a step of volts.
+   - ``itl2=200`` and ``gminfactor=100`` had not finished dynamic gmin stepping after 300 s and
+     250 s, against 194 s for the default. The machine was shared, so neither figure is exact.
+   - ngspice's fixed gmin stepping (``gminsteps=9``) starts from the failed Newton state rather
+     than from 0 V. It met the singular matrix again at its first step, with 1 mS on every node,
+     and fell back to source stepping.
+   - ngspice's transient operating point straight from the set initial conditions, with the
+     steps it uses by default (``optran 0 0 0 100n 10u 0``), stopped within 117 iterations
+     with a singular matrix at ``xdetect2.chg``. Started from the 1829 logic nodes as a
+     ``.nodeset`` as well, it ran on but had not finished after 8 CPU minutes.
+
+   One run showed what a close guess buys. A ``.nodeset`` of every node from tt, with the logic
+   levels written as 0 or VDD, did not let plain Newton converge at ss either, but ngspice's
+   transient operating point, which follows by default, then finished from that state and the
+   operating point cost 61 CPU seconds against 274 s by gmin stepping. Every state held, yet
+   VRET was 1 mV and the compensation node 7 mV short of the gmin-stepped solution, and the
+   guess is again a stored solution for one deck.
+
+   Plain Newton iterations converge on this macro only from a guess close to the answer on
+   every node, such as a full ``.nodeset`` from the same deck and corner. A lasting fix needs
+   voltage limiting in the compiled MOS model or in the simulator, and neither belongs to the
+   project, so the operating point stays in dynamic gmin stepping.
+
+   Most of each iteration, though, was spent on the initial conditions themselves. ngspice pins
+   every ``.ic`` node by a pass over all nodes of the circuit (16,096 equations with the devices'
+   internal nodes) in every operating-point iteration, and the decks held 945 nodes: both sides
+   of every loop, the logic around them and the pins. An iteration took 0.32 s with them and
+   0.04 s with none (539 iterations and 23 s, but with every cell and output latch then at its
+   metastable point). Holding the same 1829 logic nodes in addition made it 0.72 s. The decks
+   now hold one node of each loop that holds at time 0, while clk is low (the cells' q, the
+   output latches' q and the registers' slaves), and the bit lines only where they float, 275
+   nodes on the function testbench. The open latches follow their inputs, and the rest has a
+   single answer once the loops are set. The op-only copy of the function deck at tt then took
+   539 iterations and 65 CPU seconds, against 567 and 182 s, with every node within
+   0.001 mV of the earlier solution (Run cost, section Settings).
+
+   A first cut that still held the registers' masters and the row latches, at the values the
+   old decks gave them, pulled the address pins a0 and a2 of the wake testbench to 0.96 V at
+   time 0: the masters are open while clk is low and their pins start at 1 there, so the held
+   0 fought the pin's driver once the pins were no longer held as well. The old decks had the
+   same conflict between two held nodes, hidden at time 0, so open latches are now not held at
+   all. The wake testbench's operating point at ss now differs from the old one in those two
+   masters and in the complements of the 128 high cells of drowsy rows, which the old deck held
+   at 250.0 mV and which settle at 249.1 mV. The read after the first wake moved from 7.139 to
+   7.145 ns, while the wakes at codes 0 and 15, wake_ready and the row supplies moved by 0.1 ps
+   or less. With those complements held at 250.0 mV again, the read matched the old run
+   within 0.08 ps, so the move comes from the cells' start. The settled 249.1 mV is the state
+   that a long full drowsy leaves, and it is kept.
+
 Start-up ramp stopped at ss
    With the repaired rail the code 15 ramp of the ``startup`` testbench stopped at 8.5 us at ss
    with 'timestep too small' at the vref node, while VRET, the pass gate and the OTA's nodes
