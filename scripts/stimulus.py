@@ -178,10 +178,14 @@ def initial_state(prefix="xdut.xcore", words=None, drowsy=0, code=15, dout=0, bi
         asleep = (drowsy >> row) & 1
         supply = vret if asleep else high
 
-        # cells
+        # cells; a drowsy cell's high node is held as well, at the rail's level, as the testbenches'
+        # figures were taken with it there and it settles 1 mV lower when left free
         for column in range(COLUMNS):
             one = (words[row] >> column) & 1
-            lines.append(f".ic v({column_node(prefix, column, f'xc{row}.q')})={supply if one else low}")
+            held = f"v({column_node(prefix, column, f'xc{row}.q')})={supply if one else low}"
+            if asleep:
+                held += f" v({column_node(prefix, column, f'xc{row}.qb')})={low if one else supply}"
+            lines.append(".ic " + held)
 
     # output latches, and the bit lines where they float
     for column in range(COLUMNS):
