@@ -209,7 +209,7 @@ The guard band is 9 codes, the worst over the corners of the sum of three parts,
 programs the same band into every die. The model bench prints the parts at each corner and the
 row guard_band_covers holds the band that every die gets against them.
 
-.. list-table:: Guard band parts in codes (model bench on schematic blocks, CI run of commit a409fa2)
+.. list-table:: Guard band parts in codes (model bench on schematic blocks, CI run of commit b81ff0e)
    :header-rows: 1
 
    * - corner
@@ -270,7 +270,7 @@ The tester part is the rise of the model's lowest retaining code from the tester
 (1.20 V, 25 C) to the worst of 1.08 V and 1.32 V at -20 C and 85 C, for the same process. Only
 fs moves, from code 1 to code 2 at 1.32 V and either temperature.
 The model bench recomputes the aging and tester parts at every corner in CI, from block runs at
-that corner, and gave the table above in the CI run of commit a409fa2. The shifts quoted here
+that corner, and gave the table above in the CI run of commit b81ff0e. The shifts quoted here
 come from ``signoff sim scripts/guard_parts.toml guard_parts --corner tt,ss,ff,sf,fs -j 3``,
 which prints the figures behind the parts.
 
@@ -278,13 +278,13 @@ The trim is made at the tester's condition, 1.20 V and 25 C. In the trim testben
 that the search picks there is held, checkerboard and inverse for 1 us each, on the transistor
 macro at the supply and temperature of the range at which the model retains worst for that
 process (row trim_shift). At fs this is 1.32 V and 85 C, at the other corners the corner's own
-condition. In the CI run of commit a409fa2 the search picked code 9 at tt, ss, ff and sf and
+condition. In the CI run of commit b81ff0e the search picked code 9 at tt, ss, ff and sf and
 code 10 at fs, at the tester's condition and at the corner's own alike, and both patterns held
 with no error at that code, at the worst condition and at the lowest retaining code (0, and 1
 at fs).
 
 The band falls by one code at some corners for a lifetime under ten years, because the aging
-part grows as t\ :sup:`1/6` (model bench, CI run of commit a409fa2).
+part grows as t\ :sup:`1/6` (model bench, CI run of commit b81ff0e).
 
 .. image:: plots/guard_vs_lifetime.png
 
@@ -318,23 +318,31 @@ retaining code from 0 to 15, a weak bit in either state, a failure at code 15, a
 overflows, a wake time-out, words that read back X or Z, and a reset in the middle of a search.
 
 The whole search can also run through d_cosim against the transistor macro (``make
-trim-cosim``), outside CI. Two runs at tt have been made, both cut short by ``STOP_US`` (schematic
-macro with the extracted column, guard band 9). The first 0.4 us, the 16 writes of the
-checkerboard and the entry into drowsy, took 16.1 CPU minutes with the operating point. The first
-3.5 us (``make trim-cosim COSIM_CORNERS=tt STOP_US=3.5``) took 61.6 CPU minutes. In that time the
-search wrote the checkerboard, held it in drowsy at code 15 for the settling time and the dwell,
-woke the array, read all 16 words back and went on to write the inverse, which it does only when
-every word read back right. The cells of rows 0 and 1 held the inverse at 3.5 us, as the search
-had just written it. A whole search at tt, 32 holds to code 0 or about 107 us, would take about
-30 CPU hours at that rate, so no whole search has been run and no picked code can yet be set
-beside the trim testbench's.
+trim-cosim``), outside CI, on the schematic macro with the extracted column and a guard band
+of 9. No whole search has finished at any corner. At the cost measured so far one search to
+code 0, 32 holds or about 107 us, takes about 17 CPU hours a corner.
+
+Five runs, one a corner, were started side by side at the lowest priority on a shared 8-core
+machine with the column as drawn before its periphery was narrowed to the bitcell pitch, and
+were stopped after 2.1 hours (about 7,040 CPU seconds each) to restart them on the present
+column. Every corner had held the checkerboard and its inverse at code 15 and the checkerboard
+at code 14, and read each back whole, so the search stepped down as it does only when every word
+reads right. tt, sf, ff and fs had reached 12.2 to 13.2 us and ss 10.2 us, in the inverse's hold
+at code 14. Each hold took 15 ns (three tester cycles) from the falling drowsy bits to the first
+read.
+
+Before those runs the tester clock was changed (Design failures, section Trim logic). Its pulse
+edges had set breakpoints that cost 26 time points a quiet tester cycle, and a sample of the
+clock inside the bridge's unknown band counted as two rising edges. The runs on the present
+column and their state at the time of this datasheet are given in the run-cost record of
+make trim-cosim below.
 
 Results per corner
 ------------------
 
 The rows of the specification and of the project, with their limits and the worst figure at
 each corner, are in the results table (Results per corner, ``doc/results.rst``), typed out by
-``scripts/results_table.py`` from the values of the clean-clone CI run of commit a409fa2, which
+``scripts/results_table.py`` from the values of the clean-clone CI run of commit b81ff0e, which
 ended SIGNOFF PASS for the macro and for the drawn column.
 
 Drowsy current and leakage against code
@@ -342,10 +350,10 @@ Drowsy current and leakage against code
 
 The drowsy array current rises with the code, because vvdd rises. The model's current, fitted
 to block runs of one column and one row switch at the same corner, is compared with the
-transistor macro at every code at tt (row model_leakage_agreement): 2.93 to 4.22 nA against
-2.76 to 3.92 nA, 11.5% apart at worst (code 4). The ratio of the drowsy to the active array
-current at ff, 85 C is the leakage testbench's figure for each code, 36.4% at worst (code 15).
-Both are from the CI run of commit a409fa2.
+transistor macro at every code at tt (row model_leakage_agreement): 3.10 to 4.39 nA against
+2.89 to 3.97 nA, 14.3% apart at worst (code 4). The ratio of the drowsy to the active array
+current at ff, 85 C is the leakage testbench's figure for each code, 37.6% at worst (code 15).
+Both are from the CI run of commit b81ff0e, with the column drawn at the bitcell pitch.
 
 .. image:: plots/leakage_vs_code.png
 
@@ -358,7 +366,7 @@ Hold SNM against code
 
 The nominal cell's hold SNM at each code's vvdd, fresh and after ten years of BTI at 1.32 V
 and 85 C (model, from the half-cell butterflies with the threshold shifts applied as gate
-offsets, CI run of commit a409fa2). At the shipped code 9 the nominal cell keeps 129.6 mV fresh
+offsets, CI run of commit b81ff0e). At the shipped code 9 the nominal cell keeps 129.6 mV fresh
 and 110.6 mV aged at fs, the lowest of the five corners. The hold_snm row judges 40 mismatch
 samples at ss and ff at the shipped code: the worst cell held 149.2 mV at ss and 119.8 mV at
 ff, fresh.
@@ -369,16 +377,16 @@ Critical charge
 A double-exponential current pulse (20 ps rise, 200 ps fall) drawn from the high node of a cell
 in a row held by its switch and the rail generator flips the cell at 1.000 fC at the shipped
 code 9 and at 0.289 fC at the lowest retaining code 0, a ratio of 3.47 (trim testbench at tt,
-schematic row, CI run of commit a409fa2).
+schematic row, CI run of commit b81ff0e).
 
 .. image:: plots/snm_vs_code.png
 
 Access time against corner
 --------------------------
 
-The slow corner's figures (3.33 ns at -20 C, 3.31 ns at 85 C) are from the CI run of commit
-a409fa2. The others are from ``signoff sim char/macro.toml access --corner tt,ff,sf,fs``
-(commit 6486257): 1.93 ns at tt, 1.33 ns at ff, 2.53 ns at sf and 2.48 ns at fs.
+The slow corner's figures (3.46 ns at -20 C, 3.43 ns at 85 C) are from the CI run of commit
+b81ff0e. The others are from ``signoff sim char/macro.toml access --corner tt,ff,sf,fs``
+(commit b81ff0e): 2.01 ns at tt, 1.38 ns at ff, 2.62 ns at sf and 2.58 ns at fs.
 
 .. image:: plots/access_vs_corner.png
 

@@ -449,8 +449,9 @@ Operating point in gmin stepping
    at 250.0 mV and which settle at 249.1 mV. The read after the first wake moved from 7.139 to
    7.145 ns, while the wakes at codes 0 and 15, wake_ready and the row supplies moved by 0.1 ps
    or less. With those complements held at 250.0 mV again, the read matched the old run
-   within 0.08 ps, so the move comes from the cells' start. The settled 249.1 mV is the state
-   that a long full drowsy leaves, and it is kept.
+   within 0.08 ps, so the move comes from the cells' start. A saving may move no edge by more
+   than 1 ps, so the decks hold both nodes of every cell in a drowsy row again (128 more nodes
+   in the wake testbench).
 
 Start-up ramp stopped at ss
    With the repaired rail the code 15 ramp of the ``startup`` testbench stopped at 8.5 us at ss

@@ -264,9 +264,10 @@ moves CPU times by 10% or more between runs of the same deck.
      - 662
      - 438
      - wake_ns 7.139 before and 7.145 after, the read after the first wake, whose drowsy cells
-       now start at their settled level (Design failures, section Testbenches); the wakes at
-       codes 0 and 15 within 0.1 ps, wake_ready within 0.03 ps, every row supply's edge within
-       0.01 ps
+       then started from their settled high level; with both nodes of each drowsy cell held, as
+       the decks now do, that read is within 0.08 ps of the old run (Design failures, section
+       Testbenches); the wakes at codes 0 and 15 within 0.1 ps, wake_ready within 0.03 ps, every
+       row supply's edge within 0.01 ps
    * - leakage, ff
      - 335
      - 171

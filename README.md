@@ -25,7 +25,7 @@ data but the lowest that keeps hold margin after ten years of BTI.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit a409fa2 (`bash .ci/run`, 2858 s on
+Every figure below is from the clean-clone CI run of commit b81ff0e (`bash .ci/run`, 2523 s on
 8 cores), which ended SIGNOFF PASS for the macro (`signoff/niadrowsy.toml`) and for the drawn
 column (`signoff/column.toml`). Each row gives its worst figure at each corner it is run at.
 hold_snm is the worst of 40 mismatch samples, access_time the worse of -20 and 85 C. The
@@ -37,17 +37,17 @@ from its schematic. The table is typed out by `scripts/results_table.py`, as is
 |---|---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | bits | 0 |  |  |  |  | macro, extracted column |
 | function | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
-| access_time | at most 5 | ns |  | 3.329 |  |  |  | macro, extracted column |
-| wake_time | at most 8 | ns | 4.449 | 7.139 | 3.276 | 5.42 | 5.841 | macro, extracted column |
+| access_time | at most 5 | ns |  | 3.46 |  |  |  | macro, extracted column |
+| wake_time | at most 8 | ns | 4.563 | 7.4 | 3.339 | 5.585 | 5.985 | macro, extracted column |
 | retention_checkerboard | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
 | retention_inverse | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
 | hold_snm | at least 60 | mV |  | 149.2 | 119.8 |  |  | schematic |
-| drowsy_leakage_ratio | at most 45 | % |  |  | 36.41 |  |  | macro, extracted column |
-| drowsy_supply_current | at most 12 | uA | 7.833 |  |  |  |  | macro, extracted column |
+| drowsy_leakage_ratio | at most 45 | % |  |  | 37.64 |  |  | macro, extracted column |
+| drowsy_supply_current | at most 12 | uA | 7.835 |  |  |  |  | macro, extracted column |
 | qcrit_ratio (stretch) | at least 1.5 |  | 3.465 |  |  |  |  | schematic row of cells, switch and rail |
 | rail_phase_margin | at least 50 | deg | 79.45 | 80.72 | 76.88 | 79.91 | 78.27 | schematic |
 | rail_startup | at most 20 | us | 11.71 | 12.55 | 10.97 | 11.87 | 11.33 | schematic |
-| model_leakage_agreement | at most 25 | % | 11.47 |  |  |  |  | model against the macro |
+| model_leakage_agreement | at most 25 | % | 14.32 |  |  |  |  | model against the macro |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | RTL in Icarus |
 | flow_setup_slow | at least 0 | ns | 1.426 |  |  |  |  | routed trim logic |
@@ -65,8 +65,9 @@ from its schematic. The table is typed out by `scripts/results_table.py`, as is
 | sense_offset_model | at most 25 | % | 19.49 |  |  |  |  | model against schematic block runs |
 | switch_drop | at most 10 | mV |  | 0.206 |  |  | 0.1214 | schematic |
 
-The drawn column alone (`signoff/column.toml`, extracted) gave DRC 0, an LVS match and a
-bit-line split of 366 mV at ss (row bitline_split, at least 100 mV) in the same run, and all
+The drawn column alone (`signoff/column.toml`, extracted) gave DRC 0 and an LVS match, for
+the column and for four columns abutted at the 2.8 um bitcell pitch with their straps, and a
+bit-line split of 383 mV at ss (row bitline_split, at least 100 mV) in the same run, and all
 four planted faults were caught: the Miller capacitor past the nulling resistor
 (rail_phase_margin), the pull-down's drain area without its unit (hold_snm at ff), the lowest
 retaining code off by one in the search (logic_bench) and the missing well tie in the layout
@@ -78,9 +79,9 @@ the guard band and its parts, and the curves against code and corner. The tester
 in `doc/tester_procedure.rst`. The crossings of the supply, temperature and process ranges are
 in `doc/crossings.rst`, and the cost of each run in `doc/run_cost.rst`.
 
-What is not done is listed with its reason in `signoff/pending`: the whole trim search through
-d_cosim has not been run at any corner, the drawn column's periphery is wider than the bitcell
-pitch, and CI takes about 48 minutes on 8 cores against an aim of 30.
+What is not done is listed with its reason in `signoff/pending`: no whole trim search through
+d_cosim has yet finished at any corner, and CI takes about 42 minutes on 8 cores against an aim
+of 30.
 
 ## Use
 
@@ -97,7 +98,7 @@ The tests of the project's own measurement code run with
 and the whole sign-off, as CI runs it, with `make signoff` or `bash .ci/run`.
 
 The whole trim search through d_cosim against the transistor macro runs outside CI, one corner
-after another, each for about 30 CPU hours (its first 3.5 us at tt took 61.6 CPU minutes):
+after another, each for about 17 CPU hours:
 
     make trim-cosim
 
