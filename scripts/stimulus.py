@@ -163,8 +163,8 @@ def initial_state(prefix="xdut.xcore", words=None, drowsy=0, code=15, dout=0, bi
     included, is left to the operating point, which has a single answer once the loops are set.
 
     words maps a row to its stored word (other rows hold a checkerboard), drowsy is the mask of
-    rows that start from the rail. bit_lines other than VDD hold the bit lines, which float
-    while every row is drowsy.
+    rows that start from the rail. The bit lines float while every row is drowsy, and are held
+    then at bit_lines (their precharged level unless given), or wherever bit_lines is given.
     """
     words = {row: default_word(row) for row in range(ROWS)} | dict(words or {})
     vret = f"{level(code):.4f}"
@@ -191,7 +191,7 @@ def initial_state(prefix="xdut.xcore", words=None, drowsy=0, code=15, dout=0, bi
     for column in range(COLUMNS):
         node = f"{prefix}.xcol{column}"
         held = f"v({column_node(prefix, column, 'xol.q')})={high if (dout >> column) & 1 else low}"
-        if bit_lines != high:
+        if bit_lines != high or drowsy == (1 << ROWS) - 1:
             held += f" v({node}.bl)={bit_lines} v({node}.blb)={bit_lines}"
         lines.append(".ic " + held)
 
