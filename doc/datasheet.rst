@@ -319,8 +319,10 @@ overflows, a wake time-out, words that read back X or Z, and a reset in the midd
 
 The whole search can also run through d_cosim against the transistor macro (``make
 trim-cosim``), outside CI, on the schematic macro with the extracted column and a guard band
-of 9. No whole search has finished at any corner. At the cost measured so far one search to
-code 0, 32 holds or about 107 us, takes about 17 CPU hours a corner.
+of 9. No whole search has finished at any corner. One pattern at one code, its writes, settling,
+dwell, wake and reads over 3.35 us, costs about 40 CPU minutes, so a search to code 0, 32 holds
+or about 107 us, takes about 20 CPU hours a corner. The search writes each step to
+``progress.txt`` in its run folder as it goes.
 
 Five runs, one a corner, were started side by side at the lowest priority on a shared 8-core
 machine with the column as drawn before its periphery was narrowed to the bitcell pitch, and
@@ -331,11 +333,14 @@ reads right. tt, sf, ff and fs had reached 12.2 to 13.2 us and ss 10.2 us, in th
 at code 14. Each hold took 15 ns (three tester cycles) from the falling drowsy bits to the first
 read.
 
+Five runs on commit b81ff0e (``signoff sim char/cosim.toml trim_cosim --corner C -j 1``, one a
+corner, side by side) had each used about 42 CPU minutes when this datasheet was written. Every
+corner had held the checkerboard at code 15 and read all 16 words back, at 3.36 us, and had
+begun to write the inverse. The runs were left going.
+
 Before those runs the tester clock was changed (Design failures, section Trim logic). Its pulse
 edges had set breakpoints that cost 26 time points a quiet tester cycle, and a sample of the
-clock inside the bridge's unknown band counted as two rising edges. The runs on the present
-column and their state at the time of this datasheet are given in the run-cost record of
-make trim-cosim below.
+clock inside the bridge's unknown band counted as two rising edges.
 
 Results per corner
 ------------------
@@ -353,7 +358,11 @@ to block runs of one column and one row switch at the same corner, is compared w
 transistor macro at every code at tt (row model_leakage_agreement): 3.10 to 4.39 nA against
 2.89 to 3.97 nA, 14.3% apart at worst (code 4). The ratio of the drowsy to the active array
 current at ff, 85 C is the leakage testbench's figure for each code, 37.6% at worst (code 15).
-Both are from the CI run of commit b81ff0e, with the column drawn at the bitcell pitch.
+Both are from the CI run of commit b81ff0e, with the column drawn at the bitcell pitch. That
+run's model bench left the floating bit lines to the operating point (Design failures, section
+Testbenches). With them held at their precharged level, as the testbench now does, the macro
+draws 2.90 to 4.03 nA and the worst difference is 12.2% (code 4), from ``signoff sim
+signoff/niadrowsy.toml model --corner tt`` on commit e604253.
 
 .. image:: plots/leakage_vs_code.png
 

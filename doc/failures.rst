@@ -453,6 +453,16 @@ Operating point in gmin stepping
    than 1 ps, so the decks hold both nodes of every cell in a drowsy row again (128 more nodes
    in the wake testbench).
 
+Floating bit lines left to the operating point
+   With one node held a loop, the model bench's macro run, which starts with every row drowsy and
+   the precharge off, no longer held the bit lines. The operating point then put them at the
+   level that their leakage alone sets, far below the precharged VDD that a real entry leaves
+   for microseconds, and the macro's drowsy current rose by 1.5 to 6% at every code
+   (leak_error_pct 10.19 against 11.47 at tt on the earlier column). The bit lines are now held
+   at their precharged level whenever every row starts drowsy. On the earlier column the run
+   then gave 11.47% again, every code within 0.03% except code 0 (2.800 against 2.755 nA, the
+   first window after the start).
+
 Start-up ramp stopped at ss
    With the repaired rail the code 15 ramp of the ``startup`` testbench stopped at 8.5 us at ss
    with 'timestep too small' at the vref node, while VRET, the pass gate and the OTA's nodes

@@ -281,7 +281,25 @@ moves CPU times by 10% or more between runs of the same deck.
      - 648 (both temperatures, run side by side)
      - access_ns 3.3285 and 3.3126, as 3.329 and 3.313 in the earlier table
 
-The earlier table stands for the other testbenches until they are run again.
+Two more were measured after the column was redrawn at the bitcell pitch (commit b81ff0e,
+the same command): trim at fs took 677 CPU seconds against 1212 (20.2 minutes) before, with
+code 10, lowest code 1 and 0 errors in every hold as before, and model at tt 733 s against 660
+(11.0 minutes). Its leak_error_pct of 14.32 against 11.47 came partly from the bit lines, which
+that deck no longer held while every row starts drowsy (Design failures, section Testbenches).
+With them held again (commit e604253) the model bench at tt took 839 CPU seconds and gave 12.21% on the present
+column, and 11.47% on the earlier one as before. The earlier table stands for the other
+testbenches until they are run again.
+
+With these figures the whole of CI costs an estimated 290 CPU minutes (function about 82, trim
+about 50, wake about 37, rail testbenches about 37, model 24, hold_snm and its planted fault 24,
+the rail's planted fault 14, access 11 and the rest under 10), summed from the runs above and
+not measured as a whole. The clean-clone CI run of commit b81ff0e took 2523 s (42.0 minutes) on
+8 cores, of which the macro's rows took 2038 s and the three planted faults 446 s. That is over
+the 30-minute aim and the 200-minute budget, and it stays listed as ``run_cost`` in
+``signoff/pending``. Three ways to avoid the operating point's gmin stepping and several more are
+recorded with their figures (Design failures, section Testbenches); none found it by plain
+Newton iterations on the whole macro. The rest is the clock cycles of the function, wake and
+trim testbenches at the corners that the specification's rows set.
 
 Each testbench's ``minutes`` in ``signoff/niadrowsy.toml`` is two to four times its single run
 time, because the run beside seven others on 8 cores takes about twice as long as alone.

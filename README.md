@@ -65,6 +65,11 @@ from its schematic. The table is typed out by `scripts/results_table.py`, as is
 | sense_offset_model | at most 25 | % | 19.49 |  |  |  |  | model against schematic block runs |
 | switch_drop | at most 10 | mV |  | 0.206 |  |  | 0.1214 | schematic |
 
+The model bench of that run left the floating bit lines of its all-drowsy macro run to the
+operating point. The testbench now holds them at their precharged level, and
+model_leakage_agreement is then 12.21% at tt (`signoff sim signoff/niadrowsy.toml model --corner
+tt` on commit e604253).
+
 The drawn column alone (`signoff/column.toml`, extracted) gave DRC 0 and an LVS match, for
 the column and for four columns abutted at the 2.8 um bitcell pitch with their straps, and a
 bit-line split of 383 mV at ss (row bitline_split, at least 100 mV) in the same run, and all
@@ -98,7 +103,7 @@ The tests of the project's own measurement code run with
 and the whole sign-off, as CI runs it, with `make signoff` or `bash .ci/run`.
 
 The whole trim search through d_cosim against the transistor macro runs outside CI, one corner
-after another, each for about 17 CPU hours:
+after another, each for about 20 CPU hours:
 
     make trim-cosim
 
