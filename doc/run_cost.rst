@@ -286,9 +286,9 @@ the same command): trim at fs took 677 CPU seconds against 1212 (20.2 minutes) b
 code 10, lowest code 1 and 0 errors in every hold as before, and model at tt 733 s against 660
 (11.0 minutes). Its leak_error_pct of 14.32 against 11.47 came partly from the bit lines, which
 that deck no longer held while every row starts drowsy (Design failures, section Testbenches).
-With them held again (commit e604253) the model bench at tt took 839 CPU seconds and gave 12.21% on the present
-column, and 11.47% on the earlier one as before. The earlier table stands for the other
-testbenches until they are run again.
+With them held again (commit e604253) the model bench at tt took 839 CPU seconds and gave
+12.21% on the present column, and 11.47% on the earlier one as before. The earlier table stands
+for the other testbenches until they are run again.
 
 With these figures the whole of CI costs an estimated 290 CPU minutes (function about 82, trim
 about 50, wake about 37, rail testbenches about 37, model 24, hold_snm and its planted fault 24,
