@@ -9,9 +9,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 from model import aging, blocks, butterfly, guard, leakage, offset, readback, waveform  # noqa: E402
-from stimulus import DRIVER, ROWS, Schedule, dut, initial_state, supplies, wrap  # noqa: E402
+from stimulus import ALL_ROWS, DRIVER, ROWS, Schedule, dut, initial_state, supplies, wrap  # noqa: E402
 
-ALL_ROWS = (1 << ROWS) - 1
 HOLD = 2e-6
 # a step up at the low codes leaves the cells' high nodes behind their supply for microseconds
 LOW_CODES_HOLD = 4e-6

@@ -3,11 +3,10 @@
 import json
 import pathlib
 
-from stimulus import COLUMNS, DRIVER, HOLD_TIME, ROWS, Schedule, dut, initial_state, supplies, wrap
+from stimulus import ALL_ROWS, COLUMNS, DRIVER, HOLD_TIME, ROWS, Schedule, dut, initial_state, supplies, wrap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-ALL_ROWS = (1 << ROWS) - 1
 
 
 def pattern(row):

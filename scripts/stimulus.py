@@ -2,6 +2,7 @@
 import json
 
 ROWS = COLUMNS = 16
+ALL_ROWS = (1 << ROWS) - 1
 PERIOD = 10e-9
 EDGE = 100e-12
 # drowsy bits may change this long after the rising clock edge without touching that access
@@ -191,7 +192,7 @@ def initial_state(prefix="xdut.xcore", words=None, drowsy=0, code=15, dout=0, bi
     for column in range(COLUMNS):
         node = f"{prefix}.xcol{column}"
         held = f"v({column_node(prefix, column, 'xol.q')})={high if (dout >> column) & 1 else low}"
-        if bit_lines != high or drowsy == (1 << ROWS) - 1:
+        if bit_lines != high or drowsy == ALL_ROWS:
             held += f" v({node}.bl)={bit_lines} v({node}.blb)={bit_lines}"
         lines.append(".ic " + held)
 
