@@ -2,6 +2,7 @@
 """Figures of the macro benches from the waveforms that each run writes."""
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -10,6 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from model import readback, waveform  # noqa: E402
 
 WIDTH = 16
+SETTLED_PCT = 5.0
 
 
 def load(bench):
@@ -34,6 +36,17 @@ def function(waves, expect, vdd):
         raise ValueError("the expectations list no function reads or no modes reads")
     print(f"errors = {readback.read_errors(waves, main, vdd)}")
     print(f"modes_errors = {readback.read_errors(waves, modes, vdd)}")
+
+    # a row being read rises above vdd at each word-line edge
+    supplies = [name for name in expect.get("probes", []) if re.fullmatch(r"v\(.*\.vv\d+\)", name)]
+    if not supplies:
+        raise ValueError("the expectations list no row supply among the probes")
+    peaks = np.array([np.max(waves[name]) for name in supplies])
+    if not np.all(np.isfinite(peaks)):
+        raise ValueError("a row supply holds a value that is not a number")
+    peak = float(peaks.max())
+    print(f"vvdd_peak_mv = {peak * 1e3:.2f}")
+    print(f"vvdd_overshoot_mv = {(peak - vdd) * 1e3:.2f}")
 
 
 def access(waves, expect, vdd):
@@ -106,20 +119,57 @@ def wake(waves, expect, vdd):
     print(f"wake_ns = {max(times.values()) * 1e9:.4f}")
 
 
+def settling(time, current, start, stop):
+    """Change of a current from the first half of a window to the second, in % of its mean."""
+    middle = (start + stop) / 2
+    first = waveform.mean(time, current, start, middle)
+    second = waveform.mean(time, current, middle, stop)
+    if first + second <= 0:
+        raise ValueError(f"no current drawn between {start:g} and {stop:g} s")
+    return 200.0 * abs(second - first) / (first + second)
+
+
 def leakage(waves, expect, vdd):
+    """Drowsy array current, from VDD through the array supply and from the rail, against the
+    whole array at VDD, each code once its window has settled. The awake rows' VRET switches
+    leak from their row supplies into the rail, and that current counts in the active array
+    current, as the architecture counts the row supplies through both switches.
+
+    After each step up the rail sits a few millivolts high and drifts down while the array's
+    leakage discharges it, so part of that leakage comes from the array's own capacitance and
+    not through the meter. The drift across each window is printed to show that part."""
     time = waves["time"]
-    array = -waves["i(vvdda)"]
-    rail = waves["i(vmeter)"]
-    active = waveform.mean(time, array, expect["active"]["start"], expect["active"]["stop"])
+    from_vdd = -waves["i(vvdda)"]
+    from_rail = waves["i(vmeter)"]
+    rail = waves["v(vret_arr)"]
+    total = from_vdd + from_rail
+    start, stop = expect["active"]["start"], expect["active"]["stop"]
+    active = waveform.mean(time, from_vdd, start, stop)
     if active <= 0:
         raise ValueError("the active array draws no current")
+
+    settle = {"active": settling(time, from_vdd, start, stop)}
+    for entry in expect["windows"]:
+        settle[f"code{entry['code']}"] = settling(time, total, entry["start"], entry["stop"])
+    for name, value in settle.items():
+        print(f"settle_{name}_pct = {value:.3f}")
+    unsettled = [name for name, value in settle.items() if value >= SETTLED_PCT]
+    if unsettled:
+        raise ValueError(f"not settled to {SETTLED_PCT:g}% across the window: {', '.join(unsettled)}")
+
     worst = 0.0
     for entry in expect["windows"]:
-        from_vdd = waveform.mean(time, array, entry["start"], entry["stop"])
-        from_rail = waveform.mean(time, rail, entry["start"], entry["stop"])
-        ratio = 100.0 * (from_vdd + from_rail) / active
-        print(f"ratio_code{entry['code']}_pct = {ratio:.3f}")
+        code = entry["code"]
+        drowsy_vdd = waveform.mean(time, from_vdd, entry["start"], entry["stop"])
+        drowsy_rail = waveform.mean(time, from_rail, entry["start"], entry["stop"])
+        ratio = 100.0 * (drowsy_vdd + drowsy_rail) / active
+        print(f"vdd_code{code}_ua = {drowsy_vdd * 1e6:.5f}")
+        print(f"rail_code{code}_ua = {drowsy_rail * 1e6:.5f}")
+        print(f"ratio_code{code}_pct = {ratio:.3f}")
+        before, after = readback.sample(time, rail, [entry["start"], entry["stop"]])
+        print(f"vret_drift_code{code}_mv = {(after - before) * 1e3:.3f}")
         worst = max(worst, ratio)
+    print(f"switch_leak_ua = {-waveform.mean(time, from_rail, start, stop) * 1e6:.5f}")
     print(f"active_ua = {active * 1e6:.4f}")
     print(f"ratio_pct = {worst:.3f}")
 

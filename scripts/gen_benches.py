@@ -9,6 +9,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 
+LEAKAGE_HOLD = 1.0e-6
+LEAKAGE_WINDOW = 200e-9
+LEAKAGE_GAP = 20e-9
+LEAKAGE_WAKE = 1.3e-6
+
+
 def pattern(row):
     rotated = ((0x5A3C << row) | (0x5A3C >> (16 - row))) & 0xFFFF
     return rotated ^ (0x0F0F if row % 2 else 0x0000)
@@ -102,8 +108,7 @@ def function_bench():
         s.read(row, expect=word)
     s.idle(10e-9)
 
-    probes = [f"v(xdut.xcore.vv{row})" for row in (0, 8)] + ["v(xdut.xcore.vv1)", "v(xdut.xcore.vv2)",
-                                                           "v(xdut.xcore.wl1)", "v(xdut.xcore.wl2)"]
+    probes = [f"v(xdut.xcore.vv{row})" for row in range(ROWS)] + ["v(xdut.xcore.wl1)", "v(xdut.xcore.wl2)"]
     state = initial_state()
     write("function", deck("function testbench", s, s.time, probes, state), s, probes=probes)
 
@@ -179,21 +184,33 @@ def wake_bench():
 
 
 def leakage_bench():
-    s = Schedule(code=15)
-    s.idle(300e-9)
-    s.mark("active")
+    """Every row drowsy from set states at code 0, the code stepped up to 15, then every row awake
+    at code 15. A step up lets the pass device charge the rows through their switches at once,
+    where a step down waits for the array's own leakage to bring the row supplies down."""
+    s = Schedule(code=0)
     s.set_drowsy(ALL_ROWS)
     windows = []
-    s.idle(600e-9)
-    windows.append({"code": 15, "start": s.time - 100e-9, "stop": s.time})
-    for code in range(14, -1, -1):
-        s.set_code(code)
-        s.idle(300e-9)
-        windows.append({"code": code, "start": s.time - 100e-9, "stop": s.time})
-    probes = ["i(vvdda)", "i(vmeter)"]
-    state = initial_state("xdut")
+    for code in range(16):
+        if code:
+            s.set_code(code)
+        s.idle(LEAKAGE_HOLD)
+        windows.append({"code": code, "start": s.time - LEAKAGE_GAP - LEAKAGE_WINDOW,
+                        "stop": s.time - LEAKAGE_GAP})
+
+    # the awake array takes about 1 us to settle after the wake at ff
+    s.mark("active")
+    s.set_drowsy(0)
+    s.idle(LEAKAGE_WAKE)
+    active = {"start": s.time - LEAKAGE_GAP - LEAKAGE_WINDOW, "stop": s.time - LEAKAGE_GAP}
+    s.idle(LEAKAGE_GAP)
+
+    # The bit lines start at 0 V, near where they float after a long drowsy interval. From their
+    # precharged level they take over 10 us to come down at ff and raise the middle codes' current
+    # by up to 1.5 points of the ratio meanwhile.
+    probes = ["i(vvdda)", "i(vmeter)", "v(vret_arr)"]
+    state = initial_state("xdut", drowsy=ALL_ROWS, code=0, bit_lines="0")
     write("leakage", deck("leakage testbench", s, s.time, probes, state, core=True), s,
-          probes=probes, active={"start": 200e-9, "stop": 300e-9}, windows=windows)
+          probes=probes, active=active, windows=windows)
 
 
 def drowsy_current_bench():

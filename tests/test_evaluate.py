@@ -175,11 +175,21 @@ def test_wake_without_marks_fails():
         evaluate.wake(waves, expect, VDD)
 
 
-def function_waves():
+def function_waves(peaks=(1.225, 1.231)):
+    """Four reads, two of them in the modes group, and two row supplies at VDD that each rise to
+    a peak for 0.2 ns, row 1 at 12 ns and row 2 at 22 ns."""
     reads = [{"t": 5e-9, "word": 0x1234}, {"t": 15e-9, "word": 0xFFFF},
              {"t": 25e-9, "word": 0x00FF, "group": "modes"}, {"t": 35e-9, "word": 0x5555, "group": "modes"}]
     changes = [(0.0, 0x1234), (10e-9, 0xFFFE), (20e-9, 0x00FF), (30e-9, 0x5557)]
-    return output_waves(changes), {"reads": reads}
+    waves = output_waves(changes)
+    probes = ["v(xdut.xcore.vv1)", "v(xdut.xcore.vv2)", "v(xdut.xcore.wl1)"]
+    for name, at, peak in zip(probes, (12e-9, 22e-9), peaks):
+        supply = np.full_like(TIME, VDD)
+        supply[(TIME >= at) & (TIME < at + 0.2e-9)] = peak
+        waves[name] = supply
+    # a word line above every row supply, which the peak leaves out
+    waves["v(xdut.xcore.wl1)"] = step(12e-9) * 1.1
+    return waves, {"reads": reads, "probes": probes}
 
 
 def test_function_counts_its_own_reads_and_the_modes_reads_apart(capsys):
@@ -190,11 +200,36 @@ def test_function_counts_its_own_reads_and_the_modes_reads_apart(capsys):
     assert found["modes_errors"] == 1
 
 
+@pytest.mark.parametrize("peaks", [(1.225, 1.231), (1.231, 1.225)])
+def test_function_prints_the_highest_row_supply_in_either_order(capsys, peaks):
+    waves, expect = function_waves(peaks)
+    evaluate.function(waves, expect, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["vvdd_peak_mv"] == pytest.approx(1231.0, abs=0.01)
+    assert found["vvdd_overshoot_mv"] == pytest.approx(31.0, abs=0.01)
+
+
 def test_function_without_modes_reads_fails():
     waves, expect = function_waves()
     expect["reads"] = expect["reads"][:2]
     with pytest.raises(ValueError):
         evaluate.function(waves, expect, VDD)
+
+
+def test_function_without_a_row_supply_fails():
+    waves, expect = function_waves()
+    expect["probes"] = ["v(xdut.xcore.wl1)"]
+    with pytest.raises(ValueError):
+        evaluate.function(waves, expect, VDD)
+    waves, expect = function_waves()
+    del waves["v(xdut.xcore.vv2)"]
+    with pytest.raises(KeyError):
+        evaluate.function(waves, expect, VDD)
+    for name in ("v(xdut.xcore.vv1)", "v(xdut.xcore.vv2)"):
+        waves, expect = function_waves()
+        waves[name][100] = np.nan
+        with pytest.raises(ValueError):
+            evaluate.function(waves, expect, VDD)
 
 
 def drowsy_waves():
@@ -235,22 +270,101 @@ def test_garbled_or_missing_expectations_fail(tmp_path, monkeypatch):
         readback.load_expectations(tmp_path / "missing.expect.json")
 
 
-def test_leakage_ratio_counts_both_paths_and_takes_the_worst(capsys):
-    time = np.linspace(0.0, 1e-6, 1001)
-    array = np.where(time < 0.3e-6, -10e-9, -1e-9)
-    rail = np.where(time < 0.3e-6, 0.0, np.where(time < 0.6e-6, 2e-9, 3e-9))
-    waves = {"time": time, "i(vvdda)": array, "i(vmeter)": rail}
-    expect = {"active": {"start": 0.1e-6, "stop": 0.2e-6},
-              "windows": [{"code": 15, "start": 0.4e-6, "stop": 0.5e-6},
-                          {"code": 14, "start": 0.8e-6, "stop": 0.9e-6}]}
-    evaluate.leakage(waves, expect, VDD)
+def leakage_waves(drift=0.0):
+    """Every row awake to 0.2 us, drowsy at code 14 to 0.6 us and at code 15 to 1 us. Awake, the
+    array draws 10 nA from VDD and its rows leak 2 nA into the rail. Drowsy, it draws 1 nA from
+    VDD and 2 nA (code 14) or 3 nA (code 15) from the rail, the rail's part at code 15 drifting
+    by drift nA each 100 ns."""
+    time = np.linspace(0.0, 1e-6, 10001)
+    array = np.where(time < 0.2e-6, -10e-9, -1e-9)
+    rail = np.where(time < 0.2e-6, -2e-9, np.where(time < 0.6e-6, 2e-9, 3e-9))
+    late = time >= 0.6e-6
+    rail[late] += drift * 1e-9 * (time[late] - 0.6e-6) / 100e-9
+    # VRET falls 1 mV a microsecond at code 15
+    level = np.where(late, 0.625 - 1e-3 * (time - 0.6e-6) / 1e-6, 0.6)
+    return {"time": time, "i(vvdda)": array, "i(vmeter)": rail, "v(vret_arr)": level}
+
+
+LEAKAGE_EXPECT = {"active": {"start": 0.05e-6, "stop": 0.15e-6},
+                  "windows": [{"code": 14, "start": 0.4e-6, "stop": 0.5e-6},
+                              {"code": 15, "start": 0.8e-6, "stop": 0.9e-6}]}
+
+
+def leakage_expect(reverse=False):
+    expect = {"active": dict(LEAKAGE_EXPECT["active"]), "windows": [dict(w) for w in LEAKAGE_EXPECT["windows"]]}
+    if reverse:
+        expect["windows"].reverse()
+    return expect
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_leakage_counts_both_paths_and_takes_the_worst_code(capsys, reverse):
+    evaluate.leakage(leakage_waves(), leakage_expect(reverse), VDD)
     found = figures(capsys.readouterr().out)
-    assert found["ratio_code15_pct"] == pytest.approx(30.0, abs=0.1)
-    assert found["ratio_code14_pct"] == pytest.approx(40.0, abs=0.1)
+    assert found["ratio_code14_pct"] == pytest.approx(30.0, abs=0.1)
+    assert found["ratio_code15_pct"] == pytest.approx(40.0, abs=0.1)
     assert found["ratio_pct"] == pytest.approx(40.0, abs=0.1)
-    expect["windows"].reverse()
-    evaluate.leakage(waves, expect, VDD)
-    assert figures(capsys.readouterr().out)["ratio_pct"] == pytest.approx(40.0, abs=0.1)
+    assert found["vdd_code15_ua"] == pytest.approx(0.001, abs=1e-5)
+    assert found["rail_code15_ua"] == pytest.approx(0.003, abs=1e-5)
+    assert found["active_ua"] == pytest.approx(0.010, abs=1e-5)
+    assert found["settle_code15_pct"] == pytest.approx(0.0, abs=0.01)
+    assert found["vret_drift_code15_mv"] == pytest.approx(-0.1, abs=1e-3)
+    assert found["vret_drift_code14_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_leakage_prints_the_switch_leakage_into_the_rail_and_keeps_it_in_the_active_current(capsys):
+    waves = leakage_waves()
+    waves["i(vmeter)"][waves["time"] < 0.2e-6] = -4e-9
+    evaluate.leakage(waves, leakage_expect(), VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["switch_leak_ua"] == pytest.approx(0.004, abs=1e-5)
+    assert found["active_ua"] == pytest.approx(0.010, abs=1e-5)
+    assert found["ratio_code15_pct"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_leakage_settling_compares_the_window_halves(capsys):
+    # the rail's part rises 0.38 nA across the window, so its halves differ by 0.19 nA
+    evaluate.leakage(leakage_waves(drift=0.38), leakage_expect(), VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["settle_code15_pct"] == pytest.approx(100.0 * 0.19 / (4.0 + 0.38 * 2.5), rel=0.02)
+    assert found["settle_code14_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("drift", [1.0, -1.0])
+def test_an_unsettled_code_fails_the_leakage_bench_and_prints_no_ratio(capsys, drift):
+    with pytest.raises(ValueError, match="code15"):
+        evaluate.leakage(leakage_waves(drift=drift), leakage_expect(), VDD)
+    out = capsys.readouterr().out
+    assert "settle_code15_pct" in out
+    assert "ratio_pct" not in out and "ratio_code14_pct" not in out
+
+
+def test_an_unsettled_active_window_fails_the_leakage_bench(capsys):
+    waves = leakage_waves()
+    early = waves["time"] < 0.2e-6
+    waves["i(vvdda)"][early] = -10e-9 * (1.0 + waves["time"][early] / 0.2e-6)
+    with pytest.raises(ValueError, match="active"):
+        evaluate.leakage(waves, leakage_expect(), VDD)
+
+
+def test_leakage_with_a_missing_probe_a_garbled_wave_or_a_window_outside_the_run_fails():
+    for probe in ("i(vmeter)", "v(vret_arr)"):
+        waves = leakage_waves()
+        del waves[probe]
+        with pytest.raises(KeyError):
+            evaluate.leakage(waves, leakage_expect(), VDD)
+    waves = leakage_waves()
+    waves["i(vvdda)"][5000] = np.nan
+    with pytest.raises(ValueError):
+        evaluate.leakage(waves, leakage_expect(), VDD)
+    expect = leakage_expect()
+    expect["windows"][1]["stop"] = 1.2e-6
+    with pytest.raises(ValueError):
+        evaluate.leakage(leakage_waves(), expect, VDD)
+    expect = leakage_expect()
+    del expect["active"]
+    with pytest.raises(KeyError):
+        evaluate.leakage(leakage_waves(), expect, VDD)
 
 
 def test_rail_entry_peak_dip_and_settling(capsys):
