@@ -63,9 +63,11 @@ def save(plot, name, source):
     plt.close(plot)
 
 
-def leakage_plot(spec, run):
+def leakage_plot(spec, run, leakage_spec=None, leakage_run=None):
+    """The model bench at tt against the macro, and the leakage bench's settled ratio at ff, which
+    may come from a run of its own."""
     model = log(spec, "model", "tt")
-    leakage = log(spec, "leakage", "ff")
+    leakage = log(leakage_spec or spec, "leakage", "ff")
     plot, axes = figure("Drowsy array current against code", "trim code", "current (nA)")
     codes = list(range(16))
     modelled = per_code(model, "leak_model_code{code}_na")
@@ -73,13 +75,25 @@ def leakage_plot(spec, run):
     axes.plot(codes, [macro[c] for c in codes], "o-", label="transistors, tt")
     axes.plot(codes, [modelled[c] for c in codes], "s--", label="model, tt")
     axes.legend(fontsize=7, loc="upper left")
+
     ratio = per_code(leakage, "ratio_code{code}_pct")
+    from_vdd = per_code(leakage, "vdd_code{code}_ua")
+    active = leakage["active_ua"]
     twin = axes.twinx()
     twin.plot(codes, [ratio[c] for c in codes], "^:", color="tab:red", label="ratio to active, ff 85 C")
+    twin.plot(codes, [100.0 * from_vdd[c] / active for c in codes], "v:", color="tab:orange",
+              label="from VDD alone, ff 85 C")
+    twin.set_ylim(0, 50)
     twin.set_ylabel("drowsy / active (%)", fontsize=8)
     twin.tick_params(labelsize=7)
     twin.legend(fontsize=7, loc="lower right")
-    save(plot, "leakage_vs_code.png", f"{run}; model bench at tt, leakage bench at ff")
+    if leakage_spec is None:
+        source = f"{run}; model bench at tt, leakage bench at ff"
+    elif leakage_run:
+        source = f"model bench at tt: {run}; leakage bench at ff: {leakage_run}"
+    else:
+        raise ValueError("a leakage run of its own needs its name")
+    save(plot, "leakage_vs_code.png", source)
 
 
 def snm_plot(spec, run):
@@ -130,9 +144,11 @@ def main():
     parser.add_argument("--run", required=True, help="that run, in words")
     parser.add_argument("--char", required=True, help="spec folder of the access runs of char/macro.toml")
     parser.add_argument("--char-run", required=True, help="that run, in words")
+    parser.add_argument("--leakage", help="spec folder of a run of the leakage bench at ff, if not the sign-off run")
+    parser.add_argument("--leakage-run", help="that run, in words")
     options = parser.parse_args()
     (ROOT / "doc/plots").mkdir(exist_ok=True)
-    leakage_plot(options.spec, options.run)
+    leakage_plot(options.spec, options.run, options.leakage, options.leakage_run)
     snm_plot(options.spec, options.run)
     guard_plot(options.spec, options.run)
     access_plot(options.spec, options.char, options.run, options.char_run)
