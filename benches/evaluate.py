@@ -12,6 +12,8 @@ from model import readback, waveform  # noqa: E402
 
 WIDTH = 16
 SETTLED_PCT = 5.0
+# a drowsy bit acts only once clk has fallen, so a read's own row supply is taken while clk is high
+CLOCK_HIGH = 5e-9
 
 
 def load(bench):
@@ -37,16 +39,28 @@ def function(waves, expect, vdd):
     print(f"errors = {readback.read_errors(waves, main, vdd)}")
     print(f"modes_errors = {readback.read_errors(waves, modes, vdd)}")
 
-    # a row being read rises above vdd at each word-line edge
-    supplies = [name for name in expect.get("probes", []) if re.fullmatch(r"v\(.*\.vv\d+\)", name)]
+    # row supplies above vdd: rows entering drowsy, and a row being read at its word-line edges
+    supplies = {}
+    for name in expect.get("probes", []):
+        match = re.fullmatch(r"v\(.*\.vv(\d+)\)", name)
+        if match:
+            supplies[int(match[1])] = name
     if not supplies:
         raise ValueError("the expectations list no row supply among the probes")
-    peaks = np.array([np.max(waves[name]) for name in supplies])
-    if not np.all(np.isfinite(peaks)):
-        raise ValueError("a row supply holds a value that is not a number")
-    peak = float(peaks.max())
-    print(f"vvdd_peak_mv = {peak * 1e3:.2f}")
-    print(f"vvdd_overshoot_mv = {(peak - vdd) * 1e3:.2f}")
+    for name in supplies.values():
+        if not np.all(np.isfinite(waves[name])):
+            raise ValueError(f"{name} holds a value that is not a number")
+    time = waves["time"]
+    read_peaks = []
+    for read in expect["reads"]:
+        if read["row"] in supplies:
+            _, supply = waveform.window(time, waves[supplies[read["row"]]], read["edge"],
+                                        read["edge"] + CLOCK_HIGH)
+            read_peaks.append(supply.max())
+    if not read_peaks:
+        raise ValueError("no read is of a row whose supply is probed")
+    print(f"vvdd_peak_mv = {max(np.max(waves[name]) for name in supplies.values()) * 1e3:.2f}")
+    print(f"read_vvdd_peak_mv = {max(read_peaks) * 1e3:.2f}")
 
 
 def access(waves, expect, vdd):

@@ -105,8 +105,10 @@ cblb15 blb15 0 30f
 .meas tran held13_mv find par('1000*(v(xcell13.q)-v(xcell13.qb))') at=2u
 .meas tran held14_mv find par('1000*(v(xcell14.qb)-v(xcell14.q))') at=2u
 .meas tran held15_mv find par('1000*(v(xcell15.q)-v(xcell15.qb))') at=2u
-.meas tran cells_lost param='(held0_mv < 0.5*vvdd_mv) + (held1_mv < 0.5*vvdd_mv) + (held2_mv < 0.5*vvdd_mv) + (held3_mv < 0.5*vvdd_mv)
-+ + (held4_mv < 0.5*vvdd_mv) + (held5_mv < 0.5*vvdd_mv) + (held6_mv < 0.5*vvdd_mv) + (held7_mv < 0.5*vvdd_mv)
-+ + (held8_mv < 0.5*vvdd_mv) + (held9_mv < 0.5*vvdd_mv) + (held10_mv < 0.5*vvdd_mv) + (held11_mv < 0.5*vvdd_mv)
-+ + (held12_mv < 0.5*vvdd_mv) + (held13_mv < 0.5*vvdd_mv) + (held14_mv < 0.5*vvdd_mv) + (held15_mv < 0.5*vvdd_mv)'
+.meas tran cells_lost param='(held0_mv < 0.5*vvdd_mv) + (held1_mv < 0.5*vvdd_mv) + (held2_mv < 0.5*vvdd_mv)
++ + (held3_mv < 0.5*vvdd_mv) + (held4_mv < 0.5*vvdd_mv) + (held5_mv < 0.5*vvdd_mv)
++ + (held6_mv < 0.5*vvdd_mv) + (held7_mv < 0.5*vvdd_mv) + (held8_mv < 0.5*vvdd_mv)
++ + (held9_mv < 0.5*vvdd_mv) + (held10_mv < 0.5*vvdd_mv) + (held11_mv < 0.5*vvdd_mv)
++ + (held12_mv < 0.5*vvdd_mv) + (held13_mv < 0.5*vvdd_mv) + (held14_mv < 0.5*vvdd_mv)
++ + (held15_mv < 0.5*vvdd_mv)'
 .end

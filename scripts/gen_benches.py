@@ -186,7 +186,8 @@ def wake_bench():
 def leakage_bench():
     """Every row drowsy from set states at code 0, the code stepped up to 15, then every row awake
     at code 15. A step up lets the pass device charge the rows through their switches at once,
-    where a step down waits for the array's own leakage to bring the row supplies down."""
+    where a step down waits for the array's own leakage to bring the row supplies down. The awake
+    rows' VRET switches leak into the rail, and that current counts in the active array current."""
     s = Schedule(code=0)
     s.set_drowsy(ALL_ROWS)
     windows = []

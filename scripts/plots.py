@@ -144,7 +144,7 @@ def main():
     parser.add_argument("--run", required=True, help="that run, in words")
     parser.add_argument("--char", required=True, help="spec folder of the access runs of char/macro.toml")
     parser.add_argument("--char-run", required=True, help="that run, in words")
-    parser.add_argument("--leakage", help="spec folder of a run of the leakage bench at ff, if not the sign-off run")
+    parser.add_argument("--leakage", help="spec folder of a leakage run at ff of its own, if not the sign-off run")
     parser.add_argument("--leakage-run", help="that run, in words")
     options = parser.parse_args()
     (ROOT / "doc/plots").mkdir(exist_ok=True)

@@ -175,19 +175,22 @@ def test_wake_without_marks_fails():
         evaluate.wake(waves, expect, VDD)
 
 
-def function_waves(peaks=(1.225, 1.231)):
-    """Four reads, two of them in the modes group, and two row supplies at VDD that each rise to
-    a peak for 0.2 ns, row 1 at 12 ns and row 2 at 22 ns."""
-    reads = [{"t": 5e-9, "word": 0x1234}, {"t": 15e-9, "word": 0xFFFF},
-             {"t": 25e-9, "word": 0x00FF, "group": "modes"}, {"t": 35e-9, "word": 0x5555, "group": "modes"}]
+def function_waves(peaks=(1.225, 1.231), entry=1.24):
+    """Four reads, two of them in the modes group, of rows 1, 2, 1 and 3. Rows 1 and 2 sit at VDD
+    and each rises to a peak for 0.2 ns in its first read, and row 3 rises to entry 6 ns after
+    the edge of its read, once clk has fallen, as a row entering drowsy does."""
+    reads = [{"t": 9.5e-9, "edge": 0.0, "row": 1, "word": 0x1234},
+             {"t": 19.5e-9, "edge": 10e-9, "row": 2, "word": 0xFFFF},
+             {"t": 29.5e-9, "edge": 20e-9, "row": 1, "word": 0x00FF, "group": "modes"},
+             {"t": 39.5e-9, "edge": 30e-9, "row": 3, "word": 0x5555, "group": "modes"}]
     changes = [(0.0, 0x1234), (10e-9, 0xFFFE), (20e-9, 0x00FF), (30e-9, 0x5557)]
     waves = output_waves(changes)
-    probes = ["v(xdut.xcore.vv1)", "v(xdut.xcore.vv2)", "v(xdut.xcore.wl1)"]
-    for name, at, peak in zip(probes, (12e-9, 22e-9), peaks):
+    probes = [f"v(xdut.xcore.vv{row})" for row in (1, 2, 3)] + ["v(xdut.xcore.wl1)"]
+    for name, at, peak in zip(probes, (2e-9, 12e-9, 36e-9), (*peaks, entry)):
         supply = np.full_like(TIME, VDD)
         supply[(TIME >= at) & (TIME < at + 0.2e-9)] = peak
         waves[name] = supply
-    # a word line above every row supply, which the peak leaves out
+    # a word line above every row supply, which the peaks leave out
     waves["v(xdut.xcore.wl1)"] = step(12e-9) * 1.1
     return waves, {"reads": reads, "probes": probes}
 
@@ -201,12 +204,23 @@ def test_function_counts_its_own_reads_and_the_modes_reads_apart(capsys):
 
 
 @pytest.mark.parametrize("peaks", [(1.225, 1.231), (1.231, 1.225)])
-def test_function_prints_the_highest_row_supply_in_either_order(capsys, peaks):
+def test_function_prints_the_highest_row_supply_and_that_of_a_row_being_read(capsys, peaks):
     waves, expect = function_waves(peaks)
     evaluate.function(waves, expect, VDD)
     found = figures(capsys.readouterr().out)
+    assert found["read_vvdd_peak_mv"] == pytest.approx(1231.0, abs=0.01)
+    assert found["vvdd_peak_mv"] == pytest.approx(1240.0, abs=0.01)
+
+
+def test_function_leaves_a_peak_outside_the_read_cycles_to_the_whole_run(capsys):
+    waves, expect = function_waves(entry=1.22)
+    evaluate.function(waves, expect, VDD)
+    found = figures(capsys.readouterr().out)
     assert found["vvdd_peak_mv"] == pytest.approx(1231.0, abs=0.01)
-    assert found["vvdd_overshoot_mv"] == pytest.approx(31.0, abs=0.01)
+    assert found["read_vvdd_peak_mv"] == pytest.approx(1231.0, abs=0.01)
+    expect["reads"][1]["row"] = 3
+    evaluate.function(waves, expect, VDD)
+    assert figures(capsys.readouterr().out)["read_vvdd_peak_mv"] == pytest.approx(1225.0, abs=0.01)
 
 
 def test_function_without_modes_reads_fails():
@@ -225,11 +239,16 @@ def test_function_without_a_row_supply_fails():
     del waves["v(xdut.xcore.vv2)"]
     with pytest.raises(KeyError):
         evaluate.function(waves, expect, VDD)
-    for name in ("v(xdut.xcore.vv1)", "v(xdut.xcore.vv2)"):
+    for name in ("v(xdut.xcore.vv1)", "v(xdut.xcore.vv3)"):
         waves, expect = function_waves()
         waves[name][100] = np.nan
         with pytest.raises(ValueError):
             evaluate.function(waves, expect, VDD)
+    waves, expect = function_waves()
+    expect["probes"] = ["v(xdut.xcore.vv9)"]
+    waves["v(xdut.xcore.vv9)"] = waves["v(xdut.xcore.vv1)"]
+    with pytest.raises(ValueError):
+        evaluate.function(waves, expect, VDD)
 
 
 def drowsy_waves():
@@ -291,7 +310,8 @@ LEAKAGE_EXPECT = {"active": {"start": 0.05e-6, "stop": 0.15e-6},
 
 
 def leakage_expect(reverse=False):
-    expect = {"active": dict(LEAKAGE_EXPECT["active"]), "windows": [dict(w) for w in LEAKAGE_EXPECT["windows"]]}
+    expect = {"active": dict(LEAKAGE_EXPECT["active"]),
+              "windows": [dict(window) for window in LEAKAGE_EXPECT["windows"]]}
     if reverse:
         expect["windows"].reverse()
     return expect
