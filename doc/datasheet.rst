@@ -356,13 +356,141 @@ Drowsy current and leakage against code
 The drowsy array current rises with the code, because vvdd rises. The model's current, fitted
 to block runs of one column and one row switch at the same corner, is compared with the
 transistor macro at every code at tt (row model_leakage_agreement): 3.10 to 4.39 nA against
-2.89 to 3.97 nA, 14.3% apart at worst (code 4). The ratio of the drowsy to the active array
-current at ff, 85 C is the leakage testbench's figure for each code, 37.6% at worst (code 15).
-Both are from the CI run of commit b81ff0e, with the column drawn at the bitcell pitch. That
-run's model bench left the floating bit lines to the operating point (Design failures, section
-Testbenches). With them held at their precharged level, as the testbench now does, the macro
-draws 2.90 to 4.03 nA and the worst difference is 12.2% (code 4), from ``signoff sim
-signoff/niadrowsy.toml model --corner tt`` on commit e604253.
+2.89 to 3.97 nA, 14.3% apart at worst (code 4), in the CI run of commit b81ff0e with the
+column drawn at the bitcell pitch. That run's model bench left the floating bit lines to the
+operating point (Design failures, section Testbenches). With them held at their precharged
+level, as the testbench now does, the macro draws 2.90 to 4.03 nA and the worst difference is
+12.2% (code 4), from ``signoff sim signoff/niadrowsy.toml model --corner tt`` on commit e604253.
+
+The drowsy leakage ratio is the drowsy array current over the active array current at ff,
+1.32 V, 85 C (row drowsy_leakage_ratio, limit 45% at the worst code). The drowsy array current
+is the array supply's current from VDD plus the rail's current into the array, with every row
+drowsy. The active array current is the array supply's current with every row awake at code 15.
+It includes the off-leakage of the sixteen VRET switches from the awake row supplies into VRET,
+100.4 nA of 712.5 nA, because the array current counts the row supplies through both switches.
+
+The leakage testbench starts with every row drowsy at code 0 and the bit lines at 0 V, near the
+level that they float to in a long drowsy interval, and steps the code up once a microsecond.
+Each code's current is averaged over 200 ns ending 20 ns before the next step, and a code whose
+current changes by 5% or more between the two halves of its window fails the testbench. The
+ratio rises from 33.9% at code 1 to 38.6% at code 15, and is 36.4% at the shipped code 9.
+Code 0 reads 34.1%, above code 1, because the bit lines are still rising from 0 V in the first
+microsecond. The part drawn from VDD (202 to 205 nA) is 28.4 to 28.8% of the active current at
+every code, before the rail supplies anything.
+
+After each step up, VRET sits a few millivolts above its level and falls by 0.2 to 0.6 mV across
+the window while the array's leakage discharges it. The array's own capacitance (1.25 to
+1.62 pF, from the charge of each step as in the model bench) then supplies 1.2 to 4.7 nA of the
+drowsy current, so each ratio below reads low by up to 0.66 points (code 15).
+
+The table and the ratio curve are from ``signoff sim signoff/niadrowsy.toml leakage --corner ff
+-j 1`` on commit 26add2a (the macro with the drawn column's extracted netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - VRET (V)
+     - from VDD (nA)
+     - from VRET (nA)
+     - ratio (%)
+     - settling (%)
+   * - 0
+     - 0.250
+     - 204.3
+     - 38.5
+     - 34.07
+     - 0.25
+   * - 1
+     - 0.275
+     - 205.3
+     - 36.3
+     - 33.91
+     - 0.03
+   * - 2
+     - 0.300
+     - 205.3
+     - 38.1
+     - 34.16
+     - 0.09
+   * - 3
+     - 0.325
+     - 205.1
+     - 40.4
+     - 34.46
+     - 0.11
+   * - 4
+     - 0.350
+     - 204.9
+     - 42.9
+     - 34.77
+     - 0.12
+   * - 5
+     - 0.375
+     - 204.7
+     - 45.4
+     - 35.09
+     - 0.13
+   * - 6
+     - 0.400
+     - 204.4
+     - 47.9
+     - 35.41
+     - 0.14
+   * - 7
+     - 0.425
+     - 204.2
+     - 50.4
+     - 35.73
+     - 0.14
+   * - 8
+     - 0.450
+     - 204.0
+     - 52.9
+     - 36.06
+     - 0.14
+   * - 9
+     - 0.475
+     - 203.8
+     - 55.6
+     - 36.40
+     - 0.14
+   * - 10
+     - 0.500
+     - 203.5
+     - 58.2
+     - 36.74
+     - 0.14
+   * - 11
+     - 0.525
+     - 203.3
+     - 60.9
+     - 37.09
+     - 0.13
+   * - 12
+     - 0.550
+     - 203.1
+     - 63.7
+     - 37.44
+     - 0.12
+   * - 13
+     - 0.575
+     - 202.8
+     - 66.5
+     - 37.81
+     - 0.11
+   * - 14
+     - 0.600
+     - 202.6
+     - 69.4
+     - 38.19
+     - 0.10
+   * - 15
+     - 0.625
+     - 202.4
+     - 72.4
+     - 38.58
+     - 0.09
 
 .. image:: plots/leakage_vs_code.png
 

@@ -303,3 +303,50 @@ Review of the repaired plan
        40 samples (schematic cells, ``signoff sim signoff/niadrowsy.toml hold_snm --corner
        ss,ff -j 3`` on a patched clone).
      - ``[[fault]]`` ``pulldown_drain_area_unit`` (row ``hold_snm``)
+
+Review of the built macro
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RW9
+     - The active array current contains the awake rows' VRET-switch off-leakage into VRET, and
+       ``switch_drop`` set no state on its 16 cells, so its row leakage was not that of held
+       cells.
+     - moderate
+     - The leakage testbench prints the switch path on its own (``switch_leak_ua``, 100.4 nA of
+       712.5 nA at ff, code 15). It stays in the active current, because the array current
+       counts the row supplies through both switches, and the datasheet says so.
+       ``switch_drop`` starts its row drowsy with the cells held in the checkerboard by initial
+       conditions and prints each cell's split: every cell held at fs and ss.
+     - ``leakage`` at ff on commit 26add2a (row ``drowsy_leakage_ratio``); ``switch_drop`` at fs
+       and ss on commit 343a00a (row ``switch_drop``, 0.087 mV at fs); tests in
+       ``tests/test_evaluate.py``
+   * - RW11
+     - Row supplies rise above VDD: 40 to 46 mV on an entering row as its header turns off, and
+       22 to 31 mV on a row being read at each word-line edge.
+     - minor
+     - Printed where a testbench sees them. ``rail_entry`` prints the entering row's peak
+       (``entry_vvdd_peak_mv``). ``function`` probes all 16 row supplies and prints their highest
+       level over the run (``vvdd_peak_mv``, 1237.9 mV at tt, rows 0 to 7 entering drowsy) and
+       the highest supply of a row being read while clk is high (``read_vvdd_peak_mv``,
+       1228.4 mV). The switch's gate edges are unchanged.
+     - ``function`` at tt with the deck of commit 26add2a, errors 0 and modes_errors 0;
+       ``rail_entry``; tests in ``tests/test_evaluate.py``
+   * - RW13
+     - The leakage testbench's code windows were not settled, so every code but the first read
+       low (25.3% at code 9) and the curve fell with the code.
+     - serious
+     - Every row drowsy from set states at code 0, the code stepped up once a microsecond, and
+       each code's window judged settled when its two halves differ by less than 5%, or the
+       testbench fails. Each code's settling is printed, and the datasheet's table and curve
+       come from those figures (38.6% at code 15, 36.4% at code 9, every code within 0.25%).
+     - ``leakage`` at ff on commit 26add2a, every code (row ``drowsy_leakage_ratio``); tests in
+       ``tests/test_evaluate.py``

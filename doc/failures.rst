@@ -515,6 +515,39 @@ Leakage ratio moved by the initial state
    settling at ff (its current swings between +24 and -40 nA there). The new state is kept.
    The ratio's windows need a settled rail once the rail is fixed.
 
+Leakage windows not settled
+   The leakage testbench stepped the code down from 15 every 300 ns and averaged the last
+   100 ns of each code. At ff the row supplies were still falling from the last step, so the
+   drowsy array current changed by 6.6 to 15.9% between the halves of the windows at codes 5
+   to 14, and the rail's part mostly had the wrong sign (at code 9, -49 nA in the first half
+   and -23 nA in the second). Every code but the first read low, 25.3% at code 9. The
+   testbench now starts with every row drowsy at code 0 from set states and steps the code up
+   once a microsecond, which the pass device follows within about 600 ns. A code whose current
+   changes by 5% or more between the halves of its window fails the testbench. At ff every
+   code now changes by less than 0.25%, and code 9 reads 36.4%.
+
+Bit lines still falling in the leakage windows
+   With the bit lines starting at their precharged level, they floated down for more than 10 us
+   at ff, from 1.32 V to about 60 mV. Every window passed the settling test, but the middle
+   codes read low: 249.7 nA at code 9 against 259.3 nA with the bit lines starting at 0 V, while
+   code 15, measured last, gave 275.9 against 274.8 nA (holds of 1.5 and 1 us). The bit lines
+   now start at 0 V.
+
+Awake array current after a wake
+   With every row woken at code 15 the array supply's current fell from 721 nA at 100 ns after
+   the wake to 700 nA at 550 ns, and came back to 712 nA only after 1 us, while VRET recovered
+   from a 31 mV kick. The active window now ends 1.3 us after the wake, where its halves differ
+   by 0.013%.
+
+Switch drop with unset cells
+   The ``switch_drop`` testbench left its 16 cells to the operating point and brought the row
+   from VDD into drowsy at 50 ns. With the cells set in the checkerboard and the same entry, the
+   high nodes at ss -20 C were still 110 mV above vvdd after 2 us (360 against 252 mV) and
+   drained into vvdd, which sat 1.5 mV above VRET, so the figure was the entry's and not the
+   leakage's. The row now starts drowsy, each cell held in the checkerboard through the
+   operating point with its high node at the rail's level, and each cell's split is printed.
+   The drop is 0.087 mV at fs and 0.0002 mV at ss, with every cell held.
+
 Modes lost at ss
    In the merged function testbench at ss, 14 bits of the modes reads were wrong: the read of
    row 1 with its drowsy bit rising 0.2 ns after the edge returned 0xddee for 0xbb77, and the

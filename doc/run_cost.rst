@@ -290,6 +290,37 @@ With them held again (commit e604253) the model bench at tt took 839 CPU seconds
 12.21% on the present column, and 11.47% on the earlier one as before. The earlier table stands
 for the other testbenches until they are run again.
 
+The leakage testbench now holds every code for 1 us after a step up and wakes the array for
+1.3 us at the end, 17.3 us in all against 5.4 us, and ``switch_drop`` starts its row drowsy with
+its cells held. Both were measured with ``/usr/bin/time signoff sim signoff/niadrowsy.toml BENCH
+--corner C -j 1``, before on commit 2bd03ce and after on commits 26add2a (leakage, function) and
+343a00a (switch_drop). The function testbench changed only in saving all 16 row supplies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - testbench and corner
+     - before (CPU s)
+     - after (CPU s)
+     - figures, before and after
+   * - leakage, ff
+     - 159
+     - 232
+     - ratio_pct 37.644 from unsettled windows, then 38.575 with every code settled within 0.25%
+   * - switch_drop, fs
+     - 3.1
+     - 4.1
+     - drop_mv 0.121 with the cells left to the operating point, then 0.087 with every cell held
+   * - switch_drop, ss
+     - 4.8
+     - 4.0
+     - drop_mv 0.206, then 0.0002
+   * - function, tt
+     - not run
+     - 847
+     - errors 0 and modes_errors 0
+
 With these figures the whole of CI costs an estimated 290 CPU minutes (function about 82, trim
 about 50, wake about 37, rail testbenches about 37, model 24, hold_snm and its planted fault 24,
 the rail's planted fault 14, access 11 and the rest under 10), summed from the runs above and
