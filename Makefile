@@ -46,11 +46,13 @@ trim-cosim: setup layout
 			--out build/cosim-$$corner || status=1; \
 	done; exit $$status
 
-# the datasheet's plots, from a sign-off run and the access runs of char/macro.toml
+# the datasheet's plots, from a sign-off run and the access runs of char/macro.toml, and the
+# leakage curve from a leakage run of its own where LEAKAGE names its spec folder
 SPEC ?= build/signoff/niadrowsy/spec
 CHAR ?= build/access-corners/spec
 plots: setup
-	$(PYTHON) scripts/plots.py $(SPEC) --run "$(RUN)" --char $(CHAR) --char-run "$(CHAR_RUN)"
+	$(PYTHON) scripts/plots.py $(SPEC) --run "$(RUN)" --char $(CHAR) --char-run "$(CHAR_RUN)" \
+		$(if $(LEAKAGE),--leakage $(LEAKAGE) --leakage-run "$(LEAKAGE_RUN)")
 
 clean:
 	rm -rf build

@@ -8,7 +8,6 @@ from stimulus import ALL_ROWS, COLUMNS, DRIVER, HOLD_TIME, ROWS, Schedule, dut, 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
-
 LEAKAGE_HOLD = 1.0e-6
 LEAKAGE_WINDOW = 200e-9
 LEAKAGE_GAP = 20e-9
@@ -205,10 +204,10 @@ def leakage_bench():
     active = {"start": s.time - LEAKAGE_GAP - LEAKAGE_WINDOW, "stop": s.time - LEAKAGE_GAP}
     s.idle(LEAKAGE_GAP)
 
-    # The bit lines start at 0 V, near where they float after a long drowsy interval. From their
-    # precharged level they take over 10 us to come down at ff and raise the middle codes' current
-    # by up to 1.5 points of the ratio meanwhile.
     probes = ["i(vvdda)", "i(vmeter)", "v(vret_arr)"]
+    # The bit lines start at 0 V, near where they float after a long drowsy interval. From their
+    # precharged level they take over 10 us to come down at ff, and the middle codes read up to 4%
+    # low meanwhile.
     state = initial_state("xdut", drowsy=ALL_ROWS, code=0, bit_lines="0")
     write("leakage", deck("leakage testbench", s, s.time, probes, state, core=True), s,
           probes=probes, active=active, windows=windows)

@@ -111,7 +111,8 @@ after another, each for about 20 CPU hours:
 time, which is enough to see the first writes reach the cells.
 
 The datasheet's plots are drawn from a sign-off run and the access runs of `char/macro.toml` with
-`make plots SPEC=... CHAR=... RUN="..." CHAR_RUN="..."`.
+`make plots SPEC=... CHAR=... RUN="..." CHAR_RUN="..."`. `LEAKAGE=... LEAKAGE_RUN="..."` takes the
+leakage curve from a run of the leakage testbench of its own.
 
 The project needs `signoff`, the sign-off command installed on this machine, which supplies the
 kit's models per corner, runs every testbench and judges every figure against the
