@@ -216,26 +216,35 @@ mend was rechecked at the five corners (worst settle 81.4 ns at ff, code 15).
 Drowsy switch
 -------------
 
-``signoff sim char/macro.toml switch_drop --corner fs,ss_hot,ff_low_hot,ff_wcs,ss_bcs -j 5``,
-commit dfcadb2 (schematic). Limit 10 mV.
+``signoff sim char/macro.toml switch_drop --corner C -j 1`` at each corner, commit 36e3fc4
+(schematic), with the row drowsy from the start and its cells held in the checkerboard. Limit
+10 mV. The earlier figures (commit dfcadb2) left the cells to the operating point and brought
+the row in from VDD.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 30 35 35
 
    * - corner
      - VRET to vvdd drop (mV)
+     - earlier, cells unset (mV)
    * - fs (for reference)
+     - 0.087
      - 0.121
    * - ss_hot
+     - 0.016 (vvdd above VRET)
      - 0.006
    * - ff_low_hot
      - 0.026
+     - 0.026
    * - ff_wcs
      - 0.022
+     - 0.022
    * - ss_bcs
+     - 0.0003
      - 0.207
 
-The cold slow corner gives the largest drop, where the switch is weakest, rather than fs, where
-the row leaks most. The switch_drop row is therefore judged at ss as well as at fs (0.206 mV at
-ss).
+With the cells held, fs gives the largest drop, where the row leaks most, and every cell holds
+at every corner. The cold slow corner's earlier 0.207 mV was the entry still draining the high
+nodes into vvdd (Design failures, section Testbenches). The switch_drop row is judged at ss as
+well as at fs.

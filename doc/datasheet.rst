@@ -361,6 +361,8 @@ column drawn at the bitcell pitch. That run's model bench left the floating bit 
 operating point (Design failures, section Testbenches). With them held at their precharged
 level, as the testbench now does, the macro draws 2.90 to 4.03 nA and the worst difference is
 12.2% (code 4), from ``signoff sim signoff/niadrowsy.toml model --corner tt`` on commit e604253.
+The same command on commit b7bbe8a gave the same figures, and the plot's curves at tt are from
+that run.
 
 The drowsy leakage ratio is the drowsy array current over the active array current at ff,
 1.32 V, 85 C (row drowsy_leakage_ratio, limit 45% at the worst code). The drowsy array current
