@@ -454,3 +454,16 @@ def test_rail_entry_without_the_row_supply_fails():
                           "row": 0}]}
     with pytest.raises(KeyError):
         evaluate.rail_entry(waves, expect, VDD)
+
+
+def test_leakage_windows_step_up_and_the_active_window_follows_the_wake():
+    expect = readback.load_expectations(ROOT / "benches/leakage.expect.json")
+    windows = expect["windows"]
+    assert [window["code"] for window in windows] == list(range(16))
+    for window, following in zip(windows, windows[1:]):
+        assert window["stop"] - window["start"] == pytest.approx(200e-9)
+        assert following["start"] - window["stop"] == pytest.approx(1e-6 - 200e-9)
+    wake = expect["marks"]["active"]
+    assert wake - windows[-1]["stop"] == pytest.approx(20e-9)
+    assert expect["active"]["start"] - wake >= 1e-6
+    assert expect["probes"][:3] == ["i(vvdda)", "i(vmeter)", "v(vret_arr)"]
