@@ -168,7 +168,49 @@ def rail_entry(waves, expect, vdd):
     print(f"peak_mv = {peak:.3f}")
 
 
+def rail_supply(waves, expect, vdd):
+    """Per event the peak kick from the level before it, the time back within 5 mV of the level
+    that VRET settles to by the end of the window, and that level against its code's. The kick
+    of a supply edge and that of a load step are kept apart: rows entering share their charge
+    with the decoupling, which rail_entry judges."""
+    time, rail = waves["time"], waves["v(vret)"]
+    if not any(not event.get("load") for event in expect["events"]):
+        raise ValueError("the expectations list no supply edge")
+    kicks = {False: 0.0, True: 0.0}
+    recover = error = 0.0
+    unsettled = []
+    for event in expect["events"]:
+        name, stop = event["name"], event["stop"]
+        before = waveform.mean(time, rail, event["level_from"], event["at"])
+        _, v = waveform.window(time, rail, event["at"], stop)
+        settled = waveform.mean(time, rail, stop - 100e-9, stop)
+        drift = settled - waveform.mean(time, rail, stop - 400e-9, stop - 300e-9)
+        this_kick = v.max() - before if v.max() - before > before - v.min() else v.min() - before
+        this_error = settled - (0.250 + 0.025 * event["code"])
+        print(f"{name}_kick_mv = {this_kick * 1e3:.3f}")
+        print(f"{name}_level_error_mv = {this_error * 1e3:.3f}")
+        load = bool(event.get("load"))
+        kicks[load] = max(kicks[load], abs(this_kick))
+        error = max(error, abs(this_error))
+        try:
+            if abs(drift) > 1e-3:
+                raise ValueError(f"VRET still moves, by {drift * 1e3:.2f} mV over the last 300 ns")
+            this_recover = waveform.settle_time(time, rail, event["at"], stop, settled, 0.005)
+        except ValueError as problem:
+            unsettled.append(f"{name} ({problem})")
+            continue
+        print(f"{name}_recover_ns = {this_recover * 1e9:.3f}")
+        recover = max(recover, this_recover)
+    print(f"kick_mv = {kicks[False] * 1e3:.3f}")
+    print(f"load_kick_mv = {kicks[True] * 1e3:.3f}")
+    print(f"level_error_mv = {error * 1e3:.3f}")
+    if unsettled:
+        # no recovery figure at all, because the window's length would read as a pass
+        raise SystemExit("rail_supply: VRET not settled within its window after " + "; ".join(unsettled))
+    print(f"recover_ns = {recover * 1e9:.3f}")
+
 if __name__ == "__main__":
     bench = sys.argv[1]
-    handlers = {f.__name__: f for f in (function, access, wake, leakage, drowsy_current, rail_entry)}
+    handlers = {f.__name__: f for f in (function, access, wake, leakage, drowsy_current, rail_entry,
+                                              rail_supply)}
     handlers[bench](*load(bench))

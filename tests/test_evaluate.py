@@ -320,3 +320,95 @@ def test_rail_entry_without_the_row_supply_fails():
                           "row": 0}]}
     with pytest.raises(KeyError):
         evaluate.rail_entry(waves, expect, VDD)
+
+
+def supply_event(name, at, code=0, window=1.3e-6):
+    return {"name": name, "code": code, "level_from": at - 50e-9, "at": at, "stop": at + window}
+
+
+def supply_waves(kicks, level=0.25, settled=None, tau=100e-9):
+    """VRET at level with a kick at each (time, volts) that decays to settled with tau."""
+    time = np.linspace(0.0, 4e-6, 40001)
+    rail = np.full_like(time, level)
+    for at, kick in kicks:
+        after = time >= at
+        final = level if settled is None else settled
+        rail[after] = final + kick * np.exp(-(time[after] - at) / tau)
+    return {"time": time, "v(vret)": rail}
+
+
+def test_rail_supply_kick_recovery_and_level(capsys):
+    waves = supply_waves([(0.5e-6, -0.020)], level=0.475, settled=0.477)
+    evaluate.rail_supply(waves, {"events": [supply_event("drowsy_step_code9", 0.5e-6, code=9)]}, VDD)
+    found = figures(capsys.readouterr().out)
+    # the kick is taken from the level before the edge, the recovery from the settled level
+    assert found["drowsy_step_code9_kick_mv"] == pytest.approx(-18.0, abs=0.1)
+    assert found["kick_mv"] == pytest.approx(18.0, abs=0.1)
+    # 20 mV exp(-t/100 ns) falls to 5 mV at 100 ns x ln(4)
+    assert found["recover_ns"] == pytest.approx(100.0 * np.log(4.0), abs=0.5)
+    assert found["level_error_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_rail_supply_takes_the_worst_of_each_figure_in_either_order(capsys):
+    waves = supply_waves([(0.5e-6, 0.010), (2.2e-6, -0.030)], tau=150e-9)
+    early = supply_event("awake_step_code0", 0.5e-6)
+    late = supply_event("awake_return_code0", 2.2e-6)
+    for events in ([early, late], [late, early]):
+        evaluate.rail_supply(waves, {"events": events}, VDD)
+        found = figures(capsys.readouterr().out)
+        assert found["awake_step_code0_kick_mv"] == pytest.approx(10.0, abs=0.1)
+        assert found["awake_return_code0_kick_mv"] == pytest.approx(-30.0, abs=0.1)
+        assert found["kick_mv"] == pytest.approx(30.0, abs=0.1)
+        assert found["recover_ns"] == pytest.approx(150.0 * np.log(6.0), abs=0.5)
+
+
+def test_rail_supply_level_error_keeps_the_larger_in_either_order(capsys):
+    time = np.linspace(0.0, 4e-6, 40001)
+    rail = np.where(time < 2e-6, 0.2520, 0.2465)
+    waves = {"time": time, "v(vret)": rail}
+    first, second = supply_event("drowsy_step_code0", 0.5e-6), supply_event("drowsy_return_code0", 2.2e-6)
+    for events in ([first, second], [second, first]):
+        evaluate.rail_supply(waves, {"events": events}, VDD)
+        found = figures(capsys.readouterr().out)
+        assert found["drowsy_step_code0_level_error_mv"] == pytest.approx(2.0, abs=0.01)
+        assert found["drowsy_return_code0_level_error_mv"] == pytest.approx(-3.5, abs=0.01)
+        assert found["level_error_mv"] == pytest.approx(3.5, abs=0.01)
+
+
+def test_rail_supply_not_recovered_prints_no_recovery(capsys):
+    waves = supply_waves([(0.5e-6, 0.030)], tau=2e-6)
+    with pytest.raises(SystemExit, match="not settled"):
+        evaluate.rail_supply(waves, {"events": [supply_event("drowsy_step_code0", 0.5e-6)]}, VDD)
+    assert "recover_ns" not in figures(capsys.readouterr().out)
+
+
+def test_rail_supply_slow_drift_inside_the_band_is_not_settled(capsys):
+    time = np.linspace(0.0, 4e-6, 40001)
+    # 4 mV/us from 1 us after the event, which stays inside the band around the final level
+    rail = 0.25 + np.clip(time - 1.5e-6, 0.0, None) * 4e3
+    waves = {"time": time, "v(vret)": rail}
+    with pytest.raises(SystemExit, match="still moves"):
+        evaluate.rail_supply(waves, {"events": [supply_event("awake_step_code0", 0.5e-6)]}, VDD)
+    assert "recover_ns" not in figures(capsys.readouterr().out)
+
+
+def test_rail_supply_keeps_load_steps_out_of_the_supply_kick(capsys):
+    waves = supply_waves([(0.5e-6, 0.040), (2.2e-6, -0.012)])
+    entry = supply_event("enter_code0", 0.5e-6) | {"load": True}
+    edge = supply_event("drowsy_step_code0", 2.2e-6)
+    for events in ([entry, edge], [edge, entry]):
+        evaluate.rail_supply(waves, {"events": events}, VDD)
+        found = figures(capsys.readouterr().out)
+        assert found["kick_mv"] == pytest.approx(12.0, abs=0.1)
+        assert found["load_kick_mv"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_rail_supply_without_the_rail_or_a_supply_edge_fails():
+    waves = supply_waves([(0.5e-6, 0.010)])
+    with pytest.raises(ValueError):
+        evaluate.rail_supply(waves, {"events": []}, VDD)
+    with pytest.raises(ValueError):
+        evaluate.rail_supply(waves, {"events": [supply_event("wake_code0", 0.5e-6) | {"load": True}]}, VDD)
+    del waves["v(vret)"]
+    with pytest.raises(KeyError):
+        evaluate.rail_supply(waves, {"events": [supply_event("awake_step_code0", 0.5e-6)]}, VDD)
