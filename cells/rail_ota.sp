@@ -17,6 +17,13 @@ xp7 out pbias vdd vdd sg13_lv_pmos w=18u l=2u  $ nine units drawn, about eight a
 xrz x cz vss rhigh w=0.5u l=186u b=0  $ 550 kohm, the loop crosses at gm1 rz gm of the pass over the decoupling
 xcc cz out cap_cmim w=36.5u l=36.5u  $ 2 pF, rz cc of 1.1 us keeps the zero well under the fastest crossover
 
+* supply feed-forward
+* The pass gate must follow vdd, so a supply step has to change the charge on cc, which
+* the first stage alone would deliver only over several rz cc. A copy of rz and cc from
+* vdd into the mirror diode carries that charge, and xn4 takes it out of x again.
+xrf d1 feed vss rhigh w=0.5u l=186u b=0  $ as xrz, so that both branches share one time constant
+xcf feed vdd cap_cmim w=36.5u l=36.5u  $ as xcc
+
 * sink feed
 * xp8 hands what xp7 gives beyond xn6 to the sink mirror. Its gate sits two replica
 * drops below vdd, one of the pass device and one of xp8 at one unit, so xp8 reaches
