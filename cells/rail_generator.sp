@@ -5,8 +5,9 @@ xpass gate sdrv nbias vret vdd vss rail_pass
 xladder vret tap c0 c1 c2 c3 vdd vss rail_ladder
 
 * decoupling
-* five plates hold the rows' charge at code 15 under 10 mV, which the loop then
-* removes without the sink; they also keep the switch gates' kick under 10 mV
+* five plates hold the charge of 16 rows entering at code 15 to about 15 mV (ff), which
+* the loop then removes without the sink, and the entering switch gates' kick under 10 mV.
+* sixteen rows waking lift VRET by up to 31 mV (ff, code 15) as their switch gates rise.
 xcd1 vret vss cap_cmim w=40u l=40u  $ 2.4 pF
 xcd2 vret vss cap_cmim w=40u l=40u  $ 2.4 pF
 xcd3 vret vss cap_cmim w=40u l=40u  $ 2.4 pF

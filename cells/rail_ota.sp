@@ -18,7 +18,7 @@ xrz x cz vss rhigh w=0.5u l=186u b=0  $ 550 kohm, the loop crosses at gm1 rz gm 
 xcc cz out cap_cmim w=36.5u l=36.5u  $ 2 pF, rz cc of 1.1 us keeps the zero well under the fastest crossover
 
 * supply feed-forward
-* The pass gate must follow vdd, so a supply step has to change the charge on cc, which
+* the pass gate must follow vdd, so a supply step has to change the charge on cc, which
 * the first stage alone would deliver only over several rz cc. A copy of rz and cc from
 * vdd into the mirror diode carries that charge, and xn4 takes it out of x again.
 xrf d1 feed vss rhigh w=0.5u l=186u b=0  $ as xrz, so that both branches share one time constant

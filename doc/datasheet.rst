@@ -189,8 +189,19 @@ VRET comes from a two-stage Miller OTA that compares vref with a tap of an rhigh
 OTA's output stage also drives an NMOS sink from VRET once the pass device is off, so the charge
 of rows entering drowsy is removed by the same loop, with a dead band between pass and sink.
 VRET carries 12 pF of MIM decoupling. The rail draws 7.8 uA at tt, code 15, and the loop's
-phase margin is at least 76.6 degrees at every corner and crossing, with and without the
-array's leakage (``rail_ac``, schematic).
+phase margin is at least 76.5 degrees at every corner, with and without the array's leakage
+(``rail_ac``, schematic). The crossings of the ranges gave at least 76.6 degrees before the
+supply feed-forward below was added, and have not been run since.
+
+The pass gate follows VDD through a supply step, because a copy of the Miller network from VDD
+into the OTA's first stage carries the charge that the step moves on the Miller capacitor. A
+240 mV step of VDD in 1 ns moves VRET by at most @KICK@ mV, and VRET is back within 5 mV of its
+level within @RECOVER@ ns and settles within @LEVEL@ mV of 0.250 + 0.025 x code, at codes 0, 9,
+10 and 15, with every row drowsy or every row awake, at every corner (``rail_supply``,
+schematic). Sixteen rows waking lift VRET by up to 31 mV (ff, code 15) as their switch gates
+rise, and sixteen rows entering at code 0 by up to 54 mV (ff). After the entry at code 9 or 10
+VRET is back within 5 mV only after 216 to 344 ns (``rail_entry``), longer than at codes 0 and
+15 (at most 81 ns).
 
 Trim and guard band
 -------------------
@@ -429,15 +440,16 @@ Area
      - 1,110 um\ :sup:`2`
      - estimate, 24 um beside the 46.2 um array
    * - control corner and rail generator (OTA, bias, ladder, tap multiplexer)
-     - 3,500 um\ :sup:`2`
-     - estimate, 24 x 81 um beside the periphery and 40 x 40 um for the rail's devices
+     - 4,800 um\ :sup:`2`
+     - estimate, 24 x 81 um beside the periphery, 40 x 40 um for the rail's devices and
+       1,330 um\ :sup:`2` for the 2 pF MIM of the OTA's supply feed-forward
    * - decoupling of VRET, 12 pF MIM
      - none of its own
      - 8,000 um\ :sup:`2` at 1.5 fF/um\ :sup:`2`, between Metal5 and TopMetal1, which the column
        does not use: over the 16 columns and the row strip, and 700 um\ :sup:`2` of the control
        corner
    * - macro
-     - about 10,900 um\ :sup:`2` (0.011 mm\ :sup:`2`)
+     - about 12,200 um\ :sup:`2` (0.012 mm\ :sup:`2`)
      - estimate from the rows above
 
 Only the column is drawn. Its tile is 2.8 um wide, the bitcell pitch, and the columns abut

@@ -303,3 +303,30 @@ Review of the repaired plan
        40 samples (schematic cells, ``signoff sim signoff/niadrowsy.toml hold_snm --corner
        ss,ff -j 3`` on a patched clone).
      - ``[[fault]]`` ``pulldown_drain_area_unit`` (row ``hold_snm``)
+
+Review of the built macro
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RW2
+     - A 240 mV supply edge in 1 ns kicked VRET by about a code, and VRET came back within
+       5 mV only after 2 us (ff) to 4 us (ss). After 16 rows entered at the shipped code it came
+       back only after 216 to 248 ns.
+     - serious
+     - The pass gate follows VDD: a copy of the Miller network from VDD into the first stage's
+       mirror diode carries the charge that a supply step moves on Cc (``rail_ota``).
+       A 240 mV edge now kicks VRET by at most 8.5 mV (ff), and VRET is back within 5 mV in
+       at most 694 ns (fs) and within 2.5 mV of its level (ss) at every code, supply and load.
+       The entry of 16 rows at code 9 or 10 still takes 191.6 to 344.4 ns against 100 ns, open
+       (see :doc:`failures`).
+     - ``rail_supply`` (rows ``rail_supply_kick``, ``rail_supply_recover``,
+       ``rail_supply_level``); ``rail_entry`` at codes 9 and 10 (row ``rail_entry_settle``),
+       open

@@ -346,6 +346,51 @@ Twelvefold sink undershooting at ss
    With the repaired OTA, a 6/0.7 um sink pulled VRET 9.3 mV under its level after all rows
    entered at code 0 at ss, and the settle grew from 83 to 107 ns. The sink stays eightfold.
 
+Supply steps holding VRET off its level for microseconds
+   With VDD stepped between 1.08 and 1.32 V in 1 ns, VRET moved by up to 35.4 mV at ff and 30.7 mV
+   at ss at codes 9 to 15, drowsy or awake, and was still moving 1.5 us after the edge, 14.4 mV off
+   its level at ss (``rail_supply`` testbench, commit f462ec6, schematic, and that deck run by hand
+   with the rail's inner nodes saved). The pass gate followed VDD during the edge, but the Miller
+   capacitor joins it to the first stage's output, whose level is set against ground. Within about
+   50 ns the second stage pulled the gate back to its old level, so the pass device's source-gate
+   voltage changed by the whole step. The charge on Cc then had to change by 2 pF x 240 mV, and the
+   first stage delivers it only in proportion to VRET's error, with the time constant Rz Cc of 1.1
+   us. The bias network, the sink's mirror node and the start-up's sense node settled within 0.8 us
+   and were not the cause. A copy of Rz and Cc from VDD into the first stage's mirror diode
+   (``xrf``, ``xcf``) now carries that charge, and the mirror takes it out of the first stage's
+   output, so the gate stays with VDD. The kick is now at most 8.5 mV (ff), VRET is back within 5
+   mV of its settled level within 694 ns (fs) and settles within 2.5 mV of its code's level (ss) at
+   every corner (``rail_supply``, commit f8df156 with 2 us windows). The feed-forward carries no
+   static current, and the levels and currents in ``rail_ac`` are unchanged.
+
+Smaller Miller capacitor winding up
+   With the supply feed-forward, Cc and its copy at 1 pF halved the time constant, but after 16
+   rows entered at code 9 the charge that the first stage had put on Cc pulled VRET 6.7 mV
+   under its level 0.5 us later (ff), and VRET was back within 5 mV only after 693 ns
+   (``rail_supply``). Cc stays at 2 pF.
+
+Entry at the shipped code left to the loop alone (open)
+   With the shipped codes in the ``rail_entry`` testbench, VRET comes back within 5 mV only after
+   191.6 to 344.4 ns (fs to ss, commit f8df156) once 16 rows enter at code 9 or 10, against 100 ns.
+   The kick there (16 to 18 mV at ss, 26 to 29 mV at ff) reaches the sink too weakly. The second
+   stage must raise the pass gate by about 100 mV, from the pass device's standing current to the
+   80 nA at which the sink starts, and the loop alone brings VRET back through its own crossover.
+   These were tried on the schematic (``rail_entry``) and none is kept:
+
+   - Sink starting at 0.3 uA of pass current (replica of one pass device, threshold of one
+     unit): codes 9 and 10 settled in 52 and 57 ns at ff but in 92 and 113 ns at ss, and after
+     the entry at code 0 the sink held on and pulled VRET 7.9 mV (ff) and 7.4 mV (ss) under its
+     level, with settle times of 95 and 99 ns.
+   - The same onset with a replica of half a pass device and a threshold of two units: 52 to
+     57 ns at codes 9 and 10, but 93 ns at codes 0 and 15 (ff).
+   - That first onset with Rz and its copy at 825 kOhm: 149 and 157 ns at codes 10 and 9 at ss,
+     and 12.6 mV under the level after code 0.
+   - That first onset with Cc and its copy at 3 pF: as without (113 ns at code 10, ss).
+   - That first onset with the second stage's load at twelve units: 173 and 116 ns at codes 10
+     and 9 (ss).
+   - Sink starting at 0.6 uA (replica of half a pass device, threshold of one unit): 81 and
+     132 ns at codes 10 and 9 at ss, and 9.5 mV under the level and 103 ns after code 0.
+
 Testbenches
 -----------
 
@@ -528,6 +573,19 @@ Tester edges skipped by a long step
    wake_ready, so its edges set no breakpoint, and a 10 ns maximum step could step over a 5 ns
    pulse. A source that drives nothing now sets a breakpoint every 0.5 ns for 80 ns after each
    wake, and the rest of the run keeps the 10 ns step.
+
+Rail held at its nominal level through the operating point
+   The first ``rail_supply`` deck held both nodes of every drowsy cell, the high one at the
+   code's nominal level, as the macro decks do. Through the operating point those 256 held nodes
+   clamped VRET, the loop settled against the clamp, and once released VRET drifted by 22 mV
+   (ff) and 10 mV (ss) in the first 300 ns, ahead of the first supply edge. The deck now holds
+   only the low node of each cell and lets VRET come from the loop.
+
+PWL times rounded onto one another
+   The rail testbenches wrote PWL times with five significant digits. Past 10 us that is a
+   resolution of 1 ns, so the 100 ps edges of the code and sleep drivers fell onto their own
+   start and ngspice warned of non-increasing time points. The times are now written with
+   seven digits.
 
 Read and wake with the extracted column
 ---------------------------------------

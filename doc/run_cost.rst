@@ -303,3 +303,39 @@ trim testbenches at the corners that the specification's rows set.
 
 Each testbench's ``minutes`` in ``signoff/niadrowsy.toml`` is two to four times its single run
 time, because the run beside seven others on 8 cores takes about twice as long as alone.
+
+The rail's supply feed-forward and its supply testbench were timed with the same command at
+each testbench's slowest corner, on the schematic. Before is commit 2bd03ce, and for
+``rail_supply`` its first commit f462ec6 on the earlier rail (1.5 us after each event). After
+is commit f8df156 with this change's decks (2 us after each supply event, and the entries at
+codes 10 and 9 added to ``rail_entry``). Four to six other simulations shared the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - testbench and corner
+     - before (CPU s)
+     - after (CPU s)
+     - figures, before and after
+   * - rail_supply, sf (ss before)
+     - 125 (ss), 109 (ff)
+     - 163 (tt 161, ss 143, ff 136, fs 131)
+     - kick_mv 30.7 (ss) and 35.4 (ff) with VRET unsettled after 1.5 us, then 8.5 at worst
+       (ff), recover_ns 694 (fs), level_error_mv 2.5 (ss)
+   * - rail_entry, ss
+     - 73
+     - 104
+     - settle_ns 75.1 at codes 0 and 15, then 344.4 with codes 9 and 10 (79.1 at code 0)
+   * - rail_ac, fs
+     - 120
+     - 183 (179 in a second run)
+     - pm_deg 78.27, then 78.06; every operating point now falls back to source stepping, two
+       of the four before
+   * - startup, ss
+     - 115
+     - 120
+     - settle_us 12.55, then 10.19
+
+The supply testbench adds about 12 CPU minutes to CI over its five corners, and the two more
+entries about half a minute a corner to ``rail_entry``.

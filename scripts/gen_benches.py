@@ -307,7 +307,7 @@ def rail_supply_bench():
     steps by 240 mV in 1 ns, once with every row drowsy and once with every row awake, and the
     rows wake and enter again, at codes 15, 10, 9 and 0."""
     low, high = 1.08, 1.32
-    window = 1.5e-6
+    window = 2.0e-6
     times = {"t": 300e-9}
     levels = {row: [(0.0, 1)] for row in range(ROWS)}
     code_levels = [(0.0, 15)]

@@ -14,8 +14,8 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 NETLISTS = {
     "function": "macro, extracted column", "access": "macro, extracted column", "wake": "macro, extracted column",
     "trim": "macro, extracted column", "leakage": "macro, extracted column",
-    "drowsy_current": "macro, extracted column", "rail_entry": "schematic", "rail_ac": "schematic",
-    "startup": "schematic", "switch_drop": "schematic", "hold_snm": "schematic",
+    "drowsy_current": "macro, extracted column", "rail_entry": "schematic", "rail_supply": "schematic",
+    "rail_ac": "schematic", "startup": "schematic", "switch_drop": "schematic", "hold_snm": "schematic",
     "model": "model against the macro", "logic": "RTL in Icarus", "flow": "routed trim logic",
 }
 

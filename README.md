@@ -85,8 +85,9 @@ in `doc/tester_procedure.rst`. The crossings of the supply, temperature and proc
 in `doc/crossings.rst`, and the cost of each run in `doc/run_cost.rst`.
 
 What is not done is listed with its reason in `signoff/pending`: no whole trim search through
-d_cosim has yet finished at any corner, and CI takes about 42 minutes on 8 cores against an aim
-of 30.
+d_cosim has yet finished at any corner, CI takes about 42 minutes on 8 cores against an aim
+of 30, and after 16 rows enter drowsy at the shipped code VRET needs 216 to 344 ns, against
+100 ns, to come back within 5 mV of its level (`rail_entry`, schematic).
 
 ## Use
 
