@@ -193,15 +193,14 @@ phase margin is at least 76.5 degrees at every corner, with and without the arra
 (``rail_ac``, schematic). The crossings of the ranges gave at least 76.6 degrees before the
 supply feed-forward below was added, and have not been run since.
 
-The pass gate follows VDD through a supply step, because a copy of the Miller network from VDD
-into the OTA's first stage carries the charge that the step moves on the Miller capacitor. A
-240 mV step of VDD in 1 ns moves VRET by at most @KICK@ mV, and VRET is back within 5 mV of its
-level within @RECOVER@ ns and settles within @LEVEL@ mV of 0.250 + 0.025 x code, at codes 0, 9,
-10 and 15, with every row drowsy or every row awake, at every corner (``rail_supply``,
-schematic). Sixteen rows waking lift VRET by up to 31 mV (ff, code 15) as their switch gates
-rise, and sixteen rows entering at code 0 by up to 54 mV (ff). After the entry at code 9 or 10
-VRET is back within 5 mV only after 216 to 344 ns (``rail_entry``), longer than at codes 0 and
-15 (at most 81 ns).
+The pass gate follows VDD through a supply step, because a copy of the Miller network from VDD into
+the OTA's first stage carries the charge that the step moves on the Miller capacitor. A 240 mV step
+of VDD in 1 ns moves VRET by at most 8.5 mV, and VRET is back within 5 mV of its level within 694
+ns and settles within 2.5 mV of 0.250 + 0.025 x code, at codes 0, 9, 10 and 15, with every row
+drowsy or every row awake, at every corner (``rail_supply``, schematic). Sixteen rows waking lift
+VRET by up to 31 mV (ff, code 15) as their switch gates rise, and sixteen rows entering at code 0
+by up to 54 mV (ff). After the entry at code 9 or 10 VRET is back within 5 mV only after 192 to 344
+ns (``rail_entry``), longer than at codes 0 and 15 (at most 81 ns).
 
 Trim and guard band
 -------------------
