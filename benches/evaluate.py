@@ -170,9 +170,9 @@ def rail_entry(waves, expect, vdd):
 
 def rail_supply(waves, expect, vdd):
     """Per event the peak kick from the level before it, the time back within 5 mV of the level
-    that VRET settles to by the end of the window, and that level against its code's. The kick
-    of a supply edge and that of a load step are kept apart: rows entering share their charge
-    with the decoupling, which rail_entry judges."""
+    that VRET settles to by the end of the window, and that level against its code's. The kicks
+    of supply edges and of load steps are printed apart, since rows entering share their charge
+    with the decoupling and rail_entry judges that."""
     time, rail = waves["time"], waves["v(vret)"]
     if not any(not event.get("load") for event in expect["events"]):
         raise ValueError("the expectations list no supply edge")

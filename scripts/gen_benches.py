@@ -346,8 +346,8 @@ def rail_supply_bench():
              f".param vstart={{vdd > 1.2 ? {high} : {low}}} vother={{vdd > 1.2 ? {low} : {high}}}",
              wrap(f"vvdd vdd 0 pwl({step_pwl(supply, lambda end: '{vother}' if end else '{vstart}', 1e-9)})"),
              "vvref vref_source 0 {vref}", "rref vref_source vref 10k"]
-    # only the low node of each cell is held: a high node held at the rail's nominal level
-    # would clamp VRET through the operating point and leave the loop unsettled at the start
+    # only the low node of each cell is held, because a high node held at the rail's nominal
+    # level clamps VRET through the operating point and leaves the loop unsettled at the start
     lines += rail_array(code_levels, levels, hold_high=False)
     lines += [f".tran 20p {times['t'] + 10e-9:.4e} 0 20n", ".control", "save v(vret) v(vdd)", "run",
               "let probe0 = v(vret)", "let probe1 = v(vdd)",
