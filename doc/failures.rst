@@ -383,13 +383,17 @@ Entry at the shipped code left to the loop alone (open)
      level, with settle times of 95 and 99 ns.
    - The same onset with a replica of half a pass device and a threshold of two units: 52 to
      57 ns at codes 9 and 10, but 93 ns at codes 0 and 15 (ff).
-   - That first onset with Rz and its copy at 825 kOhm: 149 and 157 ns at codes 10 and 9 at ss,
+   - Sink starting at 0.3 uA with Rz and its copy at 825 kOhm: 149 and 157 ns at codes 10 and 9 at ss,
      and 12.6 mV under the level after code 0.
-   - That first onset with Cc and its copy at 3 pF: as without (113 ns at code 10, ss).
-   - That first onset with the second stage's load at twelve units: 173 and 116 ns at codes 10
+   - Sink starting at 0.3 uA with Cc and its copy at 3 pF: as without (113 ns at code 10, ss).
+   - Sink starting at 0.3 uA with the second stage's load at twelve units: 173 and 116 ns at codes 10
      and 9 (ss).
    - Sink starting at 0.6 uA (replica of half a pass device, threshold of one unit): 81 and
      132 ns at codes 10 and 9 at ss, and 9.5 mV under the level and 103 ns after code 0.
+   - Sink starting at 0.3 uA with a tail of twelve units: 93 and 81 ns at codes 10 and 9 at ss, but
+     99.1 ns and 7.6 mV under the level after code 0, with no margin at ss and untried at ff.
+   - Replica of half a pass device, threshold of two units and a tail of twelve units: 173
+     and 104 ns at codes 10 and 9 (ss).
 
 Testbenches
 -----------
