@@ -273,8 +273,8 @@ def rail_supply(waves, expect, vdd):
         raise SystemExit("rail_supply: VRET not settled within its window after " + "; ".join(unsettled))
     print(f"recover_ns = {recover * 1e9:.3f}")
 
+
 if __name__ == "__main__":
     bench = sys.argv[1]
-    handlers = {f.__name__: f for f in (function, access, wake, leakage, drowsy_current, rail_entry,
-                                              rail_supply)}
+    handlers = {f.__name__: f for f in (function, access, wake, leakage, drowsy_current, rail_entry, rail_supply)}
     handlers[bench](*load(bench))

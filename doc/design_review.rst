@@ -330,6 +330,41 @@ Review of the built macro
      - ``rail_supply`` (rows ``rail_supply_kick``, ``rail_supply_recover``,
        ``rail_supply_level``); ``rail_entry`` at codes 9 and 10 (row ``rail_entry_settle``),
        open
+   * - RW3
+     - The slow corner's access time is taken with typical wiring capacitance: the interconnect
+       corner switches only the kit's MIM and device models, and neither the extracted column's
+       wiring nor the estimated loads are scaled.
+     - serious
+     - Not mended yet: access at ss with the column's extraction and the estimated loads raised by
+       the kit's worst-case interconnect factor, through a netlist that the project scales.
+     - open, ``signoff/pending`` row ``access_worst_wiring``
+   * - RW4
+     - The guard band's mismatch part is a typed constant per corner that no CI run re-derives,
+       counted from the nominal cell's lowest code.
+     - serious
+     - Not mended yet: the part derived in CI at every corner from a draw that is not the judged
+       one, with a row that fails when the judged draw needs more codes than the band carries.
+     - open, ``signoff/pending`` row ``guard_mismatch_derived``
+   * - RW6
+     - A code can read back after a 1 us dwell and still lose data later (fs, 1.32 V, 85 C, code
+       1: twelve bits flip at 30 us), so the tester's lowest code can sit one code low.
+     - moderate
+     - Not mended yet: the tester's dwell set from the decay time at the first non-retaining code.
+       CI's holds keep the specification's 1 us.
+     - open, ``signoff/pending`` row ``tester_dwell``
+   * - RW7
+     - The datasheet's area gives the row strip 24 um, which its devices and the VRET switch's
+       own n-well (NW.b1) do not fit.
+     - moderate
+     - Not mended yet: the row strip drawn, and the area and wire loads taken from it.
+     - open, ``signoff/pending`` row ``row_strip``
+   * - RW8
+     - The pin table and the trim text quote figures of earlier runs, and DR1, DR2 and RP5
+       describe the first rail.
+     - moderate
+     - The README's results table and ``doc/results.rst`` are typed from one named run by
+       ``scripts/results_table.py``. The pin table is not typed by it yet.
+     - open, ``signoff/pending`` row ``figures_one_run``
    * - RW9
      - The active array current contains the awake rows' VRET-switch off-leakage into VRET, and
        ``switch_drop`` set no state on its 16 cells, so its row leakage was not that of held
@@ -343,6 +378,11 @@ Review of the built macro
      - ``leakage`` at ff on commit 26add2a (row ``drowsy_leakage_ratio``); ``switch_drop`` at fs
        and ss on commit 343a00a (row ``switch_drop``, 0.087 mV at fs); tests in
        ``tests/test_evaluate.py``
+   * - RW10
+     - A whole search through d_cosim costs about 20 CPU hours a corner.
+     - moderate
+     - Not mended yet: tester waits that cost no time points, and a start code as a parameter.
+     - open, ``signoff/pending`` row ``trim_cosim``
    * - RW11
      - Row supplies rise above VDD: 40 to 46 mV on an entering row as its header turns off, and
        22 to 31 mV on a row being read at each word-line edge.
@@ -354,6 +394,12 @@ Review of the built macro
        1228.4 mV). The switch's gate edges are unchanged.
      - ``function`` at tt with the deck of commit 26add2a, errors 0 and modes_errors 0;
        ``rail_entry``; tests in ``tests/test_evaluate.py``
+   * - RW12
+     - The model's PBTI is half of NBTI at equal overdrive, not at equal gate voltage (0.445 to
+       0.544 across corners at equal gate voltage).
+     - minor
+     - Not mended yet: the model's documentation to say which equal stress it means.
+     - open, ``signoff/pending`` row ``pbti_stress_basis``
    * - RW13
      - The leakage testbench's code windows were not settled, so every code but the first read
        low (25.3% at code 9) and the curve fell with the code.
@@ -364,3 +410,9 @@ Review of the built macro
        come from those figures (38.6% at code 15, 36.4% at code 9, every code within 0.25%).
      - ``leakage`` at ff on commit 26add2a, every code (row ``drowsy_leakage_ratio``); tests in
        ``tests/test_evaluate.py``
+   * - RW14
+     - The drowsy array draws 29 to 31% of its active current straight from VDD at ff, 85 C,
+       whatever the code, so drowsy_leakage_ratio cannot fall below that.
+     - moderate
+     - Not mended yet: each VDD path printed by the leakage testbench, and the largest cut.
+     - open, ``signoff/pending`` row ``drowsy_vdd_share``
