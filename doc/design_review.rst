@@ -414,5 +414,7 @@ Review of the built macro
      - The drowsy array draws 29 to 31% of its active current straight from VDD at ff, 85 C,
        whatever the code, so drowsy_leakage_ratio cannot fall below that.
      - moderate
-     - Not mended yet: each VDD path printed by the leakage testbench, and the largest cut.
+     - Not mended yet. The leakage testbench prints the drowsy current drawn from VDD at each
+       code (``vdd_code{c}_ua``, 202 to 205 nA at ff on commit 26add2a), not yet path by path,
+       and the largest path is not cut.
      - open, ``signoff/pending`` row ``drowsy_vdd_share``
