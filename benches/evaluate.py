@@ -69,19 +69,58 @@ def output_valid(time, waves, word, edge, vdd):
                for bit in range(WIDTH) if (moving >> bit) & 1)
 
 
+def edges(time, values, level, edge):
+    time, values = waveform.window(time, values, time[0], time[-1])
+    above = values > level
+    hits = np.flatnonzero(~above[:-1] & above[1:] if edge == "rise" else above[:-1] & ~above[1:])
+    return np.array([time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i])
+                     for i in hits])
+
+
+def early_edges(waves, expect, vdd):
+    """Rising edges of wake_ready at which a row whose drowsy pin fell more than the blocking
+    time before has vvdd below 90% of vdd, or at which the precharged flag is low."""
+    time = waves["time"]
+    blocking = float(expect["blocking"])
+    if not 0 < blocking < 5e-9:
+        raise ValueError(f"a blocking time of {blocking:g} s is not credible")
+    pins = [waves[f"v(dr{row})"] for row in range(16)]
+    supplies = [waves[f"v(xdut.xcore.vv{row})"] for row in range(16)]
+    flag_low = waves["v(xdut.xcore.xcontrol.prcb)"]
+    falls = [edges(time, pin, vdd / 2, "fall") for pin in pins]
+    early = 0
+    for edge in edges(time, waves["v(wake_ready)"], vdd / 2, "rise"):
+        awake = [row for row in range(16) if readback.sample(time, pins[row], edge)[0] < vdd / 2
+                 and not np.any((falls[row] > edge - blocking) & (falls[row] <= edge))]
+        causes = []
+        for row in awake:
+            level = readback.sample(time, supplies[row], edge)[0]
+            if level < 0.9 * vdd:
+                causes.append(f"vv{row} at {100.0 * level / vdd:.1f}%")
+        if awake and readback.sample(time, flag_low, edge)[0] > vdd / 2:
+            causes.append("the precharged flag low")
+        if causes:
+            early += 1
+            print(f"early wake_ready edge at {edge * 1e9:.4f} ns: {', '.join(causes)}")
+    return early
+
+
 def wake(waves, expect, vdd):
     """Drowsy bit falling to dout valid of the first read that returns the word, worst over the
     wakes; a word lost in any wake fails the bench."""
     time = waves["time"]
     word = expect["word"]
+    pin = waves[f"v(dr{expect['row']})"]
     cases = [name[len("wake_"):] for name in expect["marks"] if name.startswith("wake_")]
     if not cases:
         raise ValueError("the expectations mark no wake")
-    times, lowest_ready, lost = {}, 100.0, []
+    times, lowest_ready, lost, blocking = {}, 100.0, [], []
     for case in cases:
-        fall = waveform.crossing(time, waves["v(dr5)"], vdd / 2, "fall", after=expect["marks"][f"wake_{case}"])
+        fall = waveform.crossing(time, pin, vdd / 2, "fall", after=expect["marks"][f"wake_{case}"])
         held = readback.sample(time, waves[f"v(xdut.xcore.vv{expect['row']})"], fall - 1e-9)[0]
         print(f"vvdd_before_{case}_mv = {held * 1e3:.1f}")
+        if readback.sample(time, waves["v(wake_ready)"], fall)[0] > vdd / 2:
+            blocking.append(waveform.crossing(time, waves["v(wake_ready)"], vdd / 2, "fall", after=fall) - fall)
         ready = waveform.crossing(time, waves["v(wake_ready)"], vdd / 2, "rise", after=fall)
         for row in range(16):
             level = readback.sample(time, waves[f"v(xdut.xcore.vv{row})"], ready)[0]
@@ -100,8 +139,16 @@ def wake(waves, expect, vdd):
         times[case] = output_valid(time, waves, word, edge, vdd) - fall
     if lost:
         raise SystemExit(f"wake: the word of row {expect['row']} was lost in the {', '.join(lost)} wake")
+    if not blocking:
+        raise ValueError("no wake starts with wake_ready high, so the blocking time is unseen")
+    early = early_edges(waves, expect, vdd)
+    peak = max(float(np.max(waves[f"v(xdut.xcore.vv{row})"])) for row in range(16))
     for case in cases:
         print(f"wake_{case}_ns = {times[case] * 1e9:.4f}")
+    print(f"blocking_ns = {max(blocking) * 1e9:.4f}")
+    print(f"early_ready_edges = {early}")
+    print(f"vvdd_peak_mv = {peak * 1e3:.1f}")
+    print(f"vvdd_above_vdd_mv = {(peak - vdd) * 1e3:.1f}")
     print(f"vvdd_at_ready_pct = {lowest_ready:.3f}")
     print(f"wake_ns = {max(times.values()) * 1e9:.4f}")
 

@@ -3,10 +3,12 @@
 import json
 import pathlib
 
-from stimulus import ALL_ROWS, COLUMNS, DRIVER, HOLD_TIME, ROWS, Schedule, dut, initial_state, supplies, wrap
+from stimulus import ALL_ROWS, BLOCKING_TIME, COLUMNS, DRIVER, HOLD_TIME, ROWS, Schedule, dut, initial_state, supplies, wrap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
+# row 5's bit after the other fifteen in the late wakes
+LATE_NS = (0.5, 1.0, 2.0, 3.0)
 
 
 def pattern(row):
@@ -122,12 +124,15 @@ def access_bench():
 
 
 def wake_bench():
-    """Three wakes of row 5: from a long full drowsy at code 0 with every bit line at 0 V, then
-    from codes 0 and 15 once vvdd has settled. Before each, dout holds the complement of the
-    row's word, so that every bit of the first correct read moves. The tester raises clk 0.3 ns
-    after wake_ready and again 50 ns later. Those edges come from a behavioural source and set
-    no breakpoint, so the 80 ns after each wake are paced at 0.5 ns."""
+    """Wakes of row 5, read on wake_ready: from a long full drowsy at code 0 with every bit line at
+    0 V, then from codes 0 and 15 once vvdd has settled. At code 0 row 5 also wakes alone while
+    the other rows are awake, and late, at offsets after the other fifteen bits fall (the code 0
+    wake is the offset of 0). Before each, dout holds the complement of the row's word, so that
+    every bit of the first correct read moves. The tester raises clk 0.3 ns after wake_ready and
+    again 50 ns later. Those edges come from a behavioural source and set no breakpoint, so the
+    80 ns after each wake are paced at 0.5 ns."""
     word, other = 0x5A5A, 0xA5A5
+    row_bit = 1 << 5
     s = Schedule(code=0)
     s.set_bus("a", 4, 5)
     s.set_drowsy(ALL_ROWS)
@@ -137,14 +142,21 @@ def wake_bench():
     s.pace(80e-9, 0.5e-9)
     s.idle(100e-9)
 
-    s.read(6, expect=other)
-    s.set_bus("a", 4, 5)
-    s.set_drowsy(ALL_ROWS)
-    s.idle(1.5e-6)
-    s.mark("wake_code0")
-    s.set_drowsy(0)
-    s.pace(80e-9, 0.5e-9)
-    s.idle(100e-9)
+    def wake(name, asleep, late=0.0):
+        s.read(6, expect=other)
+        s.set_bus("a", 4, 5)
+        s.set_drowsy(asleep)
+        s.idle(1.5e-6)
+        s.mark(f"wake_{name}")
+        s.set_drowsy(asleep & ~row_bit)
+        s.set("dr5", 0, s.time + late)
+        s.pace(80e-9, 0.5e-9)
+        s.idle(100e-9)
+
+    wake("code0", ALL_ROWS)
+    wake("alone", row_bit)
+    for late in LATE_NS:
+        wake(f"late{late:g}".replace(".", "p"), ALL_ROWS, late * 1e-9)
 
     # the rail climbs from code 0 to code 15 at about 0.2 mV/ns at ss
     s.set_code(15)
@@ -161,21 +173,29 @@ def wake_bench():
     tester = "\n".join([
         "* tester: a ramp that counts nanoseconds of wake_ready since the drowsy bit fell",
         "* it rests near 100 once ready, so that no pulse comes early",
+        "* wake_ready counts only from the blocking time after the fall, when it is valid",
+        "cfallen fallen 0 1p",
+        "rfallen fallen 0 1g",
+        "bfallen 0 fallen i = -10m*v(fallen)*0.5*(1 + tanh((v(dr5) - {vdd}/2)/0.05))"
+        " + 1m*0.5*(1 - tanh((v(dr5) - {vdd}/2)/0.05))*0.5*(1 - tanh(v(fallen) - 100))",
         "cramp ramp 0 1p",
         "rramp ramp 0 1g",
         "bramp 0 ramp i = -10m*v(ramp)*0.5*(1 + tanh((v(dr5) - {vdd}/2)/0.05))"
-        " + 1m*0.5*(1 + tanh((v(wake_ready) - {vdd}/2)/0.05))*0.5*(1 - tanh(v(ramp) - 100))",
+        " + 1m*0.5*(1 + tanh((v(wake_ready) - {vdd}/2)/0.05))*0.5*(1 - tanh(v(ramp) - 100))"
+        f"*0.5*(1 + tanh((v(fallen) - {BLOCKING_TIME * 1e9:g})/0.02))",
         "bclock s_clk_tester 0 v = {vdd}*(1 - max(1 - v(s_clk)/{vdd}, "
         "0.25*(1 + tanh((v(ramp) - 0.3)/0.03))*(1 - tanh((v(ramp) - 5.3)/0.03)) + "
         "0.25*(1 + tanh((v(ramp) - 50.3)/0.03))*(1 - tanh((v(ramp) - 55.3)/0.03))))",
-        ".ic v(ramp)=0",
+        ".ic v(ramp)=0 v(fallen)=0",
     ])
-    probes = ["v(clk)", "v(dr5)", "v(wake_ready)"] + [f"v(xdut.xcore.vv{row})" for row in range(ROWS)]
+    probes = (["v(clk)", "v(dr5)", "v(wake_ready)", "v(xdut.xcore.xcontrol.prcb)"]
+              + [f"v(xdut.xcore.vv{row})" for row in range(ROWS)]
+              + [f"v(dr{row})" for row in range(ROWS) if row != 5])
     words = {5: word, 6: other}
     state = initial_state(words=words, drowsy=ALL_ROWS, code=0, dout=other, bit_lines="0")
     text = deck("wake testbench", s, s.time, probes, state, tester=tester)
     text = text.replace("xd_clk s_clk clk vdd 0 bench_driver", "xd_clk s_clk_tester clk vdd 0 bench_driver")
-    write("wake", text, s, row=5, word=word, probes=probes)
+    write("wake", text, s, row=5, word=word, blocking=BLOCKING_TIME, probes=probes)
 
 
 def leakage_bench():

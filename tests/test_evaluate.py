@@ -73,10 +73,13 @@ WAKE_TIME = np.linspace(0.0, 330e-9, 66001)
 def wake_waves(wakes):
     """Three wakes of row 5 at 30, 130 and 230 ns. Each entry gives the time from the drowsy bit
     to wake_ready, from the read edge to dout, the extra delay of bit 7, the word of the first
-    read and of the second, and the lowest row supply at ready (row 3)."""
+    read and of the second, and the lowest row supply at ready (row 3). A wake alone starts with
+    the other rows awake and wake_ready high, which falls 0.25 ns after the bit (or after its
+    own blocking time)."""
     time = WAKE_TIME
     waves = {"time": time}
-    drowsy, ready, clock = (np.zeros_like(time) for _ in range(3))
+    ready, clock, flag_low = (np.zeros_like(time) for _ in range(3))
+    pins = [np.zeros_like(time) for _ in range(16)]
     dout = [np.zeros_like(time) for _ in range(16)]
     supplies = [np.full_like(time, 0.98 * VDD) for _ in range(16)]
 
@@ -88,10 +91,15 @@ def wake_waves(wakes):
     for fall, wake in zip((30e-9, 130e-9, 230e-9), wakes):
         marks[f"wake_{wake['name']}"] = fall - 10e-9
         show(fall - 25e-9, OTHER)
-        drowsy[(time >= fall - 20e-9) & (time < fall)] = VDD
+        asleep = (time >= fall - 20e-9) & (time < fall)
+        for row in range(16) if not wake.get("alone") else [5]:
+            pins[row][asleep] = VDD
+        if wake.get("alone"):
+            ready[(time >= fall - 20e-9) & (time < fall + wake.get("blocking", 0.25e-9))] = VDD
         up = fall + wake["ready"]
         ready[(time >= up) & (time < fall + 80e-9)] = VDD
         supplies[3][(time >= up - 1e-9) & (time < up + 1e-9)] = wake.get("vvdd", 0.98) * VDD
+        supplies[5][(time >= up + 1e-9) & (time < up + 1.1e-9)] = wake.get("peak", 1.0) * VDD
         first = up + 0.3e-9
         second = first + 50e-9
         for edge in (first, second):
@@ -102,13 +110,15 @@ def wake_waves(wakes):
         waves[f"dout{bit}"] = dout[bit]
     for row in range(16):
         waves[f"v(xdut.xcore.vv{row})"] = supplies[row]
-    waves["v(dr5)"], waves["v(wake_ready)"], waves["v(clk)"] = drowsy, ready, clock
-    return waves, {"row": 5, "word": WORD, "marks": marks}
+        waves[f"v(dr{row})"] = pins[row]
+    waves["v(wake_ready)"], waves["v(clk)"] = ready, clock
+    waves["v(xdut.xcore.xcontrol.prcb)"] = flag_low
+    return waves, {"row": 5, "word": WORD, "marks": marks, "blocking": 0.3e-9}
 
 
 def three_wakes(order):
     cases = {"cold": {"name": "cold", "ready": 4e-9, "delay": 2e-9, "late": 0.5e-9, "vvdd": 0.93},
-             "code0": {"name": "code0", "ready": 3e-9, "delay": 2e-9, "vvdd": 0.96},
+             "code0": {"name": "code0", "ready": 3e-9, "delay": 2e-9, "vvdd": 0.96, "alone": True},
              "code15": {"name": "code15", "ready": 2e-9, "delay": 2e-9}}
     return wake_waves([cases[name] for name in order])
 
@@ -135,13 +145,13 @@ def test_wake_takes_the_worst_in_either_order(capsys):
 
 def test_wake_times_a_falling_bit_as_well_as_a_rising_one(capsys):
     # bit 7 of 0x5A5A is 0: it falls from 0xA5A5, and it is the late one
-    waves, expect = wake_waves([{"name": "code0", "ready": 3e-9, "delay": 1e-9, "late": 2e-9}])
+    waves, expect = wake_waves([{"name": "code0", "ready": 3e-9, "delay": 1e-9, "late": 2e-9, "alone": True}])
     evaluate.wake(waves, expect, VDD)
     assert figures(capsys.readouterr().out)["wake_ns"] == pytest.approx(6.3, abs=0.02)
 
 
 def test_wake_from_the_second_read_when_the_first_is_wrong(capsys):
-    waves, expect = wake_waves([{"name": "code0", "ready": 3e-9, "delay": 2e-9, "first": 0x0000},
+    waves, expect = wake_waves([{"name": "code0", "ready": 3e-9, "delay": 2e-9, "first": 0x0000, "alone": True},
                                 {"name": "code15", "ready": 2e-9, "delay": 2e-9}])
     evaluate.wake(waves, expect, VDD)
     found = figures(capsys.readouterr().out)
@@ -172,6 +182,82 @@ def test_wake_without_marks_fails():
     waves, expect = wake_waves([{"name": "code0", "ready": 3e-9, "delay": 2e-9}])
     expect["marks"] = {}
     with pytest.raises(ValueError):
+        evaluate.wake(waves, expect, VDD)
+
+
+def test_wake_counts_no_early_edge_and_prints_blocking_and_peak(capsys):
+    waves, expect = three_wakes(["cold", "code0", "code15"])
+    evaluate.wake(waves, expect, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["early_ready_edges"] == 0
+    assert found["blocking_ns"] == pytest.approx(0.25, abs=0.01)
+    assert found["vvdd_peak_mv"] == pytest.approx(1200.0, abs=0.5)
+
+
+def test_wake_takes_the_longest_blocking_and_highest_peak_in_either_order(capsys):
+    quick = {"name": "quick", "ready": 3e-9, "delay": 2e-9, "alone": True, "blocking": 0.15e-9, "peak": 1.03}
+    slow = {"name": "slow", "ready": 3e-9, "delay": 2e-9, "alone": True, "blocking": 0.4e-9, "peak": 1.01}
+    for order in ([quick, slow], [slow, quick]):
+        waves, expect = wake_waves(order)
+        evaluate.wake(waves, expect, VDD)
+        found = figures(capsys.readouterr().out)
+        assert found["blocking_ns"] == pytest.approx(0.4, abs=0.01)
+        assert found["vvdd_peak_mv"] == pytest.approx(1236.0, abs=0.5)
+        assert found["vvdd_above_vdd_mv"] == pytest.approx(36.0, abs=0.5)
+
+
+def test_wake_without_a_wake_from_ready_fails():
+    waves, expect = wake_waves([{"name": "cold", "ready": 4e-9, "delay": 2e-9}])
+    with pytest.raises(ValueError):
+        evaluate.wake(waves, expect, VDD)
+
+
+def late_row_pulse(waves, fall, late, pulse):
+    """Row 9 falls late, and wake_ready pulses while its supply is still at 40% of vdd."""
+    time = waves["time"]
+    waves["v(dr9)"][(time >= fall) & (time < fall + late)] = VDD
+    waves["v(xdut.xcore.vv9)"][(time >= fall) & (time < pulse + 0.5e-9)] = 0.4 * VDD
+    waves["v(wake_ready)"][(time >= pulse) & (time < pulse + 0.2e-9)] = VDD
+
+
+@pytest.mark.parametrize("before, count", [(0.5e-9, 1), (0.1e-9, 0)])
+def test_an_early_edge_counts_once_the_late_bit_has_fallen_the_blocking_time_before(capsys, before, count):
+    waves, expect = three_wakes(["cold", "code0", "code15"])
+    late = 1.5e-9
+    late_row_pulse(waves, 130e-9, late, 130e-9 + late + before)
+    evaluate.wake(waves, expect, VDD)
+    out = capsys.readouterr().out
+    assert figures(out)["early_ready_edges"] == count
+    assert ("vv9 at 40.0%" in out) == bool(count)
+
+
+def test_an_edge_with_the_bit_lines_not_precharged_is_early(capsys):
+    waves, expect = three_wakes(["code15", "cold", "code0"])
+    time = waves["time"]
+    # the cold wake's ready at 134 ns, and a pulse in the last wake at 233 ns
+    waves["v(xdut.xcore.xcontrol.prcb)"][(time >= 130e-9) & (time < 134.5e-9)] = VDD
+    waves["v(xdut.xcore.xcontrol.prcb)"][(time >= 232e-9) & (time < 234e-9)] = VDD
+    waves["v(wake_ready)"][(time >= 233e-9) & (time < 233.2e-9)] = VDD
+    evaluate.wake(waves, expect, VDD)
+    out = capsys.readouterr().out
+    assert figures(out)["early_ready_edges"] == 2
+    assert out.count("the precharged flag low") == 2
+
+
+@pytest.mark.parametrize("garble", ["missing pin", "missing flag", "nan", "no blocking", "blocking in ns"])
+def test_early_edges_need_every_input(garble):
+    waves, expect = three_wakes(["cold", "code0", "code15"])
+    if garble == "missing pin":
+        del waves["v(dr12)"]
+    elif garble == "missing flag":
+        del waves["v(xdut.xcore.xcontrol.prcb)"]
+    elif garble == "nan":
+        waves["v(dr12)"][100] = np.nan
+    elif garble == "no blocking":
+        del expect["blocking"]
+    else:
+        expect["blocking"] = 0.3
+    with pytest.raises((KeyError, ValueError)):
         evaluate.wake(waves, expect, VDD)
 
 
