@@ -106,8 +106,8 @@ def early_edges(waves, expect, vdd):
 
 
 def wake(waves, expect, vdd):
-    """Drowsy bit falling to dout valid of the first read that returns the word, worst over the
-    wakes; a word lost in any wake fails the bench."""
+    """Drowsy bit falling to dout valid of the first read that returns the word, and the lowest
+    awake row supply at wake_ready, worst over the wakes; a word lost in any wake fails the bench."""
     time = waves["time"]
     word = expect["word"]
     pin = waves[f"v(dr{expect['row']})"]
@@ -123,8 +123,9 @@ def wake(waves, expect, vdd):
             blocking.append(waveform.crossing(time, waves["v(wake_ready)"], vdd / 2, "fall", after=fall) - fall)
         ready = waveform.crossing(time, waves["v(wake_ready)"], vdd / 2, "rise", after=fall)
         for row in range(16):
-            level = readback.sample(time, waves[f"v(xdut.xcore.vv{row})"], ready)[0]
-            lowest_ready = min(lowest_ready, 100.0 * level / vdd)
+            if readback.sample(time, waves[f"v(dr{row})"], ready)[0] < vdd / 2:
+                level = readback.sample(time, waves[f"v(xdut.xcore.vv{row})"], ready)[0]
+                lowest_ready = min(lowest_ready, 100.0 * level / vdd)
         first = waveform.crossing(time, waves["v(clk)"], vdd / 2, "rise", after=ready)
         second = waveform.crossing(time, waves["v(clk)"], vdd / 2, "rise", after=first + 20e-9)
         good = []
@@ -151,6 +152,25 @@ def wake(waves, expect, vdd):
     print(f"vvdd_above_vdd_mv = {(peak - vdd) * 1e3:.1f}")
     print(f"vvdd_at_ready_pct = {lowest_ready:.3f}")
     print(f"wake_ns = {max(times.values()) * 1e9:.4f}")
+
+
+def wake_free_clock(waves, expect, vdd):
+    """With a free-running clock: edges from the drowsy bit's fall to the first read that returns
+    the word, and the time from the fall to that read's valid dout."""
+    time = waves["time"]
+    fall = waveform.crossing(time, waves[f"v(dr{expect['row']})"], vdd / 2, "fall", after=expect["marks"]["wake_free"])
+    reads = [read for read in expect["reads"] if read["edge"] > fall]
+    if not reads:
+        raise ValueError("no read follows the drowsy bit's fall")
+    for count, read in enumerate(reads, 1):
+        levels = [readback.sample(time, waves[f"dout{bit}"], read["t"])[0] for bit in range(WIDTH)]
+        value, undecided = readback.word(levels, vdd)
+        if readback.bit_errors(value, expect["word"], undecided) == 0:
+            valid = output_valid(time, waves, expect["word"], read["edge"], vdd)
+            print(f"wake_free_cycles = {count}")
+            print(f"wake_free_ns = {(valid - fall) * 1e9:.4f}")
+            return
+    raise SystemExit(f"wake_free_clock: no read of row {expect['row']} returned its word")
 
 
 def leakage(waves, expect, vdd):
@@ -217,5 +237,6 @@ def rail_entry(waves, expect, vdd):
 
 if __name__ == "__main__":
     bench = sys.argv[1]
-    handlers = {f.__name__: f for f in (function, access, wake, leakage, drowsy_current, rail_entry)}
+    handlers = {f.__name__: f for f in (function, access, wake, wake_free_clock, leakage, drowsy_current,
+                                          rail_entry)}
     handlers[bench](*load(bench))

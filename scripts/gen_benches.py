@@ -148,7 +148,7 @@ def wake_bench():
         s.set_drowsy(asleep)
         s.idle(1.5e-6)
         s.mark(f"wake_{name}")
-        s.set_drowsy(asleep & ~row_bit)
+        s.set_drowsy(row_bit)
         s.set("dr5", 0, s.time + late)
         s.pace(80e-9, 0.5e-9)
         s.idle(100e-9)

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Types out the timing testbenches of the control block: the row latch's and the input registers'
-set-up and hold against the rising clock edge."""
+set-up and hold against the rising clock edge; and the whole macro's wake with a free-running clock."""
 import json
 import pathlib
 
 import floorplan as plan
 from floorplan import wire
-from stimulus import DRIVER, ROWS, Schedule, wrap
+from gen_benches import deck
+from stimulus import ALL_ROWS, DRIVER, ROWS, Schedule, initial_state, wrap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 # drowsy bit edge against the clock edge, one row a cycle
@@ -122,6 +123,31 @@ def input_register_bench():
     (ROOT / "benches/input_register.expect.json").write_text(json.dumps(expect, indent=1) + "\n")
 
 
+def wake_free_clock_bench():
+    """Every row wakes from a long full drowsy at code 0 with the bit lines at 0 V, the drowsy bits
+    falling 0.2 ns after a rising edge of a free-running clock, and row 5 is read on every edge
+    after that. The two cycles before are writes of drowsy row 6, which leave it and dout as
+    they are."""
+    word, other = 0x5A5A, 0xA5A5
+    s = Schedule(code=0)
+    s.set_drowsy(ALL_ROWS)
+    s.idle(25e-9)
+    s.write(6, other)
+    s.mark("wake_free")
+    edge = s.write(6, other)
+    s.set_drowsy(0, edge + 0.2e-9)
+    for _ in range(4):
+        s.read(5, expect=word)
+    s.idle(5e-9)
+    probes = ["v(dr5)", "v(wake_ready)"]
+    state = initial_state(words={5: word, 6: other}, drowsy=ALL_ROWS, code=0, dout=other, bit_lines="0")
+    text = deck("wake testbench with a free-running clock", s, s.time, probes, state, tmax="0.5n")
+    text = text.replace("scripts/gen_benches.py", "scripts/gen_char.py")
+    (ROOT / "benches/wake_free_clock.sp").write_text(text)
+    (ROOT / "benches/wake_free_clock.expect.json").write_text(s.expectations(row=5, word=word, probes=probes))
+
+
 if __name__ == "__main__":
     row_latch_bench()
     input_register_bench()
+    wake_free_clock_bench()

@@ -49,8 +49,8 @@ class Schedule:
     def set_code(self, code):
         self.set_bus("c", 4, code)
 
-    def set_drowsy(self, mask):
-        self.set_bus("dr", ROWS, mask)
+    def set_drowsy(self, mask, at=None):
+        self.set_bus("dr", ROWS, mask, at)
 
     def idle(self, seconds):
         self.time += seconds

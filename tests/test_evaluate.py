@@ -206,6 +206,16 @@ def test_wake_takes_the_longest_blocking_and_highest_peak_in_either_order(capsys
         assert found["vvdd_above_vdd_mv"] == pytest.approx(36.0, abs=0.5)
 
 
+def test_wake_at_ready_passes_over_a_drowsy_row(capsys):
+    waves, expect = three_wakes(["cold", "code0", "code15"])
+    waves["v(dr12)"][:] = VDD
+    waves["v(xdut.xcore.vv12)"][:] = 0.2 * VDD
+    evaluate.wake(waves, expect, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["vvdd_at_ready_pct"] == pytest.approx(93.0, abs=0.1)
+    assert found["early_ready_edges"] == 0
+
+
 def test_wake_without_a_wake_from_ready_fails():
     waves, expect = wake_waves([{"name": "cold", "ready": 4e-9, "delay": 2e-9}])
     with pytest.raises(ValueError):
@@ -259,6 +269,34 @@ def test_early_edges_need_every_input(garble):
         expect["blocking"] = 0.3
     with pytest.raises((KeyError, ValueError)):
         evaluate.wake(waves, expect, VDD)
+
+
+def free_clock_waves(correct_from):
+    """Drowsy bit falling at 10.2 ns, reads at 20, 30 and 40 ns with dout 2 ns after each edge;
+    the reads return the complement of the word until the one numbered correct_from."""
+    waves = output_waves([(12e-9 + 10e-9 * index, WORD if index >= correct_from else OTHER) for index in (1, 2, 3)])
+    waves["v(dr5)"] = step(10.2e-9, rise=False)
+    reads = [{"edge": edge, "t": edge + 9.5e-9, "row": 5, "word": WORD} for edge in (10e-9, 20e-9, 30e-9, 40e-9)]
+    return waves, {"row": 5, "word": WORD, "marks": {"wake_free": 5e-9}, "reads": reads}
+
+
+@pytest.mark.parametrize("correct_from, cycles, nanoseconds", [(1, 1, 11.8), (2, 2, 21.8)])
+def test_wake_free_clock_counts_edges_after_the_fall(capsys, correct_from, cycles, nanoseconds):
+    waves, expect = free_clock_waves(correct_from)
+    evaluate.wake_free_clock(waves, expect, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["wake_free_cycles"] == cycles
+    assert found["wake_free_ns"] == pytest.approx(nanoseconds, abs=0.02)
+
+
+def test_wake_free_clock_without_a_right_word_fails(capsys):
+    waves, expect = free_clock_waves(4)
+    with pytest.raises(SystemExit):
+        evaluate.wake_free_clock(waves, expect, VDD)
+    assert "wake_free_ns" not in capsys.readouterr().out
+    del waves["v(dr5)"]
+    with pytest.raises(KeyError):
+        evaluate.wake_free_clock(waves, expect, VDD)
 
 
 def function_waves():
