@@ -212,6 +212,33 @@ Precharged flag too early
    The flag left only 1.3 ns of precharge before it rose at ss. Its capacitor went from 19 to
    29 fF, which gives 2.0 ns.
 
+wake_ready high while a late row woke
+   wake_ready was an AND tree over the rows' ready signals and the precharged flag, so a falling
+   drowsy bit and the other rows' readies raced through the same gates. The wake testbench with
+   row 5 falling late after the other fifteen rows (commit 1b6d94b, run on the control of commit
+   2bd03ce) showed it at ff, 1.08 V, 85 C (``signoff sim char/macro.toml wake --corner
+   ff_low_hot``, schematic control, extracted column). With row 5 late by 2 ns the flag rose
+   just as its bit fell, and wake_ready went to full swing 0.25 ns after the fall and stayed
+   there for 0.18 ns while vvdd of row 5 was at 28.6% of VDD. The testbench reported
+   vvdd_at_ready_pct 26.9, and no early edge, because the edge came within 0.3 ns of the fall.
+   At ff (1.32 V) the same wakes gave no pulse, since the flag rose 1.5 ns after the first
+   fifteen bits and the late bits fell 0.5 ns before that or after wake_ready had risen. A
+   wired node in the row strip now carries the rows' states, pulled low at once by any awake
+   row that is not ready and raised only by a weak device (``control``).
+
+Wired ready node pulled up through the flag
+   The first wired node had its pull-up gated by the inverted precharged flag, whose edge
+   follows the slowly charged flag capacitor. The wake from a full drowsy took 8.17 ns at ss,
+   with wake_ready 0.84 ns after the flag's inverter crossed half of VDD. The pull-up is now on
+   at all times and the flag enters at the output gate.
+
+Flag's slow edge at the output gate
+   With the flag's inverter driving the output NOR directly, at twice its earlier load, the
+   inverter crossed half of VDD 3.46 ns after the bits fell at ss and wake_ready rose 0.30 ns
+   later. The wake took 7.70 ns against 7.40 ns before. Two inverters now square the edge, and
+   the device that stops the flag charging while clk is high went from 1 to 3 um, so that the
+   weak device alone sets the flag's rate.
+
 Retention rail
 --------------
 

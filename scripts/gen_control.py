@@ -43,10 +43,14 @@ L += ["",
       "xnsa sae saeb vss vss sg13_lv_nmos w=4u l=0.13u  $ as above",
       "",
       "* row latches, transparent while clk is low",
-      "* en is also cleared by the row's own sleep latch, so a drowsy bit that rises just",
+      "* sleep is the latched bit and the pin, so a rising bit waits for the latch and a falling",
+      "* bit acts at once, also while clk is high",
+      "* en is also cleared by the row's own sleep, so a drowsy bit that rises just",
       "* before the edge cannot leave a sleeping row enabled"]
 for r in R:
-    L.append(f"xls{r} dr{r} clki sleep{r} sleepb{r} vdd vss lg_latch")
+    L.append(f"xls{r} dr{r} clki latched{r} latchedb{r} vdd vss lg_latch")
+    L.append(f"xsn{r} dr{r} latched{r} sleepn{r} vdd vss lg_nand2")
+    L.append(f"xsi{r} sleepn{r} sleep{r} vdd vss lg_inv")
     L.append(f"xle{r} rdy{r} clki enq{r} enb{r} vdd vss lg_latch")
     L.append(f"xen{r} enb{r} sleep{r} en{r} vdd vss lg_nor2")
 L += ["", "* all rows asleep"]
@@ -67,30 +71,40 @@ L += ["xas4 asg0 asg1 ash0 vdd vss lg_nor2",
       "xiaw awake awakeb vdd vss lg_inv",
       "* a weak pmos charges the flag instead of a resistor, so that it slows with the precharge",
       "* devices at slow pmos and hot, where rhigh would run fastest",
-      "xppc prc awakeb vdd vdd sg13_lv_pmos w=0.15u l=0.36u  $ weak, tracks the 0.5/0.18 um precharge devices",
+      "* it charges only while the precharge is on, because a falling bit can wake the first row",
+      "* while clk is high",
+      "xppc prc awakeb feed vdd sg13_lv_pmos w=0.15u l=0.36u  $ weak, tracks the 0.5/0.18 um precharge devices",
+      "xppg feed prn vdd vdd sg13_lv_pmos w=3u l=0.13u  $ wide, so the weak device alone sets the rate",
       "xcpc prc vss cap_cmim w=4.4u l=4.4u  $ about 29f, sense nodes within 5% before the flag at every corner",
       "xnpc prc awakeb vss vss sg13_lv_nmos w=0.6u l=0.13u  $ reset in tens of ps",
+      "xpkp prc prcb vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ keeper through clk high, weak against the reset",
       "xipc prc prcb vdd vss lg_inv",
+      "* two more stages square the flag's slow edge for the wake_ready gate",
+      "xipq prcb prcq vdd vss lg_inv",
+      "xips prcq prcs vdd vss lg_inv",
       "",
-      "* wake ready"]
+      "* wake ready",
+      "* every awake row that is not ready pulls the wired node ok low at once, and only the weak",
+      "* pull-up raises it, so a falling bit wins against any ready that rises at the same time"]
 for r in R:
     L.append(f"xok{r} rdy{r} dr{r} nok{r} vdd vss lg_nor2")
-for g in range(4):
-    L.append(f"xwg{g} " + " ".join(f"nok{4*g+i}" for i in range(4)) + f" okg{g} vdd vss lg_nor4")
-L += ["xwa okg0 okg1 okg2 okg3 allokb vdd vss lg_nand4",
-      "xwr allokb prcb wr vdd vss lg_nor2",
-      "xwb1 wr wrb vdd vss lg_inv",
-      "xpwb wake_ready wrb vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ 10f load",
-      "xnwb wake_ready wrb vss vss sg13_lv_nmos w=0.6u l=0.13u  $ as above",
+    L.append(f"xnok{r} ok nok{r} vss vss sg13_lv_nmos w=0.6u l=0.13u  $ ok below 15% of vdd against the pull-up")
+L += ["xpok ok vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ weak, always on",
+      "xpob okb ok vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ twice unit, into the nor below",
+      "xnob okb ok vss vss sg13_lv_nmos w=0.6u l=0.13u  $ as above",
+      "xpw1 rmid okb vdd vdd sg13_lv_pmos w=2.4u l=0.13u  $ nor of okb and prcs, drives the 10f load",
+      "xpw2 wake_ready prcs rmid vdd sg13_lv_pmos w=2.4u l=0.13u  $ as above",
+      "xnw1 wake_ready okb vss vss sg13_lv_nmos w=1.2u l=0.13u  $ falls first on a falling bit",
+      "xnw2 wake_ready prcs vss vss sg13_lv_nmos w=0.6u l=0.13u  $ as above",
       "",
       "* estimated wire",
       wire("clki", plan.ARRAY_X + plan.ARRAY_Y + plan.CORNER, "metal2"),
       wire("clkn", plan.CORNER, "metal2"),
-      wire("awake", plan.ARRAY_Y / 2, "metal2")]
+      wire("awake", plan.ARRAY_Y / 2, "metal2"),
+      wire("ok", plan.ARRAY_Y + plan.CORNER, "metal2")]
 for r in R:
     L.append(wire(f"nok{r}", 2 * plan.CELL_Y, "metal2"))
 for g in range(4):
-    L.append(wire(f"okg{g}", plan.ARRAY_Y * 3 / 8, "metal2"))
     L.append(wire(f"asg{g}", plan.ARRAY_Y * 3 / 8, "metal2"))
 L += [".ends"]
 (pathlib.Path(__file__).resolve().parent.parent / "cells/control.sp").write_text(

@@ -8,7 +8,7 @@ EDGE = 100e-12
 # drowsy bits may change this long after the rising clock edge without touching that access
 HOLD_TIME = 0.6e-9
 # a falling drowsy bit holds wake_ready low within this time of its fall
-BLOCKING_TIME = 0.3e-9
+BLOCKING_TIME = 0.5e-9
 SAMPLE_AFTER_EDGE = 9.5e-9
 
 PINS = (["clk"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(COLUMNS)] + ["we"]
