@@ -35,7 +35,8 @@ Ports
      - 1 writes din, 0 reads
    * - drowsy[15:0]
      - in
-     - one a row; 1 holds the row from VRET and blocks its word line
+     - one a row; 1 holds the row from VRET and blocks its word line. A rising bit acts through
+       the row latch, a falling bit at once
    * - code[3:0]
      - in
      - retention trim code, static during a drowsy interval
@@ -48,7 +49,7 @@ Ports
    * - wake_ready
      - out
      - 1 when every row whose drowsy bit is 0 is at full VDD and the bit lines have been
-       precharged
+       precharged, valid from the blocking time after a drowsy bit falls
    * - vdd, vss
      - supply
      - single supply; the substrate is vss
@@ -98,10 +99,20 @@ Times are at 50% of VDD at the macro's pins, with inputs driven through an inver
      -
      - 5.0 ns
      - 3.33 ns at ss, -20 C (results)
-   * - drowsy[r] falling to dout valid of the first read (wake)
+   * - drowsy[r] falling to wake_ready low (blocking time)
+     -
+     - 0.5 ns
+     - 0.44 ns at ss (3)
+   * - drowsy[r] falling to dout valid of the first read (wake), clk held low from the fall and
+       the read's rising edge issued on wake_ready
      -
      - 8.0 ns
-     - 7.14 ns at ss (results)
+     - 7.44 ns at ss (3)
+   * - wake with a free-running 10 ns clock, drowsy[r] falling 0.2 ns after clk rising, a read
+       on every cycle
+     -
+     - WAKE_FREE_MAX
+     - WAKE_FREE_RUN (4)
    * - code change to a row entering drowsy
      - 2 us
      -
@@ -118,6 +129,14 @@ the pin, because the clock reaches the registers through two buffer stages. At t
 is 0.19 to 0.22 ns after the edge.
 
 (2) ``signoff sim char/characterize.toml row_latch`` (section Operation).
+
+(3) ``signoff sim signoff/niadrowsy.toml wake`` on commit 5a80164 (schematic control, extracted
+column), the worst over the wakes of row 5 (section Wake). At ss and ff the run was made on the
+same circuit with the testbench's tester ignoring wake_ready for 0.3 ns after the fall instead of
+0.5 ns, which moves only the first read of the alone wake.
+
+(4) ``signoff sim char/macro.toml wake_free_clock --corner tt,ss`` on commit COMMIT_FREE (section
+Wake).
 
 Timing diagram
 --------------
@@ -167,19 +186,106 @@ after the rising edge acts once clk has fallen and leaves the access whole. Betw
 may do either, so the drowsy bits must not rise there. The latch closes 0.31 to 0.36 ns after
 the edge at ss, at -20 C and at 85 C, and 0.16 to 0.21 ns at ff with a 1.08 V supply, from
 ``signoff sim char/characterize.toml row_latch`` on the schematic (Crossings of the ranges), so
-the stated hold time carries 0.24 ns of margin. A falling bit may act at once, because the row's
+the stated hold time carries 0.24 ns of margin. A falling bit acts at once, also while clk is
+high, because the row's sleep signal is the latched bit gated by the pin itself. The row's
 latched ready signal keeps its word line low until vvdd is restored. The word-line enable of
 each row is latched from its ready signal in the same way. A row enters drowsy when its latched
 bit rises: its header from VDD turns off before its VRET switch turns on, and its charge flows
 into VRET, where the rail's sink removes it. When every row is drowsy the precharge turns off
 and the bit lines float. A row wakes when its bit falls: the VRET switch turns off, the header
-restores vvdd, and the row's detector raises ready after a delay. Precharge restarts as soon as
-the first row wakes with clk low, and wake_ready rises once every awake row is ready and the bit
-lines have had a full precharge delay. A read of a drowsy row returns no defined data and leaves
-the row unchanged.
+restores vvdd, and the row's detector raises ready after a delay. Precharge restarts with the
+first clk low after the first row wakes, and the precharged flag times its delay only while the
+precharge is on. Every awake row that is not ready pulls a wired node in the row strip low at
+once, and only a weak device raises it, so a falling bit always outruns a ready that rises at
+the same time. wake_ready rises once that node is high and the flag is set. A read of a drowsy
+row returns no defined data and leaves the row unchanged.
 
 The code may change only while every row is awake. The trim search changes it at least 2 us
 before the rows enter drowsy.
+
+Wake
+----
+
+The wake time holds when clk is held low from the fall of the drowsy bit and the read's rising
+edge is issued on wake_ready. A falling bit pulls wake_ready low within the blocking time
+(0.5 ns), whatever the state of the other rows. A bit that falls less than the blocking time
+before wake_ready would rise cannot hold that edge back, so wake_ready may then be high until the
+blocking time after the fall. A host must therefore not read wake_ready within the blocking time
+after it lowers a drowsy bit. Outside that window wake_ready never rises while an awake row is
+below 90% of VDD or the precharged flag is low, whatever the order and spacing of the falling
+bits.
+
+The wake testbench checks this at every corner. Row 5 is read on wake_ready after each of these
+wakes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - wake
+     - start
+   * - cold
+     - every row drowsy at code 0 with the bit lines at 0 V, all bits falling together
+   * - code0, code15
+     - every row drowsy and settled at that code, all bits falling together
+   * - alone
+     - row 5 drowsy and settled at code 0, the other rows awake
+   * - late0p5 to late3
+     - every row drowsy and settled at code 0, row 5 falling 0.5, 1, 2 or 3 ns after the others
+
+Every rising edge of wake_ready in the run is counted as early when a row whose bit fell more
+than the blocking time before is below 90% of VDD, or when the precharged flag is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - wake time (ns)
+     - at most 8
+     - WT_TT
+     - 7.44
+     - 3.35
+     - 5.56
+     - WT_FS
+   * - lowest awake vvdd at wake_ready (% of VDD)
+     - at least 90
+     - VR_TT
+     - 100
+     - 99.99
+     - 100
+     - VR_FS
+   * - early wake_ready edges
+     - 0
+     - EE_TT
+     - 0
+     - 0
+     - 0
+     - EE_FS
+   * - blocking time (ns)
+     - at most 0.5
+     - BL_TT
+     - 0.44
+     - 0.19
+     - 0.36
+     - BL_FS
+   * - highest row supply above VDD (mV)
+     -
+     - PK_TT
+     - 42
+     - 43
+     - 38
+     - PK_FS
+
+With a free-running clock a falling bit acts at once, also while clk is high. From every row
+drowsy at code 0 with the bit lines at 0 V, and every bit falling 0.2 ns after a rising edge of a
+10 ns clock, FREE_TEXT
 
 Retention rail
 --------------

@@ -303,3 +303,35 @@ Review of the repaired plan
        40 samples (schematic cells, ``signoff sim signoff/niadrowsy.toml hold_snm --corner
        ss,ff -j 3`` on a patched clone).
      - ``[[fault]]`` ``pulldown_drain_area_unit`` (row ``hold_snm``)
+
+Review of the built macro
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RW1
+     - wake_ready pulses high while a row is still waking, when one row's bit falls about as
+       the others become ready.
+     - serious
+     - Every awake row that is not ready pulls a wired node in the row strip low at once, and
+       only a weak device raises it. wake_ready is that node gated by the precharged flag,
+       which now charges only while the precharge is on. A falling bit pulls wake_ready low
+       within the blocking time, 0.5 ns, which the datasheet states with the wake's conditions
+       (``control``). The case itself is recorded in :doc:`failures`.
+     - ``wake`` at every corner (rows ``wake_early_edges``, ``wake_blocking``,
+       ``wake_vvdd_at_ready`` and ``wake_time``), with row 5 alone and late by 0 to 3 ns;
+       ``tests/test_evaluate.py`` for the early-edge count
+   * - RW5
+     - The wake limit holds only for a clock held low, and the datasheet does not say so.
+     - serious
+     - A falling drowsy bit acts at once: each row's sleep signal is its latched bit gated by
+       the pin, so rising bits still wait for the latch. The datasheet gives the wake's
+       conditions and the wake with a free-running 10 ns clock in cycles and ns.
+     - ``function`` (row ``modes``); ``wake_free_clock`` in ``char/macro.toml``, outside CI

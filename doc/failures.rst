@@ -605,6 +605,20 @@ Planted switch fault no longer caught
    takes the phase margin to -2.1 deg at ff. The clean-clone CI run of commit 12e48aa caught it
    (rail_phase_margin failed under the fault).
 
+Late wakes that were not late
+   The first late wakes of the wake testbench set the drowsy mask to every row but row 5, which
+   kept the other rows drowsy and woke row 5 alone. The waveforms showed vvdd of every row but
+   row 5 at VRET when wake_ready rose. The other rows' bits now fall together and row 5's bit
+   follows at its offset, and the measure takes the lowest vvdd over the awake rows only.
+
+Word lost at ff in the code 15 wake, before the wired ready node
+   On the control of commit 2bd03ce, the wake testbench of commit 1b6d94b at ff read the word
+   of row 5 correctly on wake_ready after the code 15 wake, and 50 ns later read 0xFAFA in
+   place of 0x5A5A (columns 5, 7, 13 and 15 high). A run of the previous deck, with the late
+   wakes not yet late, stopped at the same wake with a time step too small at dout0. The cause
+   was not found, since the testbench saves no word line or cell. The present control reads
+   the word in both reads of every wake at ff.
+
 drowsy_current timed out in CI
    With eight simulations sharing the machine the bench passed its 6-minute limit at tt; the
    limit is now 25 minutes. The landing run of the next commit still stopped leakage at ff

@@ -290,6 +290,13 @@ With them held again (commit e604253) the model bench at tt took 839 CPU seconds
 12.21% on the present column, and 11.47% on the earlier one as before. The earlier table stands
 for the other testbenches until they are run again.
 
+The wake testbench went from three wakes to eight when the alone and late wakes were added
+(commit 5a80164, same command). At sf it took 440 CPU seconds before (commit 2bd03ce) and 1194
+after, and 1210 at ss and 1197 at ff. Each added wake costs about 150 CPU seconds, nearly all of
+it in its 80 paced nanoseconds and two reads, while its 1.5 us in drowsy costs little at the
+10 ns maximum step. Over the five corners that adds about 63 CPU minutes to CI. The function
+testbench at ss took 1021 CPU seconds on the same commit, with errors 0 and modes_errors 0.
+
 With these figures the whole of CI costs an estimated 290 CPU minutes (function about 82, trim
 about 50, wake about 37, rail testbenches about 37, model 24, hold_snm and its planted fault 24,
 the rail's planted fault 14, access 11 and the rest under 10), summed from the runs above and
