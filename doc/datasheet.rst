@@ -111,8 +111,8 @@ Times are at 50% of VDD at the macro's pins, with inputs driven through an inver
    * - wake with a free-running 10 ns clock, drowsy[r] falling 0.2 ns after clk rising, a read
        on every cycle
      -
-     - WAKE_FREE_MAX
-     - WAKE_FREE_RUN (4)
+     -
+     - 1 cycle, dout valid 11.82 ns after the fall at tt and 13.31 ns at ss (4)
    * - code change to a row entering drowsy
      - 2 us
      -
@@ -135,7 +135,8 @@ column), the worst over the wakes of row 5 (section Wake). At ss and ff the run 
 same circuit with the testbench's tester ignoring wake_ready for 0.3 ns after the fall instead of
 0.5 ns, which moves only the first read of the alone wake.
 
-(4) ``signoff sim char/macro.toml wake_free_clock --corner tt,ss`` on commit COMMIT_FREE (section
+(4) ``signoff sim char/macro.toml wake_free_clock --corner tt,ss`` on commit 93aabd3 (schematic
+control, extracted column), from every row drowsy at code 0 with the bit lines at 0 V (section
 Wake).
 
 Timing diagram
@@ -235,6 +236,7 @@ wakes:
 
 Every rising edge of wake_ready in the run is counted as early when a row whose bit fell more
 than the blocking time before is below 90% of VDD, or when the precharged flag is low.
+The figures below are from (3).
 
 .. list-table::
    :header-rows: 1
@@ -249,43 +251,52 @@ than the blocking time before is below 90% of VDD, or when the precharged flag i
      - fs
    * - wake time (ns)
      - at most 8
-     - WT_TT
+     - 4.58
      - 7.44
      - 3.35
      - 5.56
-     - WT_FS
+     - 6.01
    * - lowest awake vvdd at wake_ready (% of VDD)
      - at least 90
-     - VR_TT
+     - 100
      - 100
      - 99.99
      - 100
-     - VR_FS
+     - 28.4 (5)
    * - early wake_ready edges
      - 0
-     - EE_TT
      - 0
      - 0
      - 0
-     - EE_FS
+     - 0
+     - 0
    * - blocking time (ns)
      - at most 0.5
-     - BL_TT
+     - 0.26
      - 0.44
      - 0.19
      - 0.36
-     - BL_FS
+     - 0.33
    * - highest row supply above VDD (mV)
      -
-     - PK_TT
+     - 38
      - 42
      - 43
      - 38
-     - PK_FS
+     - 33
+
+(5) At fs, in the wake with row 5 late by 3 ns, the precharged flag rose 0.10 ns before row 5's
+bit fell, and wake_ready rose 0.04 ns after the fall and fell again 0.34 ns after it, inside the
+blocking time, while row 5 was at 28% of VDD. The figure takes that edge, so the row
+wake_vvdd_at_ready is not met at fs. The read on wake_ready after the blocking time returned the
+word, and no edge was early.
 
 With a free-running clock a falling bit acts at once, also while clk is high. From every row
 drowsy at code 0 with the bit lines at 0 V, and every bit falling 0.2 ns after a rising edge of a
-10 ns clock, FREE_TEXT
+10 ns clock, the first read that returns the stored word is the one on the first rising edge
+after the fall. Its dout is valid 11.82 ns after the fall at tt and 13.31 ns at ss (4).
+wake_ready rose 6.67 and 7.74 ns after the fall, later than with the clock held low, because
+the precharge and its flag start only when clk falls.
 
 Retention rail
 --------------

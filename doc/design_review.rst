@@ -324,9 +324,11 @@ Review of the built macro
        only a weak device raises it. wake_ready is that node gated by the precharged flag,
        which now charges only while the precharge is on. A falling bit pulls wake_ready low
        within the blocking time, 0.5 ns, which the datasheet states with the wake's conditions
-       (``control``). The case itself is recorded in :doc:`failures`.
+       (``control``). The case itself is recorded in :doc:`failures`. Open: at fs a pulse
+       inside the blocking time fails wake_vvdd_at_ready (:doc:`failures`).
      - ``wake`` at every corner (rows ``wake_early_edges``, ``wake_blocking``,
-       ``wake_vvdd_at_ready`` and ``wake_time``), with row 5 alone and late by 0 to 3 ns;
+       ``wake_vvdd_at_ready`` and ``wake_time``), with row 5 alone and late by 0 to 3 ns, on
+       commit 5a80164: no early edge at any corner, wake time 7.44 ns at ss;
        ``tests/test_evaluate.py`` for the early-edge count
    * - RW5
      - The wake limit holds only for a clock held low, and the datasheet does not say so.
@@ -334,4 +336,6 @@ Review of the built macro
      - A falling drowsy bit acts at once: each row's sleep signal is its latched bit gated by
        the pin, so rising bits still wait for the latch. The datasheet gives the wake's
        conditions and the wake with a free-running 10 ns clock in cycles and ns.
-     - ``function`` (row ``modes``); ``wake_free_clock`` in ``char/macro.toml``, outside CI
+     - ``function`` (row ``modes``, 0 at ss on commit 5a80164); ``wake_free_clock`` in
+       ``char/macro.toml``, outside CI (first read on the first edge after the fall, dout valid
+       11.82 ns after it at tt and 13.31 ns at ss)

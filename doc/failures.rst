@@ -226,6 +226,18 @@ wake_ready high while a late row woke
    wired node in the row strip now carries the rows' states, pulled low at once by any awake
    row that is not ready and raised only by a weak device (``control``).
 
+wake_ready pulse inside the blocking time at fs (open)
+   At fs (1.08 V, 85 C) the wake with row 5 late by 3 ns had the precharged flag rise 0.10 ns
+   before row 5's bit fell, so the flag's path to wake_ready, 0.14 ns long, had already started.
+   wake_ready rose 0.04 ns after the fall and fell 0.34 ns after it, while row 5 was at 28% of
+   VDD. The edge lies inside the blocking time, so no circuit can hold it back, and the early
+   edge count is 0, but wake_vvdd_at_ready takes the first rising edge after the fall and reads
+   28.4% (``signoff sim signoff/niadrowsy.toml wake --corner fs`` on commit 5a80164). Any late
+   offset that lands just after the flag or the last ready will do the same at some corner.
+   Either the row's figure follows the datasheet's rule and takes the first edge after the
+   blocking time, or the flag gates the wired node's pull-up, so that its rise passes through
+   the node that a falling bit resets, which moves the uncovered window but does not close it.
+
 Wired ready node pulled up through the flag
    The first wired node had its pull-up gated by the inverted precharged flag, whose edge
    follows the slowly charged flag capacitor. The wake from a full drowsy took 8.17 ns at ss,
@@ -237,7 +249,8 @@ Flag's slow edge at the output gate
    inverter crossed half of VDD 3.46 ns after the bits fell at ss and wake_ready rose 0.30 ns
    later. The wake took 7.70 ns against 7.40 ns before. Two inverters now square the edge, and
    the device that stops the flag charging while clk is high went from 1 to 3 um, so that the
-   weak device alone sets the flag's rate.
+   weak device alone sets the flag's rate. The wake then took 7.44 ns at ss, with the flag's
+   inverter at 3.17 ns and wake_ready at 3.51 ns after the fall.
 
 Retention rail
 --------------
@@ -615,7 +628,7 @@ Word lost at ff in the code 15 wake, before the wired ready node
    On the control of commit 2bd03ce, the wake testbench of commit 1b6d94b at ff read the word
    of row 5 correctly on wake_ready after the code 15 wake, and 50 ns later read 0xFAFA in
    place of 0x5A5A (columns 5, 7, 13 and 15 high). A run of the previous deck, with the late
-   wakes not yet late, stopped at the same wake with a time step too small at dout0. The cause
+   wakes not yet late, stopped at the same wake with a time step too small at q0. The cause
    was not found, since the testbench saves no word line or cell. The present control reads
    the word in both reads of every wake at ff.
 
