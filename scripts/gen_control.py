@@ -88,7 +88,7 @@ L += ["xas4 asg0 asg1 ash0 vdd vss lg_nor2",
       "* pull-up raises it, so a falling bit wins against any ready that rises at the same time"]
 for r in R:
     L.append(f"xok{r} rdy{r} dr{r} nok{r} vdd vss lg_nor2")
-    L.append(f"xnok{r} ok nok{r} vss vss sg13_lv_nmos w=0.6u l=0.13u  $ ok below 15% of vdd against the pull-up")
+    L.append(f"xnok{r} ok nok{r} vss vss sg13_lv_nmos w=0.6u l=0.13u  $ twice the pull-up and n-type, so one row holds ok low")
 L += ["xpok ok vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ weak, always on",
       "xpob okb ok vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ twice unit, into the nor below",
       "xnob okb ok vss vss sg13_lv_nmos w=0.6u l=0.13u  $ as above",
