@@ -336,6 +336,6 @@ Review of the built macro
      - A falling drowsy bit acts at once: each row's sleep signal is its latched bit gated by
        the pin, so rising bits still wait for the latch. The datasheet gives the wake's
        conditions and the wake with a free-running 10 ns clock in cycles and ns.
-     - ``function`` (row ``modes``, 0 at ss on commit 5a80164); ``wake_free_clock`` in
+     - ``function`` (row ``modes``, 0 at ss and sf on commit 5a80164); ``wake_free_clock`` in
        ``char/macro.toml``, outside CI (first read on the first edge after the fall, dout valid
        11.82 ns after it at tt and 13.31 ns at ss)
