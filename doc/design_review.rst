@@ -316,6 +316,20 @@ Review of the built macro
      - severity
      - fix
      - covered by
+   * - RW1
+     - wake_ready pulses high while a row is still waking, when one row's bit falls about as
+       the others become ready.
+     - serious
+     - Every awake row that is not ready pulls a wired node in the row strip low at once, and
+       only a weak device raises it. wake_ready is that node gated by the precharged flag,
+       which now charges only while the precharge is on. A falling bit pulls wake_ready low
+       within the blocking time, 0.5 ns, which the datasheet states with the wake's conditions
+       (``control``). The case itself is recorded in :doc:`failures`. Open: at fs a pulse
+       inside the blocking time fails wake_vvdd_at_ready (:doc:`failures`).
+     - ``wake`` at every corner (rows ``wake_early_edges``, ``wake_blocking``,
+       ``wake_vvdd_at_ready`` and ``wake_time``), with row 5 alone and late by 0 to 3 ns, on
+       commit 5a80164: no early edge at any corner, wake time 7.44 ns at ss;
+       ``tests/test_evaluate.py`` for the early-edge count
    * - RW2
      - A 240 mV supply edge in 1 ns kicked VRET by about a code, and VRET came back within
        5 mV only after 2 us (ff) to 4 us (ss). After 16 rows entered at the shipped code it came
@@ -345,6 +359,15 @@ Review of the built macro
      - Not mended yet: the part derived in CI at every corner from a draw that is not the judged
        one, with a row that fails when the judged draw needs more codes than the band carries.
      - open, ``signoff/pending`` row ``guard_mismatch_derived``
+   * - RW5
+     - The wake limit holds only for a clock held low, and the datasheet does not say so.
+     - serious
+     - A falling drowsy bit acts at once: each row's sleep signal is its latched bit gated by
+       the pin, so rising bits still wait for the latch. The datasheet gives the wake's
+       conditions and the wake with a free-running 10 ns clock in cycles and ns.
+     - ``function`` (row ``modes``, 0 at ss and sf on commit 5a80164); ``wake_free_clock`` in
+       ``char/macro.toml``, outside CI (first read on the first edge after the fall, dout valid
+       11.82 ns after it at tt and 13.31 ns at ss)
    * - RW6
      - A code can read back after a 1 us dwell and still lose data later (fs, 1.32 V, 85 C, code
        1: twelve bits flip at 30 us), so the tester's lowest code can sit one code low.
