@@ -141,14 +141,24 @@ def wake(waves, expect, vdd):
     cases = [name[len("wake_"):] for name in expect["marks"] if name.startswith("wake_")]
     if not cases:
         raise ValueError("the expectations mark no wake")
-    times, lowest_ready, lost, blocking = {}, 100.0, [], []
+    stated = float(expect["blocking"])
+    times, lowest_ready, lost, blocking, pulses = {}, 100.0, [], [], 0
     for case in cases:
         fall = waveform.crossing(time, pin, vdd / 2, "fall", after=expect["marks"][f"wake_{case}"])
         held = readback.sample(time, waves[f"v(xdut.xcore.vv{expect['row']})"], fall - 1e-9)[0]
         print(f"vvdd_before_{case}_mv = {held * 1e3:.1f}")
         if readback.sample(time, waves["v(wake_ready)"], fall)[0] > vdd / 2:
             blocking.append(waveform.crossing(time, waves["v(wake_ready)"], vdd / 2, "fall", after=fall) - fall)
-        ready = waveform.crossing(time, waves["v(wake_ready)"], vdd / 2, "rise", after=fall)
+
+        # wake_ready speaks for a falling bit only from the stated blocking time after it, so a rise
+        # inside that time, from the other rows' readiness, is counted apart and not taken as ready
+        valid = fall + stated
+        rises = edges(time, waves["v(wake_ready)"], vdd / 2, "rise")
+        pulses += int(np.count_nonzero((rises > fall) & (rises < valid)))
+        if readback.sample(time, waves["v(wake_ready)"], valid)[0] > vdd / 2:
+            ready = valid
+        else:
+            ready = waveform.crossing(time, waves["v(wake_ready)"], vdd / 2, "rise", after=valid)
         for row in range(16):
             if readback.sample(time, waves[f"v(dr{row})"], ready)[0] < vdd / 2:
                 level = readback.sample(time, waves[f"v(xdut.xcore.vv{row})"], ready)[0]
@@ -175,6 +185,7 @@ def wake(waves, expect, vdd):
         print(f"wake_{case}_ns = {times[case] * 1e9:.4f}")
     print(f"blocking_ns = {max(blocking) * 1e9:.4f}")
     print(f"early_ready_edges = {early}")
+    print(f"pulses_in_blocking = {pulses}")
     print(f"vvdd_peak_mv = {peak * 1e3:.1f}")
     print(f"vvdd_above_vdd_mv = {(peak - vdd) * 1e3:.1f}")
     print(f"vvdd_at_ready_pct = {lowest_ready:.3f}")

@@ -87,7 +87,8 @@ class Schedule:
         return self.cycle(row, expect=expect)
 
     def sources(self, vdd="{vdd}"):
-        """PWL sources of the inverted levels and the driver that inverts them back."""
+        """PWL sources of the inverted levels and the driver that inverts them back. Times carry eight
+        digits, because five round a 100 ps edge onto its own start past 10 us."""
         lines = []
         for pin in PINS:
             points = []
@@ -95,8 +96,8 @@ class Schedule:
                 value = "0" if level else vdd
                 other = vdd if level else "0"
                 if at > 0:
-                    points.append(f"{at:.4e} {other}")
-                    points.append(f"{at + EDGE:.4e} {value}")
+                    points.append(f"{at:.7e} {other}")
+                    points.append(f"{at + EDGE:.7e} {value}")
                 else:
                     points.append(f"0 {value}")
             lines.append(wrap(f"vs_{pin} s_{pin} 0 pwl({' '.join(points)})"))
@@ -105,7 +106,7 @@ class Schedule:
             points = ["0 0"]
             for start, stop, step in self.paced:
                 for index in range(round((stop - start) / step) + 1):
-                    points.append(f"{start + index * step:.4e} {index % 2}")
+                    points.append(f"{start + index * step:.7e} {index % 2}")
             lines.append("* breakpoints only: the source drives nothing")
             lines.append(wrap(f"vpace pace 0 pwl({' '.join(points)})"))
         return "\n".join(lines)

@@ -241,6 +241,21 @@ def test_an_early_edge_counts_once_the_late_bit_has_fallen_the_blocking_time_bef
     assert ("vv9 at 40.0%" in out) == bool(count)
 
 
+@pytest.mark.parametrize("length, lowest", [(0.2e-9, 93.0), (0.4e-9, 28.0)])
+def test_ready_is_taken_from_the_blocking_time_after_the_fall(capsys, length, lowest):
+    """Row 5's own bit falls as the other rows' readiness raises wake_ready: a pulse that ends
+    inside the blocking time is counted apart, one that outlasts it is ready at 28%."""
+    waves, expect = three_wakes(["code15", "cold", "code0"])
+    time = waves["time"]
+    fall = 130e-9
+    waves["v(xdut.xcore.vv5)"][(time >= fall) & (time < fall + 1e-9)] = 0.28 * VDD
+    waves["v(wake_ready)"][(time >= fall + 0.04e-9) & (time < fall + 0.04e-9 + length)] = VDD
+    evaluate.wake(waves, expect, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["vvdd_at_ready_pct"] == pytest.approx(lowest, abs=0.01)
+    assert found["pulses_in_blocking"] == 1
+
+
 def test_an_edge_with_the_bit_lines_not_precharged_is_early(capsys):
     waves, expect = three_wakes(["code15", "cold", "code0"])
     time = waves["time"]
