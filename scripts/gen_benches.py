@@ -127,23 +127,14 @@ def access_bench():
     write("access", deck("access testbench", s, s.time, probes, state, tmax="50p"), s, probes=probes)
 
 
-def tester_reads(s):
-    """The tester's two reads after a wake, at 0.3 and 50.3 ns after wake_ready, which rises within
-    9 ns of the first falling bit at every corner. Its edges set no breakpoint, so the windows in
-    which they fall are paced at 0.5 ns and the quiet 20 ns between them is not."""
-    s.pace(25e-9, 0.5e-9)
-    s.idle(45e-9)
-    s.pace(25e-9, 0.5e-9)
-    s.idle(55e-9)
-
-
 def wake_bench():
     """Wakes of row 5, read on wake_ready: from a long full drowsy at code 0 with every bit line at
     0 V, then from codes 0 and 15 once vvdd has settled. At code 0 row 5 also wakes alone while
     the other rows are awake, and late, at offsets after the other fifteen bits fall (the code 0
     wake is the offset of 0). Before each, dout holds the complement of the row's word, so that
     every bit of the first correct read moves. The tester raises clk 0.3 ns after wake_ready and
-    again 50 ns later (tester_reads)."""
+    again 50 ns later. Those edges come from a behavioural source and set no breakpoint, so the
+    80 ns after each wake are paced at 0.5 ns."""
     word, other = 0x5A5A, 0xA5A5
     row_bit = 1 << 5
     s = Schedule(code=0)
@@ -152,7 +143,8 @@ def wake_bench():
     s.idle(30e-9)
     s.mark("wake_cold")
     s.set_drowsy(0)
-    tester_reads(s)
+    s.pace(80e-9, 0.5e-9)
+    s.idle(100e-9)
 
     def wake(name, asleep, late=0.0):
         s.read(6, expect=other)
@@ -162,7 +154,8 @@ def wake_bench():
         s.mark(f"wake_{name}")
         s.set_drowsy(row_bit)
         s.set("dr5", 0, s.time + late)
-        tester_reads(s)
+        s.pace(80e-9, 0.5e-9)
+        s.idle(100e-9)
 
     wake("code0", ALL_ROWS)
     wake("alone", row_bit)
@@ -177,7 +170,8 @@ def wake_bench():
     s.idle(2.5e-6)
     s.mark("wake_code15")
     s.set_drowsy(0)
-    tester_reads(s)
+    s.pace(80e-9, 0.5e-9)
+    s.idle(100e-9)
 
     # the pwl clock runs into the tester, which adds its own pulses
     tester = "\n".join([
