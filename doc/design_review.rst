@@ -324,8 +324,9 @@ Review of the built macro
        only a weak device raises it. wake_ready is that node gated by the precharged flag,
        which now charges only while the precharge is on. A falling bit pulls wake_ready low
        within the blocking time, 0.5 ns, which the datasheet states with the wake's conditions
-       (``control``). The case itself is recorded in :doc:`failures`. Open: at fs a pulse
-       inside the blocking time fails wake_vvdd_at_ready (:doc:`failures`).
+       (``control``). The case itself is recorded in :doc:`failures`. wake_vvdd_at_ready is
+       taken where wake_ready is first high from the blocking time after the fall, and a pulse
+       inside the blocking time is counted apart (``pulses_in_blocking``).
      - ``wake`` at every corner (rows ``wake_early_edges``, ``wake_blocking``,
        ``wake_vvdd_at_ready`` and ``wake_time``), with row 5 alone and late by 0 to 3 ns, on
        commit 5a80164: no early edge at any corner, wake time 7.44 ns at ss;

@@ -226,17 +226,20 @@ wake_ready high while a late row woke
    wired node in the row strip now carries the rows' states, pulled low at once by any awake
    row that is not ready and raised only by a weak device (``control``).
 
-wake_ready pulse inside the blocking time at fs (open)
+wake_ready pulse inside the blocking time at fs
    At fs (1.08 V, 85 C) the wake with row 5 late by 3 ns had the precharged flag rise 0.10 ns
    before row 5's bit fell, so the flag's path to wake_ready, 0.14 ns long, had already started.
    wake_ready rose 0.04 ns after the fall and fell 0.34 ns after it, while row 5 was at 28% of
-   VDD. The edge lies inside the blocking time, so no circuit can hold it back, and the early
-   edge count is 0, but wake_vvdd_at_ready takes the first rising edge after the fall and reads
-   28.4% (``signoff sim signoff/niadrowsy.toml wake --corner fs`` on commit 5a80164). Any late
-   offset that lands just after the flag or the last ready will do the same at some corner.
-   Either the row's figure follows the datasheet's rule and takes the first edge after the
-   blocking time, or the flag gates the wired node's pull-up, so that its rise passes through
-   the node that a falling bit resets, which moves the uncovered window but does not close it.
+   VDD (``signoff sim signoff/niadrowsy.toml wake --corner fs`` on commit 5a80164). An edge
+   inside the blocking time cannot be held back by any circuit, because the falling bit has not
+   reached wake_ready yet, so the early-edge count left it out, but the testbench's
+   vvdd_at_ready took the first rising edge after the fall and read 28.4%. The figure now
+   follows the datasheet's rule: wake_ready speaks for a falling bit from the blocking time
+   after it, so the lowest awake row supply is taken where wake_ready is first high from then
+   on, and a rise inside the blocking time is counted apart (``pulses_in_blocking``, 1 at fs).
+   A pulse that outlasts the stated blocking time is still read at its low supply, and the row
+   ``wake_blocking`` holds the measured blocking time to the stated 0.5 ns. The same waveforms
+   then give 99.998% at fs.
 
 Wired ready node pulled up through the flag
    The first wired node had its pull-up gated by the inverted precharged flag, whose edge
@@ -437,6 +440,15 @@ Entry at the shipped code left to the loop alone (open)
 
 Testbenches
 -----------
+
+PWL times rounded onto their own edges past 10 us
+   The pin schedules wrote PWL times with five significant digits, a resolution of 1 ns past
+   10 us. In the wake testbench with its added wakes (12.4 us) and the settled leakage
+   testbench (17.3 us), every 100 ps pin edge after 10 us fell onto its own start, ngspice
+   warned of non-increasing time points, the 0.5 ns pacing there collapsed to 1 ns, and the
+   late offsets of 0.5 ns were rounded. The macro run of the model testbench had the same.
+   The schedules now write eight digits. Decks shorter than 10 us are unchanged to the last
+   digit.
 
 Initial conditions with uic make the storage nodes jump
    A transient with ``uic`` from set initial conditions moved a bit cell's high node from 1.2 V

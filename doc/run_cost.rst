@@ -325,8 +325,17 @@ The wake testbench went from three wakes to eight when the alone and late wakes 
 (commit 5a80164, same command). At sf it took 440 CPU seconds before (commit 2bd03ce) and 1194
 after, and 1210 at ss and 1197 at ff. Each added wake costs about 150 CPU seconds, nearly all of
 it in its 80 paced nanoseconds and two reads, while its 1.5 us in drowsy costs little at the
-10 ns maximum step. Over the five corners that adds about 63 CPU minutes to CI. The function
-testbench at ss took 1021 CPU seconds on the same commit, with errors 0 and modes_errors 0.
+10 ns maximum step. The function testbench at ss took 1021 CPU seconds on the same commit, with
+errors 0 and modes_errors 0. Those wake runs wrote their pin edges past 10 us with five digits,
+which collapsed them (Design failures, section Testbenches). With eight digits (commit e3e085c)
+the wake testbench at ss took 957 CPU seconds, with wake_ns 7.4395, so the added wakes cost
+about 50 CPU minutes over the five corners.
+
+Tried and not kept: pacing only the two windows of the tester's reads (0 to 25 ns and 45 to
+70 ns after each wake) instead of the whole 80 ns. At ss it took 835 CPU seconds against 957,
+and at tt, ff, sf and fs 855, 800, 800 and 786, but the late wake at 2 ns moved by 1.1 ps
+(wake_late2_ns 7.0249 against 7.0238), because every later wake starts from a state reached by
+other time steps.
 
 With these figures the whole of CI costs an estimated 290 CPU minutes (function about 82, trim
 about 50, wake about 37, rail testbenches about 37, model 24, hold_snm and its planted fault 24,
