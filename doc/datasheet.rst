@@ -98,11 +98,11 @@ Times are at 50% of VDD at the macro's pins, with inputs driven through an inver
    * - clk rising to dout valid (access)
      -
      - 5.0 ns
-     - 3.33 ns at ss, -20 C (results)
+     - 3.46 ns at ss, -20 C (results)
    * - drowsy[r] falling to wake_ready low (blocking time)
      -
      - 0.5 ns
-     - 0.44 ns at ss (3)
+     - 0.43 ns at ss (3)
    * - drowsy[r] falling to dout valid of the first read (wake), clk held low from the fall and
        the read's rising edge issued on wake_ready
      -
@@ -120,7 +120,7 @@ Times are at 50% of VDD at the macro's pins, with inputs driven through an inver
    * - VDD ramp to VRET within 5 mV of its level
      -
      - 20 us
-     - 12.55 us at ss (results)
+     - 10.19 us at ss (results)
 
 (1) ``signoff sim char/characterize.toml input_register --corner tt,ss,ss_hot,ff_cold``, the control
 block with the timer, the decoder and the detectors, in 25 ps steps of the input's edge. The
@@ -130,10 +130,8 @@ is 0.19 to 0.22 ns after the edge.
 
 (2) ``signoff sim char/characterize.toml row_latch`` (section Operation).
 
-(3) ``signoff sim signoff/niadrowsy.toml wake`` on commit 5a80164 (schematic control, extracted
-column), the worst over the wakes of row 5 (section Wake). At ss and ff the run was made on the
-same circuit with the testbench's tester ignoring wake_ready for 0.3 ns after the fall instead of
-0.5 ns, which moves only the first read of the alone wake.
+(3) The wake testbench in the clean-clone CI run of commit d5a4698 (schematic control, extracted column), the worst over the
+wakes of row 5 (section Wake).
 
 (4) ``signoff sim char/macro.toml wake_free_clock --corner tt,ss`` on commit 93aabd3 (schematic
 control, extracted column), from every row drowsy at code 0 with the bit lines at 0 V (section
@@ -258,11 +256,11 @@ The figures below are from (3).
      - 6.01
    * - lowest awake vvdd at wake_ready (% of VDD)
      - at least 90
-     - 100
-     - 100
+     - 100.00
+     - 100.00
      - 99.99
-     - 100
-     - 28.4 (5)
+     - 100.00
+     - 100.00
    * - early wake_ready edges
      - 0
      - 0
@@ -270,10 +268,17 @@ The figures below are from (3).
      - 0
      - 0
      - 0
+   * - rises inside the blocking time
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
    * - blocking time (ns)
      - at most 0.5
      - 0.26
-     - 0.44
+     - 0.43
      - 0.19
      - 0.36
      - 0.33
@@ -285,11 +290,8 @@ The figures below are from (3).
      - 38
      - 33
 
-(5) At fs, in the wake with row 5 late by 3 ns, the precharged flag rose 0.10 ns before row 5's
-bit fell, and wake_ready rose 0.04 ns after the fall and fell again 0.34 ns after it, inside the
-blocking time, while row 5 was at 28% of VDD. The figure takes that edge, so the row
-wake_vvdd_at_ready is not met at fs. The read on wake_ready after the blocking time returned the
-word, and no edge was early.
+A rise of wake_ready inside the blocking time comes from the other rows' readiness just as
+row 5's bit falls, and it is not taken as ready for row 5. In that run it happened at fs.
 
 With a free-running clock a falling bit acts at once, also while clk is high. From every row
 drowsy at code 0 with the bit lines at 0 V, and every bit falling 0.2 ns after a rising edge of a
@@ -314,10 +316,11 @@ The pass gate follows VDD through a supply step, because a copy of the Miller ne
 the OTA's first stage carries the charge that the step moves on the Miller capacitor. A 240 mV step
 of VDD in 1 ns moves VRET by at most 8.5 mV, and VRET is back within 5 mV of its level within 694
 ns and settles within 2.5 mV of 0.250 + 0.025 x code, at codes 0, 9, 10 and 15, with every row
-drowsy or every row awake, at every corner (``rail_supply``, schematic). Sixteen rows waking lift
-VRET by up to 31 mV (ff, code 15) as their switch gates rise, and sixteen rows entering at code 0
-by up to 54 mV (ff). After the entry at code 9 or 10 VRET is back within 5 mV only after 192 to 344
-ns (``rail_entry``), longer than at codes 0 and 15 (at most 81 ns).
+drowsy or every row awake, at every corner (``rail_supply`` in the clean-clone CI run of commit
+d5a4698, schematic). Sixteen rows waking lift VRET by up to 31 mV (ff, code 15) as their switch gates rise,
+and sixteen rows entering at code 0 by up to 54 mV (ff), in the same run. After the entry at code 9 or 10 VRET is back within 5 mV only after 217 to 344
+ns (``rail_entry`` in the clean-clone CI run of commit d5a4698), longer than at codes 0 and 15
+(at most 81 ns).
 
 Trim and guard band
 -------------------
@@ -465,6 +468,12 @@ corner, side by side) had each used about 42 CPU minutes when this datasheet was
 corner had held the checkerboard at code 15 and read all 16 words back, at 3.36 us, and had
 begun to write the inverse. The runs were left going.
 
+A run at tt on commit 2bd03ce (``nice -n 19 make trim-cosim COSIM_CORNERS=tt``), on the
+control and rail before the changes to wake_ready and to the rail's supply feed-forward, had used
+3.1 CPU hours when this datasheet was written. It had held the checkerboard and its inverse at
+codes 15, 14 and 13 and read every word back, held the checkerboard at code 12 and read it back,
+and was writing the inverse at code 12, at 23.4 us. The run was left going.
+
 Before those runs the tester clock was changed (Design failures, section Trim logic). Its pulse
 edges had set breakpoints that cost 26 time points a quiet tester cycle, and a sample of the
 clock inside the bridge's unknown band counted as two rising edges.
@@ -474,8 +483,9 @@ Results per corner
 
 The rows of the specification and of the project, with their limits and the worst figure at
 each corner, are in the results table (Results per corner, ``doc/results.rst``), typed out by
-``scripts/results_table.py`` from the values of the clean-clone CI run of commit b81ff0e, which
-ended SIGNOFF PASS for the macro and for the drawn column.
+``scripts/results_table.py`` from the values of the clean-clone CI run of commit d5a4698. That
+run ended SIGNOFF PASS for the drawn column and SIGNOFF OPEN for the macro, whose one failing
+row, rail_entry_settle, is listed in ``signoff/pending``.
 
 Drowsy current and leakage against code
 ---------------------------------------
@@ -483,26 +493,22 @@ Drowsy current and leakage against code
 The drowsy array current rises with the code, because vvdd rises. The model's current, fitted
 to block runs of one column and one row switch at the same corner, is compared with the
 transistor macro at every code at tt (row model_leakage_agreement): 3.10 to 4.39 nA against
-2.89 to 3.97 nA, 14.3% apart at worst (code 4), in the CI run of commit b81ff0e with the
-column drawn at the bitcell pitch. That run's model bench left the floating bit lines to the
-operating point (Design failures, section Testbenches). With them held at their precharged
-level, as the testbench now does, the macro draws 2.90 to 4.03 nA and the worst difference is
-12.2% (code 4), from ``signoff sim signoff/niadrowsy.toml model --corner tt`` on commit e604253.
-The same command on commit b7bbe8a gave the same figures, and the plot's curves at tt are from
-that run.
+2.90 to 4.02 nA, 12.4% apart at worst (code 4), in the clean-clone CI run of commit d5a4698.
+The plot's curves at tt are from ``signoff sim signoff/niadrowsy.toml model --corner tt`` on
+commit b7bbe8a, which gave 12.2% on the rail before its supply feed-forward.
 
 The drowsy leakage ratio is the drowsy array current over the active array current at ff,
 1.32 V, 85 C (row drowsy_leakage_ratio, limit 45% at the worst code). The drowsy array current
 is the array supply's current from VDD plus the rail's current into the array, with every row
 drowsy. The active array current is the array supply's current with every row awake at code 15.
 It includes the off-leakage of the sixteen VRET switches from the awake row supplies into VRET,
-100.4 nA of 712.5 nA, because the array current counts the row supplies through both switches.
+100.4 nA of 712.4 nA, because the array current counts the row supplies through both switches.
 
 The leakage testbench starts with every row drowsy at code 0 and the bit lines at 0 V, near the
 level that they float to in a long drowsy interval, and steps the code up once a microsecond.
 Each code's current is averaged over 200 ns ending 20 ns before the next step, and a code whose
 current changes by 5% or more between the two halves of its window fails the testbench. The
-ratio rises from 33.9% at code 1 to 38.6% at code 15, and is 36.4% at the shipped code 9.
+ratio rises from 33.9% at code 1 to 38.5% at code 15, and is 36.4% at the shipped code 9.
 Code 0 reads 34.1%, above code 1, because the bit lines are still rising from 0 V in the first
 microsecond. The part drawn from VDD (202 to 205 nA) is 28.4 to 28.8% of the active current at
 every code, before the rail supplies anything.
@@ -512,8 +518,10 @@ the window while the array's leakage discharges it. The array's own capacitance 
 1.62 pF, from the charge of each step as in the model bench) then supplies 1.2 to 4.7 nA of the
 drowsy current, so each ratio below reads low by up to 0.66 points (code 15).
 
-The table and the ratio curve are from ``signoff sim signoff/niadrowsy.toml leakage --corner ff
--j 1`` on commit 26add2a (the macro with the drawn column's extracted netlist).
+The table is from the leakage testbench of the clean-clone CI run of commit d5a4698 (the macro
+with the drawn column's extracted netlist). The ratio curve is from ``signoff sim
+signoff/niadrowsy.toml leakage --corner ff -j 1`` on commit 26add2a, on the rail before its
+supply feed-forward, whose ratios are within 0.04 points of the table's.
 
 .. list-table::
    :header-rows: 1
@@ -528,98 +536,98 @@ The table and the ratio curve are from ``signoff sim signoff/niadrowsy.toml leak
      - 0.250
      - 204.3
      - 38.5
-     - 34.07
+     - 34.08
      - 0.25
    * - 1
      - 0.275
      - 205.3
-     - 36.3
-     - 33.91
+     - 36.2
+     - 33.89
      - 0.03
    * - 2
      - 0.300
      - 205.3
-     - 38.1
-     - 34.16
+     - 37.9
+     - 34.13
      - 0.09
    * - 3
      - 0.325
      - 205.1
-     - 40.4
-     - 34.46
+     - 40.2
+     - 34.43
      - 0.11
    * - 4
      - 0.350
      - 204.9
-     - 42.9
-     - 34.77
+     - 42.6
+     - 34.74
      - 0.12
    * - 5
      - 0.375
      - 204.7
-     - 45.4
-     - 35.09
+     - 45.1
+     - 35.06
      - 0.13
    * - 6
      - 0.400
      - 204.4
-     - 47.9
-     - 35.41
+     - 47.6
+     - 35.38
      - 0.14
    * - 7
      - 0.425
      - 204.2
-     - 50.4
-     - 35.73
+     - 50.1
+     - 35.70
      - 0.14
    * - 8
      - 0.450
      - 204.0
-     - 52.9
-     - 36.06
+     - 52.7
+     - 36.02
      - 0.14
    * - 9
      - 0.475
      - 203.8
-     - 55.6
-     - 36.40
-     - 0.14
+     - 55.2
+     - 36.36
+     - 0.13
    * - 10
      - 0.500
-     - 203.5
-     - 58.2
-     - 36.74
-     - 0.14
+     - 203.6
+     - 57.9
+     - 36.70
+     - 0.12
    * - 11
      - 0.525
      - 203.3
-     - 60.9
-     - 37.09
-     - 0.13
+     - 60.6
+     - 37.05
+     - 0.12
    * - 12
      - 0.550
      - 203.1
-     - 63.7
-     - 37.44
-     - 0.12
+     - 63.4
+     - 37.40
+     - 0.10
    * - 13
      - 0.575
-     - 202.8
-     - 66.5
-     - 37.81
-     - 0.11
+     - 202.9
+     - 66.2
+     - 37.77
+     - 0.09
    * - 14
      - 0.600
-     - 202.6
-     - 69.4
-     - 38.19
-     - 0.10
+     - 202.7
+     - 69.1
+     - 38.15
+     - 0.07
    * - 15
      - 0.625
      - 202.4
-     - 72.4
-     - 38.58
-     - 0.09
+     - 72.1
+     - 38.54
+     - 0.06
 
 .. image:: plots/leakage_vs_code.png
 
@@ -634,8 +642,8 @@ The nominal cell's hold SNM at each code's vvdd, fresh and after ten years of BT
 and 85 C (model, from the half-cell butterflies with the threshold shifts applied as gate
 offsets, CI run of commit b81ff0e). At the shipped code 9 the nominal cell keeps 129.6 mV fresh
 and 110.6 mV aged at fs, the lowest of the five corners. The hold_snm row judges 40 mismatch
-samples at ss and ff at the shipped code: the worst cell held 149.2 mV at ss and 119.8 mV at
-ff, fresh.
+samples at ss and ff at the shipped code: the worst cell held 152.2 mV at ss and 125.6 mV at
+ff, fresh (clean-clone CI run of commit d5a4698).
 
 Critical charge
 ---------------

@@ -337,16 +337,18 @@ and at tt, ff, sf and fs 855, 800, 800 and 786, but the late wake at 2 ns moved 
 (wake_late2_ns 7.0249 against 7.0238), because every later wake starts from a state reached by
 other time steps.
 
-With these figures the whole of CI costs an estimated 290 CPU minutes (function about 82, trim
-about 50, wake about 37, rail testbenches about 37, model 24, hold_snm and its planted fault 24,
-the rail's planted fault 14, access 11 and the rest under 10), summed from the runs above and
-not measured as a whole. The clean-clone CI run of commit b81ff0e took 2523 s (42.0 minutes) on
-8 cores, of which the macro's rows took 2038 s and the three planted faults 446 s. That is over
-the 30-minute aim and the 200-minute budget, and it stays listed as ``run_cost`` in
-``signoff/pending``. Three ways to avoid the operating point's gmin stepping and several more are
-recorded with their figures (Design failures, section Testbenches); none found it by plain
-Newton iterations on the whole macro. The rest is the clock cycles of the function, wake and
-trim testbenches at the corners that the specification's rows set.
+With the figures of this change the whole of CI costs an estimated 325 CPU minutes (wake about
+78, function about 72, trim about 50, the rail testbenches about 47, the planted faults about 26,
+model 22, hold_snm 11, access 11 and the rest under 10), summed from single runs and not
+measured as a whole. The clean-clone CI run of commit d5a4698 took 2080 s (34.7 minutes) on
+8 cores, of which the macro's rows took 1747 s and the three planted faults 304 s, with one
+trim search through d_cosim running beside it at the lowest priority. The run of commit b81ff0e
+took 2523 s (42.0 minutes), beside five such searches. Both are over the 30-minute aim, and the
+estimate is over the 200-minute budget, so ``run_cost`` stays listed in ``signoff/pending``.
+Three ways to avoid the operating point's gmin stepping and several more are recorded with
+their figures (Design failures, section Testbenches); none found it by plain Newton iterations
+on the whole macro. The rest is the clock cycles of the function, wake and trim testbenches at
+the corners that the specification's rows set.
 
 Each testbench's ``minutes`` in ``signoff/niadrowsy.toml`` is two to four times its single run
 time, because the run beside seven others on 8 cores takes about twice as long as alone.

@@ -25,29 +25,29 @@ data but the lowest that keeps hold margin after ten years of BTI.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit b81ff0e (`bash .ci/run`, 2523 s on
-8 cores), which ended SIGNOFF PASS for the macro (`signoff/niadrowsy.toml`) and for the drawn
-column (`signoff/column.toml`). Each row gives its worst figure at each corner it is run at.
-hold_snm is the worst of 40 mismatch samples, access_time the worse of -20 and 85 C. The
-macro's testbenches simulate the drawn column from its extracted netlist and every other block
-from its schematic. The table is typed out by `scripts/results_table.py`, as is
-`doc/results.rst`.
+Every figure below is from the clean-clone CI run of commit d5a4698 (`bash .ci/run`, 2080 s on
+8 cores). It ended SIGNOFF PASS for the drawn column (`signoff/column.toml`) and SIGNOFF OPEN for
+the macro (`signoff/niadrowsy.toml`), whose one failing row, rail_entry_settle, is listed in
+`signoff/pending`. Each row gives its worst figure at each corner it is run at. hold_snm is the
+worst of 40 mismatch samples, access_time the worse of -20 and 85 C. The macro's testbenches
+simulate the drawn column from its extracted netlist and every other block from its schematic.
+The table is typed out by `scripts/results_table.py`, as is `doc/results.rst`.
 
 | row | limit | unit | tt | ss | ff | sf | fs | netlist |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | bits | 0 |  |  |  |  | macro, extracted column |
 | function | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
 | access_time | at most 5 | ns |  | 3.46 |  |  |  | macro, extracted column |
-| wake_time | at most 8 | ns | 4.563 | 7.4 | 3.339 | 5.585 | 5.985 | macro, extracted column |
+| wake_time | at most 8 | ns | 4.583 | 7.439 | 3.349 | 5.559 | 6.014 | macro, extracted column |
 | retention_checkerboard | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
 | retention_inverse | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
-| hold_snm | at least 60 | mV |  | 149.2 | 119.8 |  |  | schematic |
-| drowsy_leakage_ratio | at most 45 | % |  |  | 37.64 |  |  | macro, extracted column |
-| drowsy_supply_current | at most 12 | uA | 7.835 |  |  |  |  | macro, extracted column |
+| hold_snm | at least 60 | mV |  | 152.2 | 125.6 |  |  | schematic |
+| drowsy_leakage_ratio | at most 45 | % |  |  | 38.54 |  |  | macro, extracted column |
+| drowsy_supply_current | at most 12 | uA | 7.837 |  |  |  |  | macro, extracted column |
 | qcrit_ratio (stretch) | at least 1.5 |  | 3.465 |  |  |  |  | schematic row of cells, switch and rail |
-| rail_phase_margin | at least 50 | deg | 79.45 | 80.72 | 76.88 | 79.91 | 78.27 | schematic |
-| rail_startup | at most 20 | us | 11.71 | 12.55 | 10.97 | 11.87 | 11.33 | schematic |
-| model_leakage_agreement | at most 25 | % | 14.32 |  |  |  |  | model against the macro |
+| rail_phase_margin | at least 50 | deg | 79.45 | 80.89 | 76.56 | 80.02 | 78.06 | schematic |
+| rail_startup | at most 20 | us | 9.624 | 10.19 | 8.033 | 9.182 | 10.17 | schematic |
+| model_leakage_agreement | at most 25 | % | 12.36 |  |  |  |  | model against the macro |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | RTL in Icarus |
 | flow_setup_slow | at least 0 | ns | 1.426 |  |  |  |  | routed trim logic |
@@ -56,38 +56,44 @@ from its schematic. The table is typed out by `scripts/results_table.py`, as is
 | flow_hold_fast | at least 0 | ns | 0.1791 |  |  |  |  | routed trim logic |
 | flow_routing | at most 0 |  | 0 |  |  |  |  | routed trim logic |
 | modes | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
-| rail_entry_settle | at most 100 | ns | 74.22 | 75.12 | 81.44 | 79.35 | 61.69 | schematic |
-| rail_entry_dip | at most 10 | mV | 4.15 | 3.963 | 3.766 | 3.747 | 3.839 | schematic |
-| wake_vvdd_at_ready | at least 90 | % | 100 | 100 | 100 | 100 | 100 | macro, extracted column |
+| rail_entry_settle | at most 100 | ns | 311.2 | 344.4 | 240.5 | 260 | 216.5 | schematic |
+| rail_entry_dip | at most 10 | mV | 4.151 | 3.963 | 3.767 | 3.747 | 4.369 | schematic |
+| rail_supply_kick | at most 25 | mV | 6.586 | 5.683 | 8.513 | 6.113 | 7.298 | schematic |
+| rail_supply_recover | at most 1000 | ns | 496.8 | 352.8 | 649.6 | 263.9 | 694.5 | schematic |
+| rail_supply_level | at most 5 | mV | 0.952 | 2.475 | 1.431 | 0.908 | 1.289 | schematic |
+| wake_vvdd_at_ready | at least 90 | % | 100 | 100 | 99.99 | 100 | 100 | macro, extracted column |
+| wake_early_edges | at most 0 | edges | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
+| wake_blocking | at most 0.5 | ns | 0.2639 | 0.4339 | 0.1872 | 0.3605 | 0.3291 | macro, extracted column |
 | trim_errors_at_lowest | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
 | trim_shift | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
 | guard_band_covers | at most 0 | codes | -3 | -4 | -2 | -7 | 0 | model from schematic block runs |
 | sense_offset_model | at most 25 | % | 19.49 |  |  |  |  | model against schematic block runs |
-| switch_drop | at most 10 | mV |  | 0.206 |  |  | 0.1214 | schematic |
-
-The model bench of that run left the floating bit lines of its all-drowsy macro run to the
-operating point. The testbench now holds them at their precharged level, and
-model_leakage_agreement is then 12.21% at tt (`signoff sim signoff/niadrowsy.toml model --corner
-tt` on commit e604253).
+| switch_drop | at most 10 | mV |  | 0.0001636 |  |  | 0.0869 | schematic |
 
 The drawn column alone (`signoff/column.toml`, extracted) gave DRC 0 and an LVS match, for
 the column and for four columns abutted at the 2.8 um bitcell pitch with their straps, and a
 bit-line split of 383 mV at ss (row bitline_split, at least 100 mV) in the same run, and all
 four planted faults were caught: the Miller capacitor past the nulling resistor
-(rail_phase_margin), the pull-down's drain area without its unit (hold_snm at ff), the lowest
+(rail_phase_margin), the pull-down's drain area without its unit (hold_snm), the lowest
 retaining code off by one in the search (logic_bench) and the missing well tie in the layout
 (the column's LVS).
 
 The shipped code is the lowest retaining code plus a guard band of 9 codes: code 9 at tt, ss,
-ff and sf and 10 at fs in that run. The datasheet (`doc/datasheet.rst`) gives the pin timing,
-the guard band and its parts, and the curves against code and corner. The tester procedure is
-in `doc/tester_procedure.rst`. The crossings of the supply, temperature and process ranges are
-in `doc/crossings.rst`, and the cost of each run in `doc/run_cost.rst`.
+ff and sf and 10 at fs in that run. wake_ready never rose early in any of the eight wakes at any
+corner, including one row waking while the others are awake and one row falling 0.5 to 3 ns
+after the others. A 240 mV supply edge in 1 ns moves VRET by at most 8.5 mV, and VRET is back
+within 5 mV in at most 694 ns. The datasheet (`doc/datasheet.rst`) gives the pin timing, the
+wake's conditions, the guard band and its parts, and the curves against code and corner. The
+tester procedure is in `doc/tester_procedure.rst`. The crossings of the supply, temperature
+and process ranges are in `doc/crossings.rst`, and the cost of each run in `doc/run_cost.rst`.
 
-What is not done is listed with its reason in `signoff/pending`: no whole trim search through
-d_cosim has yet finished at any corner, CI takes about 42 minutes on 8 cores against an aim
-of 30, and after 16 rows enter drowsy at the shipped code VRET needs 216 to 344 ns, against
-100 ns, to come back within 5 mV of its level (`rail_entry`, schematic).
+What is not done is listed with its reason in `signoff/pending`. After 16 rows enter drowsy at
+the shipped code VRET needs 217 to 344 ns, against 100 ns, to come back within 5 mV of its level
+(row rail_entry_settle, schematic). No whole trim search through d_cosim has yet finished at any
+corner. CI took 35 minutes on 8 cores against an aim of 30. A drowsy row's supply is lifted by
+its neighbours' wake, and the reverse case is not simulated yet. The later work listed there
+(worst-case wiring for access, the guard band's mismatch part derived in CI, the tester's dwell,
+the drawn row strip) is not started.
 
 ## Use
 
