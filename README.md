@@ -90,8 +90,9 @@ and process ranges are in `doc/crossings.rst`, and the cost of each run in `doc/
 What is not done is listed with its reason in `signoff/pending`. After 16 rows enter drowsy at
 the shipped code VRET needs 217 to 344 ns, against 100 ns, to come back within 5 mV of its level
 (row rail_entry_settle, schematic). No whole trim search through d_cosim has yet finished at any
-corner. CI took 35 minutes on 8 cores against an aim of 30. A drowsy row's supply is lifted by
-its neighbours' wake, and the reverse case is not simulated yet. The later work listed there
+corner. CI took 35 minutes on 8 cores against an aim of 30. A drowsy row's supply follows its
+neighbours' when they wake or enter, by up to 170 mV at code 1 in a one-off run, and no
+testbench of the project holds it yet. The later work listed there
 (worst-case wiring for access, the guard band's mismatch part derived in CI, the tester's dwell,
 the drawn row strip) is not started.
 
