@@ -343,7 +343,10 @@ model 22, hold_snm 11, access 11 and the rest under 10), summed from single runs
 measured as a whole. The clean-clone CI run of commit d5a4698 took 2080 s (34.7 minutes) on
 8 cores, of which the macro's rows took 1747 s and the three planted faults 304 s, with one
 trim search through d_cosim running beside it at the lowest priority. The run of commit b81ff0e
-took 2523 s (42.0 minutes), beside five such searches. Both are over the 30-minute aim, and the
+took 2523 s (42.0 minutes), beside five such searches. A second clean-clone run, of commit
+6336cc9 (documents and one generator change since d5a4698, with every deck the same), gave
+the same values in every row and took 2373 s (39.6 minutes), with two more macro simulations
+beside it. Both are over the 30-minute aim, and the
 estimate is over the 200-minute budget, so ``run_cost`` stays listed in ``signoff/pending``.
 Three ways to avoid the operating point's gmin stepping and several more are recorded with
 their figures (Design failures, section Testbenches); none found it by plain Newton iterations
