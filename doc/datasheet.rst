@@ -472,7 +472,7 @@ A run at tt on commit 2bd03ce (``nice -n 19 make trim-cosim COSIM_CORNERS=tt``),
 control and rail before the changes to wake_ready and to the rail's supply feed-forward, had used
 3.1 CPU hours when this datasheet was written. It had held the checkerboard and its inverse at
 codes 15, 14 and 13 and read every word back, held the checkerboard at code 12 and read it back,
-and was writing the inverse at code 12, at 23.4 us. The run was left going.
+and was writing the inverse at code 12, at 23.4 us. It did not finish.
 
 Before those runs the tester clock was changed (Design failures, section Trim logic). Its pulse
 edges had set breakpoints that cost 26 time points a quiet tester cycle, and a sample of the
