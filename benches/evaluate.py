@@ -96,14 +96,6 @@ def output_valid(time, waves, word, edge, vdd):
                for bit in range(WIDTH) if (moving >> bit) & 1)
 
 
-def edges(time, values, level, edge):
-    time, values = waveform.window(time, values, time[0], time[-1])
-    above = values > level
-    hits = np.flatnonzero(~above[:-1] & above[1:] if edge == "rise" else above[:-1] & ~above[1:])
-    return np.array([time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i])
-                     for i in hits])
-
-
 def early_edges(waves, expect, vdd):
     """Rising edges of wake_ready at which a row whose drowsy pin fell more than the blocking
     time before has vvdd below 90% of vdd, or at which the precharged flag is low."""
@@ -114,9 +106,9 @@ def early_edges(waves, expect, vdd):
     pins = [waves[f"v(dr{row})"] for row in range(16)]
     supplies = [waves[f"v(xdut.xcore.vv{row})"] for row in range(16)]
     flag_low = waves["v(xdut.xcore.xcontrol.prcb)"]
-    falls = [edges(time, pin, vdd / 2, "fall") for pin in pins]
+    falls = [waveform.crossings(time, pin, vdd / 2, "fall") for pin in pins]
     early = 0
-    for edge in edges(time, waves["v(wake_ready)"], vdd / 2, "rise"):
+    for edge in waveform.crossings(time, waves["v(wake_ready)"], vdd / 2, "rise"):
         awake = [row for row in range(16) if readback.sample(time, pins[row], edge)[0] < vdd / 2
                  and not np.any((falls[row] > edge - blocking) & (falls[row] <= edge))]
         causes = []
@@ -142,6 +134,7 @@ def wake(waves, expect, vdd):
     if not cases:
         raise ValueError("the expectations mark no wake")
     stated = float(expect["blocking"])
+    rises = waveform.crossings(time, waves["v(wake_ready)"], vdd / 2, "rise")
     times, lowest_ready, lost, blocking, pulses = {}, 100.0, [], [], 0
     for case in cases:
         fall = waveform.crossing(time, pin, vdd / 2, "fall", after=expect["marks"][f"wake_{case}"])
@@ -153,7 +146,6 @@ def wake(waves, expect, vdd):
         # wake_ready speaks for a falling bit only from the stated blocking time after it, so a rise
         # inside that time, from the other rows' readiness, is counted apart and not taken as ready
         valid = fall + stated
-        rises = edges(time, waves["v(wake_ready)"], vdd / 2, "rise")
         pulses += int(np.count_nonzero((rises > fall) & (rises < valid)))
         if readback.sample(time, waves["v(wake_ready)"], valid)[0] > vdd / 2:
             ready = valid

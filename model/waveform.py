@@ -11,8 +11,8 @@ def _checked(time, values):
     return time, values
 
 
-def crossing(time, values, level, edge, after=0.0):
-    """First time after `after` at which the wave crosses level rising or falling."""
+def crossings(time, values, level, edge):
+    """Every time at which the wave crosses level rising or falling, in order."""
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge is rise or fall, not {edge!r}")
     time, values = _checked(time, values)
@@ -21,9 +21,13 @@ def crossing(time, values, level, edge, after=0.0):
         hits = np.flatnonzero(~above[:-1] & above[1:])
     else:
         hits = np.flatnonzero(above[:-1] & ~above[1:])
-    for index in hits:
-        t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
-        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    t0, t1, v0, v1 = time[hits], time[hits + 1], values[hits], values[hits + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def crossing(time, values, level, edge, after=0.0):
+    """First time after `after` at which the wave crosses level rising or falling."""
+    for at in crossings(time, values, level, edge):
         if at >= after:
             return float(at)
     raise ValueError(f"no {edge} through {level:g} after {after:g} s")

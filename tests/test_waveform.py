@@ -51,3 +51,12 @@ def test_garbled_waves_fail():
         waveform.crossing([0.0, 1.0], [0.0], 0.5, "rise")
     with pytest.raises(ValueError):
         waveform.mean([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.0, 2.0)
+
+
+def test_crossings_lists_every_edge_in_order():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert waveform.crossings(time, values, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert waveform.crossings(time, values, 0.25, "fall") == pytest.approx([1.75, 3.75])
+    with pytest.raises(ValueError):
+        waveform.crossings(time, values, 0.25, "up")
