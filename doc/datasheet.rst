@@ -116,7 +116,8 @@ Times are at 50% of VDD at the macro's pins, with inputs driven through an inver
    * - code change to a row entering drowsy
      - 2 us
      -
-     - row supplies settle within 5 mV in at most 0.88 us (trim testbench)
+     - row supplies settle within 5 mV in at most 0.88 us (trim testbench); the trim search
+       follows its own timing (section Operation)
    * - VDD ramp to VRET within 5 mV of its level
      -
      - 20 us
@@ -199,8 +200,10 @@ once, and only a weak device raises it, so a falling bit always outruns a ready 
 the same time. wake_ready rises once that node is high and the flag is set. A read of a drowsy
 row returns no defined data and leaves the row unchanged.
 
-The code may change only while every row is awake. The trim search changes it at least 2 us
-before the rows enter drowsy.
+The code may change only while every row is awake. The trim search steps it down by one then,
+and raises the drowsy bits after the 16 writes of the next pattern (33 tester cycles, 165 ns at
+its 5 ns clock), so the rows may enter while VRET is still moving to the new level. Its 2 us
+wait before the dwell covers the settling.
 
 Wake
 ----

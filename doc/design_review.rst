@@ -442,3 +442,9 @@ Review of the built macro
        code (``vdd_code{c}_ua``, 202 to 205 nA at ff on commit 26add2a), not yet path by path,
        and the largest path is not cut.
      - open, ``signoff/pending`` row ``drowsy_vdd_share``
+   * - RW15
+     - The datasheet said the trim search changes the code at least 2 us before an entry; it
+       enters 33 tester cycles after each code step.
+     - minor
+     - Section Operation gives the search's own timing.
+     - no testbench measures that spacing
