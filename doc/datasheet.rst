@@ -116,8 +116,9 @@ Times are at 50% of VDD at the macro's pins, with inputs driven through an inver
    * - code change to a row entering drowsy
      - 2 us
      -
-     - row supplies settle within 5 mV in at most 0.88 us (trim testbench); the trim search
-       follows its own timing (section Operation)
+     - row supplies settle within 5 mV in at most 1.10 us, at ss (trim testbench in the
+       clean-clone CI run of commit 6e1d7e8, schematic); the trim search follows its own timing
+       (section Operation)
    * - VDD ramp to VRET within 5 mV of its level
      -
      - 20 us
